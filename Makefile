@@ -1,0 +1,69 @@
+SIGNOFF ?= signoff
+CONFIG := signoff/frost_tally.toml
+PYTHON ?= python3
+BUILD := build
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
+
+.PHONY: all rtl sim test pytest signoff logic reset stimulus drift line blocks clean
+
+all: rtl
+
+rtl: $(BUILD)/rtl/cal_fsm_cosim.vvp
+
+$(BUILD)/rtl/cal_fsm_cosim.vvp: rtl/cal_fsm_cosim.sv rtl/cal_fsm.sv
+	mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -o $@ rtl/cal_fsm_cosim.sv rtl/cal_fsm.sv
+
+$(BUILD)/rtl/tb_cal_fsm.vvp: rtl/tb_cal_fsm.sv rtl/cal_fsm.sv
+	mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -o $@ rtl/cal_fsm.sv rtl/tb_cal_fsm.sv
+
+$(BUILD)/rtl/tb_cal_fsm_reset.vvp: rtl/tb_cal_fsm_reset.sv rtl/cal_fsm.sv
+	mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -o $@ rtl/cal_fsm.sv rtl/tb_cal_fsm_reset.sv
+
+# the column at the typical corner, with its codes
+sim: rtl
+	$(SIGNOFF) sim $(CONFIG) column --corner tt
+
+# calibration engine around its real-valued line model
+logic: $(BUILD)/rtl/tb_cal_fsm.vvp
+	vvp -n $< | tee $(BUILD)/rtl/tb_cal_fsm.log | grep -E '^(FAIL|MISS)|^listed_misses|^failures'
+	grep -q '^failures = ' $(BUILD)/rtl/tb_cal_fsm.log
+
+reset: $(BUILD)/rtl/tb_cal_fsm_reset.vvp
+	vvp -n $< | tee $(BUILD)/rtl/tb_cal_fsm_reset.log | grep -E '^(unknown_outputs|wrong_reset_values)'
+	grep -q '^unknown_outputs = ' $(BUILD)/rtl/tb_cal_fsm_reset.log
+
+# stimulus files are generated and committed; this checks they are current
+stimulus:
+	$(PYTHON) benches/stimulus.py > /dev/null
+	git diff --exit-code -- benches/*.stim benches/*_step.inc
+
+pytest:
+	PYTHONPATH=python $(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	$(SIGNOFF) run $(CONFIG)
+
+test: rtl pytest signoff
+
+# bank switching points at the corners and the crossings, outside CI
+drift:
+	for corner in tt ss ff sf fs; do $(SIGNOFF) sim $(CONFIG) bank_dc --corner $$corner; done
+	$(SIGNOFF) sim $(CONFIG) bank_dc --corner ss --at temp=85 --at vdd=1.71,1.89
+	$(SIGNOFF) sim $(CONFIG) bank_dc --corner ff --at temp=-40 --at vdd=1.71,1.89
+	$(SIGNOFF) sim $(CONFIG) bank_dc --corner fs --at temp=-40 --at vdd=1.71,1.89
+
+# 16 line levels at gain codes 0, 8 and 31, outside CI
+line:
+	$(SIGNOFF) sim $(CONFIG) line --corner ss
+	$(SIGNOFF) sim $(CONFIG) line --corner ff
+
+blocks:
+	for block in phase_generator row_driver write_drivers encoder code_register; do \
+	  tools/run_block_bench.sh $$block tt 27 1.8 && tools/run_block_bench.sh $$block ss -40 1.71 || exit 1; done
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,63 @@
+.subckt column clk en x0 x1 x2 x3 x4 x5 x6 x7 x8 x9 x10 x11 x12 x13 x14 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wdata wen cal force0 force1 force2 force3 force4 force5 force6 force7 force8 force9 force10 force11 force12 force13 force14 half o6 o5 o4 o3 o2 o1 o0 ohalf g4 g3 g2 g1 g0 ghalf b3 b2 b1 b0 q3 q2 q1 q0 line vdd vss
+* phases and line reset
+xphase clk en rst drive foot vdd vss phase_generator
+xreset rst line vss reset_switch
+
+* storage access
+xwrite wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wdata wen word0 word1 word2 word3 word4 word5 word6 word7 word8 word9 word10 word11 word12 word13 word14 word15 bl blb vdd vss write_drivers
+
+* compute rows
+xrow0 x0 force0 cal drive a0 b0 vdd vss row_driver
+xcell0 word0 bl blb a0 b0 line vdd vss bitcell
+xrow1 x1 force1 cal drive a1 b1 vdd vss row_driver
+xcell1 word1 bl blb a1 b1 line vdd vss bitcell
+xrow2 x2 force2 cal drive a2 b2 vdd vss row_driver
+xcell2 word2 bl blb a2 b2 line vdd vss bitcell
+xrow3 x3 force3 cal drive a3 b3 vdd vss row_driver
+xcell3 word3 bl blb a3 b3 line vdd vss bitcell
+xrow4 x4 force4 cal drive a4 b4 vdd vss row_driver
+xcell4 word4 bl blb a4 b4 line vdd vss bitcell
+xrow5 x5 force5 cal drive a5 b5 vdd vss row_driver
+xcell5 word5 bl blb a5 b5 line vdd vss bitcell
+xrow6 x6 force6 cal drive a6 b6 vdd vss row_driver
+xcell6 word6 bl blb a6 b6 line vdd vss bitcell
+xrow7 x7 force7 cal drive a7 b7 vdd vss row_driver
+xcell7 word7 bl blb a7 b7 line vdd vss bitcell
+xrow8 x8 force8 cal drive a8 b8 vdd vss row_driver
+xcell8 word8 bl blb a8 b8 line vdd vss bitcell
+xrow9 x9 force9 cal drive a9 b9 vdd vss row_driver
+xcell9 word9 bl blb a9 b9 line vdd vss bitcell
+xrow10 x10 force10 cal drive a10 b10 vdd vss row_driver
+xcell10 word10 bl blb a10 b10 line vdd vss bitcell
+xrow11 x11 force11 cal drive a11 b11 vdd vss row_driver
+xcell11 word11 bl blb a11 b11 line vdd vss bitcell
+xrow12 x12 force12 cal drive a12 b12 vdd vss row_driver
+xcell12 word12 bl blb a12 b12 line vdd vss bitcell
+xrow13 x13 force13 cal drive a13 b13 vdd vss row_driver
+xcell13 word13 bl blb a13 b13 line vdd vss bitcell
+xrow14 x14 force14 cal drive a14 b14 vdd vss row_driver
+xcell14 word14 bl blb a14 b14 line vdd vss bitcell
+
+* half row, calibration only
+xrow15 vss half cal drive a15 b15 vdd vss row_driver
+xcell15 word15 bl blb a15 b15 line vdd vss bitcell side=7.734
+
+* bias and trims
+xbias drive line vdd vss bias_array
+xoffset o6 o5 o4 o3 o2 o1 o0 ohalf drive line vdd vss offset_dac
+xgain g4 g3 g2 g1 g0 ghalf drive line vdd vss gain_dac
+
+* quantizer
+xbank line foot tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 vdd vss comparator_bank
+xencoder tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 b3 b2 b1 b0 vdd vss encoder
+xregister clk b3 b2 b1 b0 q3 q2 q1 q0 vdd vss code_register
+
+* wire loads, kit typical interconnect: met4 line spine and met2 control runs of about 900 um,
+* met2 bit lines of about 230 um, fringe 0.108 fF/um a side dominating
+cw_line line vss 200f
+cw_drive drive vss 200f
+cw_foot foot vss 60f
+cw_rst rst vss 20f
+cw_bl bl vss 50f
+cw_blb blb vss 50f
+.ends

@@ -1,0 +1,31 @@
+`timescale 1ns/1ps
+
+// d_cosim takes the vectors most significant bit first in the node list:
+// din  = {clk, rst_n, en, recal, code_d[3:0]}
+// dout = {cal_done, gain_half, offset_half, gain[4:0], offset[6:0], half, force_rows[14:0], cal}
+// known is low while any output holds x or z; the benches fail their run on it
+module cal_fsm_cosim (
+    input  logic [7:0]  din,
+    output logic [31:0] dout,
+    output logic        known
+);
+
+    cal_fsm fsm (
+        .clk         (din[7]),
+        .rst_n       (din[6]),
+        .en          (din[5]),
+        .recal       (din[4]),
+        .code_d      (din[3:0]),
+        .cal         (dout[0]),
+        .force_rows  (dout[15:1]),
+        .half        (dout[16]),
+        .offset      (dout[23:17]),
+        .gain        (dout[28:24]),
+        .offset_half (dout[29]),
+        .gain_half   (dout[30]),
+        .cal_done    (dout[31])
+    );
+
+    assign known = !$isunknown(dout);
+
+endmodule

@@ -1,0 +1,344 @@
+`timescale 1ns/1ps
+
+module tb_cal_fsm;
+
+    localparam real VDD         = 1.8;
+    localparam real STEP        = 3.9;
+    localparam real C_BASE      = 43.8;
+    localparam real B_HI        = C_BASE / 2.0 - 7.5 - 0.15 * 87.0;
+    localparam real HALF_PERIOD = 25.0;
+    localparam real CODE_VALID  = 20.0;
+    localparam real CODE_CLEAR  = 2.0;
+    localparam int  MAX_CYCLES  = 24;
+    localparam int  TIMEOUT     = 40;
+
+    localparam int  D_POINTS = 10;
+    localparam int  S_POINTS = 10;
+    real d_grid [D_POINTS] = '{-6.3, -5.0, -4.3, -3.0, -1.5, 0.0, 1.5, 3.0, 4.5, 5.0};
+    real s_grid [S_POINTS] = '{0.47, 0.48, 0.56, 0.7, 0.85, 1.0, 1.15, 1.27, 1.4, 1.56};
+
+    logic        clk = 1'b1;
+    logic        rst_n = 1'b0;
+    logic        en = 1'b0;
+    logic        recal = 1'b0;
+    logic [3:0]  code_d = 4'd0;
+    logic        cal;
+    logic [14:0] force_rows;
+    logic        half;
+    logic [6:0]  offset;
+    logic [4:0]  gain;
+    logic        offset_half;
+    logic        gain_half;
+    logic        cal_done;
+
+    real         drift_offset = 0.0;
+    real         drift_span = 1.0;
+    int          products = 0;
+    int          trial = 0;
+    int          poison_trial = 0;
+    logic [3:0]  poison_code = 4'bxxxx;
+
+    int          failures = 0;
+    int          listed_misses = 0;
+    int          points = 0;
+    int          points_outside = 0;
+    int          failed_points = 0;
+    int          failed_outside = 0;
+    real         worst_overall = 0.0;
+    real         worst_in_range = 0.0;
+    real         midscale_in_range = 0.0;
+
+    cal_fsm dut (
+        .clk         (clk),
+        .rst_n       (rst_n),
+        .en          (en),
+        .recal       (recal),
+        .code_d      (code_d),
+        .cal         (cal),
+        .force_rows  (force_rows),
+        .half        (half),
+        .offset      (offset),
+        .gain        (gain),
+        .offset_half (offset_half),
+        .gain_half   (gain_half),
+        .cal_done    (cal_done)
+    );
+
+    always #(HALF_PERIOD) clk = ~clk;
+
+    // line and comparator model
+    function automatic real line_capacitance();
+        return C_BASE + STEP * gain + gain_half * STEP / 2.0;
+    endfunction
+
+    function automatic real line_level(real units);
+        real charge;
+        charge = units + B_HI + 0.15 * offset + 0.075 * offset_half
+                 + STEP * gain / 2.0 + gain_half * STEP / 4.0;
+        return VDD * charge / line_capacitance();
+    endfunction
+
+    function automatic real threshold(int index);
+        return VDD * (0.5 + (drift_offset + drift_span * (index - 8)) / 75.0);
+    endfunction
+
+    function automatic logic [3:0] quantize(real level);
+        int count;
+        count = 0;
+        for (int i = 1; i <= 15; i++)
+            if (level > threshold(i))
+                count++;
+        return 4'(count);
+    endfunction
+
+    // clocked column
+    // The code clears shortly after the reset edge, so the FSM must sample it on
+    // that edge and not later.
+    always @(posedge clk)
+        code_d <= #(CODE_CLEAR) 4'd0;
+
+    always @(negedge clk) begin
+        real units;
+        units = $countones(force_rows) + 0.5 * half + (cal ? 0 : products);
+        if (poison_trial != 0 && trial == poison_trial)
+            code_d <= #(CODE_VALID) poison_code;
+        else
+            code_d <= #(CODE_VALID) quantize(line_level(units));
+    end
+
+    // reference for the gain-pass offset
+    function automatic int rescale_reference(int first, int code);
+        int product;
+        int shift;
+        product = (first - 87) * (438 + 39 * code);
+        shift = (((product < 0) ? -product : product) + 375) / 750;
+        rescale_reference = (product < 0) ? 87 - shift : 87 + shift;
+        if (rescale_reference < 0)
+            rescale_reference = 0;
+        if (rescale_reference > 127)
+            rescale_reference = 127;
+    endfunction
+
+    function automatic logic [14:0] rows_expected(int index);
+        if (index >= 8 && index <= 12)
+            return (index % 2 == 0) ? 15'h1fff : 15'h0001;
+        return 15'h007f;
+    endfunction
+
+    function automatic bit words_known();
+        return !$isunknown({offset, gain});
+    endfunction
+
+    function automatic bit outputs_known();
+        return !$isunknown({cal, force_rows, half, offset, gain, offset_half, gain_half, cal_done});
+    endfunction
+
+    // one calibration, checked edge by edge
+    task automatic calibrate(input bit use_recal, output int cycles, output bit known_ok,
+                             output bit protocol_ok, output bit rescale_ok);
+        logic [3:0] sampled_code;
+        logic [6:0] previous_offset;
+        int         first_offset;
+        bit         done;
+
+        cycles = 0;
+        known_ok = 1;
+        protocol_ok = 1;
+        rescale_ok = 1;
+        first_offset = -1;
+        done = 0;
+
+        if (!use_recal) begin
+            @(negedge clk) en = 1'b0;
+            @(posedge clk);
+        end
+        @(negedge clk);
+        if (use_recal)
+            recal = 1'b1;
+        else
+            en = 1'b1;
+
+        for (int edge_count = 1; edge_count <= TIMEOUT && !done; edge_count++) begin
+            @(posedge clk);
+            sampled_code = code_d;
+            previous_offset = offset;
+            trial = edge_count;
+            #1;
+            recal = 1'b0;
+
+            if (!outputs_known())
+                known_ok = 0;
+
+            if (edge_count == 8) begin
+                if ($isunknown(sampled_code))
+                    first_offset = -1;
+                else if (sampled_code < 8)
+                    first_offset = previous_offset;
+                else
+                    first_offset = previous_offset & 7'h7e;
+            end
+            if (edge_count >= 8 && edge_count <= 12 && first_offset >= 0)
+                if (offset !== 7'(rescale_reference(first_offset, gain)))
+                    rescale_ok = 0;
+
+            if (cal_done === 1'b1) begin
+                done = 1;
+                cycles = edge_count;
+                if (cal !== 1'b0 || force_rows !== 15'd0 || half !== 1'b0
+                    || offset_half !== 1'b1 || gain_half !== 1'b1)
+                    protocol_ok = 0;
+            end else if (edge_count <= 19) begin
+                if (cal !== 1'b1 || half !== 1'b1 || offset_half !== 1'b0
+                    || gain_half !== 1'b0 || force_rows !== rows_expected(edge_count))
+                    protocol_ok = 0;
+                if (edge_count <= 7 && gain !== 5'd8)
+                    protocol_ok = 0;
+            end else begin
+                protocol_ok = 0;
+            end
+        end
+        trial = 0;
+        poison_trial = 0;
+    endtask
+
+    task automatic read_codes(output int correct);
+        logic [3:0] code;
+        correct = 0;
+        for (int k = 0; k < 16; k++) begin
+            products = k;
+            @(posedge clk);
+            code = code_d;
+            if (code === 4'(k))
+                correct++;
+        end
+        products = 0;
+    endtask
+
+    function automatic real threshold_error(int index);
+        real error;
+        error = (threshold(index) - line_level(index - 0.5)) / (VDD / line_capacitance());
+        return (error < 0.0) ? -error : error;
+    endfunction
+
+    function automatic bit trim_in_range(real d, real s);
+        real gain_ideal;
+        real offset_ideal;
+        gain_ideal = (75.0 / s - C_BASE - STEP / 2.0) / STEP;
+        offset_ideal = 87.0 + (d / s - 0.075) / 0.15;
+        return gain_ideal >= 0.0 && gain_ideal <= 31.0 && offset_ideal >= 0.0 && offset_ideal <= 127.0;
+    endfunction
+
+    // Listed misses: a positive offset with a compressed span needs an offset word above 127.
+    // No corner of the drift table pairs the two, so these points stay in as known misses.
+    function automatic bit listed_miss(real d, real s);
+        return (d == 3.0 && s <= 0.48) || (d == 4.5 && s <= 0.56) || (d == 5.0 && s <= 0.70);
+    endfunction
+
+    task automatic check(input bit ok, input string what, inout int point_failures);
+        if (!ok) begin
+            point_failures++;
+            if (listed_miss(drift_offset, drift_span)) begin
+                listed_misses++;
+                $display("MISS %s at d=%0.2f s=%0.2f (listed)", what, drift_offset, drift_span);
+            end else begin
+                failures++;
+                $display("FAIL %s at d=%0.2f s=%0.2f", what, drift_offset, drift_span);
+            end
+        end
+    endtask
+
+    // grid point, or a poisoned run when poison_at is not zero
+    task automatic run_point(input real d, input real s, input bit use_recal,
+                             input int poison_at, input logic [3:0] poison);
+        int  cycles;
+        int  correct;
+        bit  known_ok;
+        bit  protocol_ok;
+        bit  rescale_ok;
+        bit  in_range;
+        int  point_failures;
+        real worst;
+        real midscale;
+
+        drift_offset = d;
+        drift_span = s;
+        poison_trial = poison_at;
+        poison_code = poison;
+        point_failures = 0;
+        in_range = trim_in_range(d, s);
+
+        calibrate(use_recal, cycles, known_ok, protocol_ok, rescale_ok);
+        check(known_ok, "unknown output", point_failures);
+        check(cycles > 0, "no cal_done", point_failures);
+        check(cycles <= MAX_CYCLES, "cal_cycles", point_failures);
+        check(protocol_ok, "protocol", point_failures);
+
+        read_codes(correct);
+        worst = 0.0;
+        for (int i = 1; i <= 15; i++)
+            if (threshold_error(i) > worst)
+                worst = threshold_error(i);
+        midscale = threshold_error(8);
+
+        if (poison_at == 0) begin
+            check(rescale_ok, "gain-pass offset", point_failures);
+            check(correct == 16, "codes", point_failures);
+            points++;
+            if (!in_range)
+                points_outside++;
+            if (point_failures != 0) begin
+                failed_points++;
+                if (!in_range)
+                    failed_outside++;
+            end
+            if (worst > worst_overall)
+                worst_overall = worst;
+            if (in_range && worst > worst_in_range)
+                worst_in_range = worst;
+            if (in_range && midscale > midscale_in_range)
+                midscale_in_range = midscale;
+        end
+
+        $display("%s d=%5.2f s=%4.2f start=%s offset=%3d gain=%2d cal_cycles=%0d codes=%0d worst_lsb=%5.3f mid_lsb=%5.3f dac=%s %s",
+                 (poison_at == 0) ? "point " : "poison", d, s, use_recal ? "recal" : "en   ",
+                 offset, gain, cycles, correct, worst, midscale,
+                 in_range ? "inside " : "outside", (point_failures == 0) ? "pass" : "FAIL");
+    endtask
+
+    initial begin
+        int run;
+        int point_failures;
+
+        point_failures = 0;
+        repeat (2) @(posedge clk);
+        @(negedge clk) rst_n = 1'b1;
+        @(posedge clk);
+        #1;
+        check(offset === 7'd87 && gain === 5'd8 && cal === 1'b0 && cal_done === 1'b0
+              && offset_half === 1'b0 && gain_half === 1'b0 && half === 1'b0
+              && force_rows === 15'd0, "idle words", point_failures);
+
+        // drift grid, measured extremes included
+        run = 0;
+        for (int i = 0; i < D_POINTS; i++)
+            for (int j = 0; j < S_POINTS; j++) begin
+                run_point(d_grid[i], s_grid[j], run % 2, 0, 4'b0000);
+                run++;
+            end
+
+        // unknown codes in single trials
+        run_point(0.0, 1.0, 0, 3, 4'bxxxx);
+        run_point(0.0, 1.0, 1, 10, 4'bzzzz);
+        run_point(4.5, 1.56, 0, 9, 4'b1x1z);
+        run_point(-6.3, 0.56, 1, 16, 4'bx0x1);
+
+        $display("grid points = %0d, outside DAC range = %0d", points, points_outside);
+        $display("failed points = %0d, of which outside DAC range = %0d", failed_points, failed_outside);
+        $display("worst threshold error = %0.3f LSB, inside DAC range = %0.3f LSB", worst_overall, worst_in_range);
+        $display("worst mid-scale error inside DAC range = %0.3f LSB", midscale_in_range);
+        $display("listed_misses = %0d", listed_misses);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule
