@@ -1,13 +1,21 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/frost_tally.toml
-PYTHON ?= python3
 BUILD := build
+VENV := $(BUILD)/venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all rtl sim test pytest signoff logic reset stimulus drift line blocks clean
+.PHONY: all rtl sim test pytest signoff logic reset stimulus length-study drift line blocks clean
 
 all: rtl
+
+# pytest and numpy in a project venv, so that nothing depends on the user's own python set-up
+$(VENV)/.done:
+	/usr/bin/python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q pytest numpy
+	touch $@
 
 rtl: $(BUILD)/rtl/cal_fsm_cosim.vvp
 
@@ -24,7 +32,7 @@ $(BUILD)/rtl/tb_cal_fsm_reset.vvp: rtl/tb_cal_fsm_reset.sv rtl/cal_fsm.sv
 	iverilog -g2012 -o $@ rtl/cal_fsm.sv rtl/tb_cal_fsm_reset.sv
 
 # the column at the typical corner, with its codes
-sim: rtl
+sim: rtl $(VENV)/.done
 	$(SIGNOFF) sim $(CONFIG) column --corner tt
 
 # calibration engine around its real-valued line model
@@ -37,19 +45,22 @@ reset: $(BUILD)/rtl/tb_cal_fsm_reset.vvp
 	grep -q '^unknown_outputs = ' $(BUILD)/rtl/tb_cal_fsm_reset.log
 
 # stimulus files are generated and committed; this checks they are current
-stimulus:
+stimulus: $(VENV)/.done
 	$(PYTHON) benches/stimulus.py > /dev/null
 	git diff --exit-code -- benches/*.stim benches/*_step.inc
 
-pytest:
+pytest: $(VENV)/.done
 	PYTHONPATH=python $(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl $(VENV)/.done
 	$(SIGNOFF) run $(CONFIG)
 
 test: rtl pytest signoff
 
 # bank switching points at the corners and the crossings, outside CI
+length-study: $(VENV)/.done
+	$(PYTHON) tools/length_study.py
+
 drift:
 	for corner in tt ss ff sf fs; do $(SIGNOFF) sim $(CONFIG) bank_dc --corner $$corner; done
 	$(SIGNOFF) sim $(CONFIG) bank_dc --corner ss --at temp=85 --at vdd=1.71,1.89

@@ -9,15 +9,12 @@ vsupply vsrc 0 {vdd}
 rsupply vsrc vdd 5
 iaggressor vdd 0 pulse(0 {aggressor_ma*1m} 3n 200p 200p {0.5/37meg-200p} {1/37meg})
 
-* clock: high is reset, low is evaluate
-vclock clksrc 0 pulse({vdd} 0 25n 200p 200p {25n-200p} 50n)
-rclock clksrc clk 100
-
-* pattern and inputs, 200 ps edges through 100 ohm
-astimulus [d_wen d_wdata d_wl0 d_wl1 d_wl2 d_wl3 d_wl4 d_wl5 d_wl6 d_wl7 d_wl8 d_wl9 d_wl10 d_wl11 d_wl12 d_wl13 d_wl14 d_wl15 d_rst_n d_en d_recal d_x0 d_x1 d_x2 d_x3 d_x4 d_x5 d_x6 d_x7 d_x8 d_x9 d_x10 d_x11 d_x12 d_x13 d_x14] stimulus
+* clock (high is reset, low is evaluate), pattern and inputs, 200 ps edges through 100 ohm
+astimulus [d_clk d_wen d_wdata d_wl0 d_wl1 d_wl2 d_wl3 d_wl4 d_wl5 d_wl6 d_wl7 d_wl8 d_wl9 d_wl10 d_wl11 d_wl12 d_wl13 d_wl14 d_wl15 d_rst_n d_en d_recal d_x0 d_x1 d_x2 d_x3 d_x4 d_x5 d_x6 d_x7 d_x8 d_x9 d_x10 d_x11 d_x12 d_x13 d_x14] stimulus
 .model stimulus d_source(input_file="$ROOT/benches/column.stim")
-apins [d_wen d_wdata d_wl0 d_wl1 d_wl2 d_wl3 d_wl4 d_wl5 d_wl6 d_wl7 d_wl8 d_wl9 d_wl10 d_wl11 d_wl12 d_wl13 d_wl14 d_wl15 d_rst_n d_en d_recal d_x0 d_x1 d_x2 d_x3 d_x4 d_x5 d_x6 d_x7 d_x8 d_x9 d_x10 d_x11 d_x12 d_x13 d_x14] [s_wen s_wdata s_wl0 s_wl1 s_wl2 s_wl3 s_wl4 s_wl5 s_wl6 s_wl7 s_wl8 s_wl9 s_wl10 s_wl11 s_wl12 s_wl13 s_wl14 s_wl15 s_rst_n s_en s_recal s_x0 s_x1 s_x2 s_x3 s_x4 s_x5 s_x6 s_x7 s_x8 s_x9 s_x10 s_x11 s_x12 s_x13 s_x14] pins
+apins [d_wen d_wdata d_wl0 d_wl1 d_wl2 d_wl3 d_wl4 d_wl5 d_wl6 d_wl7 d_wl8 d_wl9 d_wl10 d_wl11 d_wl12 d_wl13 d_wl14 d_wl15 d_rst_n d_en d_recal d_x0 d_x1 d_x2 d_x3 d_x4 d_x5 d_x6 d_x7 d_x8 d_x9 d_x10 d_x11 d_x12 d_x13 d_x14] [s_clk s_wen s_wdata s_wl0 s_wl1 s_wl2 s_wl3 s_wl4 s_wl5 s_wl6 s_wl7 s_wl8 s_wl9 s_wl10 s_wl11 s_wl12 s_wl13 s_wl14 s_wl15 s_rst_n s_en s_recal s_x0 s_x1 s_x2 s_x3 s_x4 s_x5 s_x6 s_x7 s_x8 s_x9 s_x10 s_x11 s_x12 s_x13 s_x14] pins
 .model pins dac_bridge(out_low=0 out_high={vdd} t_rise=200p t_fall=200p)
+rclk s_clk clk 100
 rwen s_wen wen 100
 rwdata s_wdata wdata 100
 rwl0 s_wl0 wl0 100
@@ -55,10 +52,10 @@ rx12 s_x12 x12 100
 rx13 s_x13 x13 100
 rx14 s_x14 x14 100
 
-* calibration engine, code_d bridged with in_low equal to in_high
-asense [clk rst_n en recal b3 b2 b1 b0] [l_clk l_rst_n l_en l_recal l_b3 l_b2 l_b1 l_b0] sense
+* calibration engine on the bench clock, code_d bridged with in_low equal to in_high
+asense [b3 b2 b1 b0] [l_b3 l_b2 l_b1 l_b0] sense
 .model sense adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
-afsm [l_clk l_rst_n l_en l_recal l_b3 l_b2 l_b1 l_b0]
+afsm [d_clk d_rst_n d_en d_recal l_b3 l_b2 l_b1 l_b0]
 + [l_cal_done l_gain_half l_offset_half l_g4 l_g3 l_g2 l_g1 l_g0 l_o6 l_o5 l_o4 l_o3 l_o2 l_o1 l_o0 l_half
 + l_f14 l_f13 l_f12 l_f11 l_f10 l_f9 l_f8 l_f7 l_f6 l_f5 l_f4 l_f3 l_f2 l_f1 l_f0 l_cal l_known] engine
 .model engine d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_fsm_cosim.vvp"] delay=10p)
@@ -118,14 +115,16 @@ cq0 q0 0 20f
 set num_threads=1
 save v(clk) v(vdd) v(en) v(cal_done) v(known) v(b3) v(b2) v(b1) v(b0) v(q3) v(q2) v(q1) v(q0)
 + v(o6) v(o5) v(o4) v(o3) v(o2) v(o1) v(o0) v(g4) v(g3) v(g2) v(g1) v(g0) v(line)
-tran 0.1n 3.47u
+* steps up to 0.5 ns between events: the engine's inputs change on the bench clock and at
+* comparator decisions, which the 100 ps precision of the engine absorbs
+tran 0.1n 3.47u 0 0.5n
 
 let half = vddc/2
 
 * an unknown engine output after reset voids the run
 let known_min = -1
 meas tran known_min min v(known) from=20n to=3.46u
-if known_min < half
+if known_min lt half
   echo "error: calibration engine output unknown after reset"
   quit 1
 end
@@ -135,7 +134,7 @@ let t_en = -1
 let t_done = -1
 meas tran t_en when v(en)=half rise=1
 meas tran t_done when v(cal_done)=half rise=1
-if t_done < t_en
+if t_done lt t_en
   echo "error: cal_done never rose"
   quit 1
 end
@@ -148,29 +147,29 @@ compose weights values 1 1 0 1 0 1 1 0 1 1 0 1 1 0 1
 let codes = vector(45)*0
 
 let slot = 0
-while slot < 45
+while slot lt 45
   let tq = 1260n + 50n*slot
   let code = 0
   let bit = 0
-  while bit < 4
-    let level = -1
-    if bit = 0
+  while bit lt 4
+    let level = -100
+    if bit eq 0
       meas tran level find v(q0) at=$&tq
     end
-    if bit = 1
+    if bit eq 1
       meas tran level find v(q1) at=$&tq
     end
-    if bit = 2
+    if bit eq 2
       meas tran level find v(q2) at=$&tq
     end
-    if bit = 3
+    if bit eq 3
       meas tran level find v(q3) at=$&tq
     end
-    if level < 0
+    if level lt -50
       echo "error: register sample missing"
       quit 1
     end
-    if level > half
+    if level gt half
       let code = code + 2^bit
     end
     let bit = bit + 1
@@ -181,13 +180,13 @@ end
 
 let codes_correct = 0
 let count = 0
-while count < 16
-  if count < 11
+while count lt 16
+  if count lt 11
     let slot = count
   else
     let slot = count + 16
   end
-  if codes[slot] = count
+  if codes[slot] eq count
     let codes_correct = codes_correct + 1
   end
   let count = count + 1
@@ -195,8 +194,8 @@ end
 
 let readback_errors = 0
 let row = 0
-while row < 15
-  if codes[row + 11] <> weights[row]
+while row lt 15
+  if codes[row + 11] ne weights[row]
     let readback_errors = readback_errors + 1
   end
   let row = row + 1
@@ -205,8 +204,8 @@ end
 * code valid: last crossing of any encoder bit after the evaluate edge, over the count slots
 let code_valid_ns = 0
 let count = 0
-while count < 16
-  if count < 11
+while count lt 16
+  if count lt 11
     let slot = count
   else
     let slot = count + 16
@@ -223,9 +222,9 @@ while count < 16
   meas tran t1 when v(b1)=half cross=LAST from=$&tfall to=$&tend
   meas tran t0 when v(b0)=half cross=LAST from=$&tfall to=$&tend
   let last = max(max(t3, t2), max(t1, t0))
-  if last > 0
+  if last gt 0
     let settle = (last - tfall)/1n
-    if settle > code_valid_ns
+    if settle gt code_valid_ns
       let code_valid_ns = settle
     end
   end
@@ -235,20 +234,20 @@ end
 * mid-scale: 7 products plus a unit stepped from 0 to 1 LSB in twelfths
 let flip = -1
 let step = 0
-while step < 13
-  if flip < 0
-    if codes[32 + step] >= 8
+while step lt 13
+  if flip lt 0
+    if codes[32 + step] ge 8
       let flip = step
     end
   end
   let step = step + 1
 end
-if flip < 0
+if flip lt 0
   let midscale_signed_lsb = 0.5
 else
   let midscale_signed_lsb = (flip - 0.5)/12 - 0.5
 end
-if flip = 0
+if flip eq 0
   let midscale_signed_lsb = -0.5
 end
 let midscale_error_lsb = abs(midscale_signed_lsb)
@@ -271,8 +270,8 @@ meas tran gv3 find v(g3) at=3.46u
 meas tran gv2 find v(g2) at=3.46u
 meas tran gv1 find v(g1) at=3.46u
 meas tran gv0 find v(g0) at=3.46u
-let offset_code = 64*(ov6 > half) + 32*(ov5 > half) + 16*(ov4 > half) + 8*(ov3 > half) + 4*(ov2 > half) + 2*(ov1 > half) + (ov0 > half)
-let gain_code = 16*(gv4 > half) + 8*(gv3 > half) + 4*(gv2 > half) + 2*(gv1 > half) + (gv0 > half)
+let offset_code = 64*(ov6 gt half) + 32*(ov5 gt half) + 16*(ov4 gt half) + 8*(ov3 gt half) + 4*(ov2 gt half) + 2*(ov1 gt half) + (ov0 gt half)
+let gain_code = 16*(gv4 gt half) + 8*(gv3 gt half) + 4*(gv2 gt half) + 2*(gv1 gt half) + (gv0 gt half)
 
 echo "codes: $&codes"
 echo "codes_correct = $&codes_correct"

@@ -1,7 +1,8 @@
-.subckt gain_dac g4 g3 g2 g1 g0 ghalf drive line vdd vss
+.subckt gain_dac g4 g3 g2 g1 g0 ghalf drive rst line vdd vss
 * group j is 3.9 cu x 2^j split in equal halves; an on group takes one half to vdd and
 * holds the other at ground, which adds capacitance to the line without moving mid-scale
-* off groups float both plates in evaluate, so only their plate parasitic stays on the line
+* off groups float both plates in evaluate, so only their plate parasitic stays on the line;
+* the plates are released on rst, which falls before any plate is driven, so they follow the whole rise
 xh0 line h0 sky130_fd_pr__cap_mim_m3_1 w=15.42 l=15.42
 xl0 line l0 sky130_fd_pr__cap_mim_m3_1 w=15.42 l=15.42
 xh1 line h1 sky130_fd_pr__cap_mim_m3_1 w=21.869 l=21.869
@@ -17,18 +18,18 @@ xhh line hh sky130_fd_pr__cap_mim_m3_1 w=10.86 l=10.86
 xlh line lh sky130_fd_pr__cap_mim_m3_1 w=10.86 l=10.86
 
 * plate drivers, 24 um of pfet per pF on the high half, 10 um of nfet per pF on the low half
-xdh0 drive g0 h0 vdd vss gain_dac_high s=11.6
-xdl0 drive g0 l0 vdd vss gain_dac_low s=4.8
-xdh1 drive g1 h1 vdd vss gain_dac_high s=23.3
-xdl1 drive g1 l1 vdd vss gain_dac_low s=9.7
-xdh2 drive g2 h2 vdd vss gain_dac_high s=46.5
-xdl2 drive g2 l2 vdd vss gain_dac_low s=19.4
-xdh3 drive g3 h3 vdd vss gain_dac_high s=93
-xdl3 drive g3 l3 vdd vss gain_dac_low s=38.8
-xdh4 drive g4 h4 vdd vss gain_dac_high s=186
-xdl4 drive g4 l4 vdd vss gain_dac_low s=77.6
-xdhh drive ghalf hh vdd vss gain_dac_high s=5.8
-xdlh drive ghalf lh vdd vss gain_dac_low s=2.4
+xdh0 drive g0 h0 rst vdd vss gain_dac_high s=11.6
+xdl0 drive g0 l0 rst vdd vss gain_dac_low s=4.8
+xdh1 drive g1 h1 rst vdd vss gain_dac_high s=23.3
+xdl1 drive g1 l1 rst vdd vss gain_dac_low s=9.7
+xdh2 drive g2 h2 rst vdd vss gain_dac_high s=46.5
+xdl2 drive g2 l2 rst vdd vss gain_dac_low s=19.4
+xdh3 drive g3 h3 rst vdd vss gain_dac_high s=93
+xdl3 drive g3 l3 rst vdd vss gain_dac_low s=38.8
+xdh4 drive g4 h4 rst vdd vss gain_dac_high s=186
+xdl4 drive g4 l4 rst vdd vss gain_dac_low s=77.6
+xdhh drive ghalf hh rst vdd vss gain_dac_high s=5.8
+xdlh drive ghalf lh rst vdd vss gain_dac_low s=2.4
 
 * bottom plate parasitics, met3 over field at the kit's typical 12.6 aF/um2 and 0.108 fF/um
 cph0 h0 vss 10.2f
@@ -45,7 +46,7 @@ cphh hh vss 6.7f
 cplh lh vss 6.7f
 .ends
 
-.subckt gain_dac_high drive on plate vdd vss s=10
+.subckt gain_dac_high drive on plate rst vdd vss s=10
 * pull-up: nand then two inverters onto the pfet gate
 xa1 na drive vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xa2 na on vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -57,27 +58,21 @@ xc1 pg nb vdd vdd sky130_fd_pr__pfet_01v8 w={max(0.84,s/4)} l=0.15 ad={max(0.84,
 xc2 pg nb vss vss sky130_fd_pr__nfet_01v8 w={max(0.42,s/8)} l=0.15 ad={max(0.42,s/8)*0.29} as={max(0.42,s/8)*0.29} pd={2*max(0.42,s/8)+0.58} ps={2*max(0.42,s/8)+0.58}
 xd1 plate pg vdd vdd sky130_fd_pr__pfet_01v8 w={s} l=0.15 ad={s*0.29} as={s*0.29} pd={2*s+0.58} ps={2*s+0.58}
 
-* pull-down in reset only: three inverters from drive; the plate has the whole high phase to clear
-xe1 r1 drive vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xe2 r1 drive vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xf1 r2 r1 vdd vdd sky130_fd_pr__pfet_01v8 w={max(0.84,s/16)} l=0.15 ad={max(0.84,s/16)*0.29} as={max(0.84,s/16)*0.29} pd={2*max(0.84,s/16)+0.58} ps={2*max(0.84,s/16)+0.58}
-xf2 r2 r1 vss vss sky130_fd_pr__nfet_01v8 w={max(0.42,s/32)} l=0.15 ad={max(0.42,s/32)*0.29} as={max(0.42,s/32)*0.29} pd={2*max(0.42,s/32)+0.58} ps={2*max(0.42,s/32)+0.58}
-xg1 ng r2 vdd vdd sky130_fd_pr__pfet_01v8 w={max(0.84,s/8)} l=0.15 ad={max(0.84,s/8)*0.29} as={max(0.84,s/8)*0.29} pd={2*max(0.84,s/8)+0.58} ps={2*max(0.84,s/8)+0.58}
-xg2 ng r2 vss vss sky130_fd_pr__nfet_01v8 w={max(0.42,s/16)} l=0.15 ad={max(0.42,s/16)*0.29} as={max(0.42,s/16)*0.29} pd={2*max(0.42,s/16)+0.58} ps={2*max(0.42,s/16)+0.58}
+* pull-down while rst is high, through two inverters
+xe1 r1 rst vdd vdd sky130_fd_pr__pfet_01v8 w={max(0.84,s/32)} l=0.15 ad={max(0.84,s/32)*0.29} as={max(0.84,s/32)*0.29} pd={2*max(0.84,s/32)+0.58} ps={2*max(0.84,s/32)+0.58}
+xe2 r1 rst vss vss sky130_fd_pr__nfet_01v8 w={max(0.42,s/64)} l=0.15 ad={max(0.42,s/64)*0.29} as={max(0.42,s/64)*0.29} pd={2*max(0.42,s/64)+0.58} ps={2*max(0.42,s/64)+0.58}
+xg1 ng r1 vdd vdd sky130_fd_pr__pfet_01v8 w={max(0.84,s/8)} l=0.15 ad={max(0.84,s/8)*0.29} as={max(0.84,s/8)*0.29} pd={2*max(0.84,s/8)+0.58} ps={2*max(0.84,s/8)+0.58}
+xg2 ng r1 vss vss sky130_fd_pr__nfet_01v8 w={max(0.42,s/16)} l=0.15 ad={max(0.42,s/16)*0.29} as={max(0.42,s/16)*0.29} pd={2*max(0.42,s/16)+0.58} ps={2*max(0.42,s/16)+0.58}
 xd2 plate ng vss vss sky130_fd_pr__nfet_01v8 w={max(0.42,s/4)} l=0.15 ad={max(0.42,s/4)*0.29} as={max(0.42,s/4)*0.29} pd={2*max(0.42,s/4)+0.58} ps={2*max(0.42,s/4)+0.58}
 .ends
 
-.subckt gain_dac_low drive on plate vdd vss s=4
-* held low in reset and while on; floats in evaluate while off
-xi1 off on vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xi2 off on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xa1 na drive vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xa2 na off vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xa3 na drive ma vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xa4 ma off vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xb1 nb na vdd vdd sky130_fd_pr__pfet_01v8 w={max(0.84,s/8)} l=0.15 ad={max(0.84,s/8)*0.29} as={max(0.84,s/8)*0.29} pd={2*max(0.84,s/8)+0.58} ps={2*max(0.84,s/8)+0.58}
-xb2 nb na vss vss sky130_fd_pr__nfet_01v8 w={max(0.42,s/16)} l=0.15 ad={max(0.42,s/16)*0.29} as={max(0.42,s/16)*0.29} pd={2*max(0.42,s/16)+0.58} ps={2*max(0.42,s/16)+0.58}
-xc1 ng nb vdd vdd sky130_fd_pr__pfet_01v8 w={max(0.84,s/2)} l=0.15 ad={max(0.84,s/2)*0.29} as={max(0.84,s/2)*0.29} pd={2*max(0.84,s/2)+0.58} ps={2*max(0.84,s/2)+0.58}
-xc2 ng nb vss vss sky130_fd_pr__nfet_01v8 w={max(0.42,s/4)} l=0.15 ad={max(0.42,s/4)*0.29} as={max(0.42,s/4)*0.29} pd={2*max(0.42,s/4)+0.58} ps={2*max(0.42,s/4)+0.58}
+.subckt gain_dac_low drive on plate rst vdd vss s=4
+* held low while rst is high or the group is on; floats in evaluate while off
+xa1 na rst ma vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xa2 ma on vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
+xa3 na rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xa4 na on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xc1 ng na vdd vdd sky130_fd_pr__pfet_01v8 w={max(0.84,s/2)} l=0.15 ad={max(0.84,s/2)*0.29} as={max(0.84,s/2)*0.29} pd={2*max(0.84,s/2)+0.58} ps={2*max(0.84,s/2)+0.58}
+xc2 ng na vss vss sky130_fd_pr__nfet_01v8 w={max(0.42,s/4)} l=0.15 ad={max(0.42,s/4)*0.29} as={max(0.42,s/4)*0.29} pd={2*max(0.42,s/4)+0.58} ps={2*max(0.42,s/4)+0.58}
 xd2 plate ng vss vss sky130_fd_pr__nfet_01v8 w={s} l=0.15 ad={s*0.29} as={s*0.29} pd={2*s+0.58} ps={2*s+0.58}
 .ends

@@ -1,4 +1,4 @@
-`timescale 1ns/1ps
+`timescale 1ns/100ps
 
 module cal_fsm (
     input  logic        clk,
@@ -16,11 +16,18 @@ module cal_fsm (
     output logic        cal_done
 );
 
-    localparam logic [6:0]  OFFSET_MID    = 7'd87;
+    localparam logic [6:0]  OFFSET_MID    = 7'd97;
     localparam logic [4:0]  GAIN_MID      = 5'd8;
+    // The first offset pass runs at gain code 0, where the line has the least
+    // capacitance, so the offset word reaches both drift extremes there.
+    localparam logic [4:0]  GAIN_FIRST    = 5'd0;
     localparam logic [6:0]  OFFSET_MSB    = 7'b100_0000;
     localparam logic [4:0]  GAIN_MSB      = 5'b1_0000;
     localparam logic [14:0] ROWS_MID      = 15'h007f;
+    // line capacitance in tenths of Cu: 45.1 at gain code 0, 3.9 a code
+    localparam logic [10:0] LINE_BASE     = 11'd451;
+    localparam logic [10:0] LINE_STEP     = 11'd39;
+    localparam logic [17:0] LINE_FIRST    = 18'd451;
     localparam logic [14:0] ROWS_TOP      = 15'h1fff;
     localparam logic [14:0] ROWS_BOTTOM   = 15'h0001;
 
@@ -51,22 +58,23 @@ module cal_fsm (
     logic [6:0] scaled_offset;
 
     // pass-1 offset rescaled to another gain code
+    // The truncating search leaves the pass-1 word half a code low on average, so the
+    // word is rescaled from its centre (word + 0.5), in half codes.
     function automatic logic [6:0] rescale(input logic [6:0] word, input logic [4:0] code);
         logic [10:0] span;
-        logic [6:0]  distance;
-        logic [17:0] product;
-        logic [7:0]  shift;
+        logic [7:0]  distance;
+        logic [18:0] product;
+        logic [8:0]  shift;
         begin
-            // line capacitance in tenths of Cu
-            span     = 11'd438 + 11'd39 * code;
-            distance = (word >= OFFSET_MID) ? word - OFFSET_MID : OFFSET_MID - word;
+            span     = LINE_BASE + LINE_STEP * code;
+            distance = (word >= OFFSET_MID) ? {word - OFFSET_MID, 1'b1} : {OFFSET_MID - word, 1'b0} - 8'd1;
             product  = distance * span;
             // rounds to nearest, ties away from the mid code
-            shift    = 8'((product + 18'd375) / 18'd750);
+            shift    = 9'((product + LINE_FIRST) / (2 * LINE_FIRST));
             if (word >= OFFSET_MID)
-                rescale = (shift > 8'd40) ? 7'd127 : OFFSET_MID + shift[6:0];
+                rescale = (shift > 9'd127 - OFFSET_MID) ? 7'd127 : OFFSET_MID + shift[6:0];
             else
-                rescale = (shift > 8'd87) ? 7'd0 : OFFSET_MID - shift[6:0];
+                rescale = (shift > 9'(OFFSET_MID)) ? 7'd0 : OFFSET_MID - shift[6:0];
         end
     endfunction
 
@@ -139,7 +147,7 @@ module cal_fsm (
                         force_rows  <= ROWS_MID;
                         half        <= 1'b1;
                         offset      <= OFFSET_MSB;
-                        gain        <= GAIN_MID;
+                        gain        <= GAIN_FIRST;
                         offset_half <= 1'b0;
                         gain_half   <= 1'b0;
                         cal_done    <= 1'b0;

@@ -1,4 +1,4 @@
-`timescale 1ns/1ps
+`timescale 1ns/100ps
 
 // d_cosim takes the vectors most significant bit first in the node list:
 // din  = {clk, rst_n, en, recal, code_d[3:0]}

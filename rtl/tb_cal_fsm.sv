@@ -4,8 +4,8 @@ module tb_cal_fsm;
 
     localparam real VDD         = 1.8;
     localparam real STEP        = 3.9;
-    localparam real C_BASE      = 43.8;
-    localparam real B_HI        = C_BASE / 2.0 - 7.5 - 0.15 * 87.0;
+    localparam real C_BASE      = 45.1;
+    localparam real B_HI        = C_BASE / 2.0 - 7.5 - 0.15 * 97.0;
     localparam real HALF_PERIOD = 25.0;
     localparam real CODE_VALID  = 20.0;
     localparam real CODE_CLEAR  = 2.0;
@@ -110,9 +110,9 @@ module tb_cal_fsm;
     function automatic int rescale_reference(int first, int code);
         int product;
         int shift;
-        product = (first - 87) * (438 + 39 * code);
-        shift = (((product < 0) ? -product : product) + 375) / 750;
-        rescale_reference = (product < 0) ? 87 - shift : 87 + shift;
+        product = (2 * (first - 97) + 1) * (451 + 39 * code);
+        shift = (((product < 0) ? -product : product) + 451) / 902;
+        rescale_reference = (product < 0) ? 97 - shift : 97 + shift;
         if (rescale_reference < 0)
             rescale_reference = 0;
         if (rescale_reference > 127)
@@ -191,7 +191,7 @@ module tb_cal_fsm;
                 if (cal !== 1'b1 || half !== 1'b1 || offset_half !== 1'b0
                     || gain_half !== 1'b0 || force_rows !== rows_expected(edge_count))
                     protocol_ok = 0;
-                if (edge_count <= 7 && gain !== 5'd8)
+                if (edge_count <= 7 && gain !== 5'd0)
                     protocol_ok = 0;
             end else begin
                 protocol_ok = 0;
@@ -224,14 +224,16 @@ module tb_cal_fsm;
         real gain_ideal;
         real offset_ideal;
         gain_ideal = (75.0 / s - C_BASE - STEP / 2.0) / STEP;
-        offset_ideal = 87.0 + (d / s - 0.075) / 0.15;
+        offset_ideal = 97.0 + (d / s - 0.075) / 0.15;
         return gain_ideal >= 0.0 && gain_ideal <= 31.0 && offset_ideal >= 0.0 && offset_ideal <= 127.0;
     endfunction
 
-    // Listed misses: a positive offset with a compressed span needs an offset word above 127.
-    // No corner of the drift table pairs the two, so these points stay in as known misses.
+    // Listed misses: drift pairs that no corner of the drift table shows. A positive offset
+    // with a span of 1.0 or less needs an offset word above 127, and the largest negative
+    // offset with a widened span saturates the gain-pass offset at 0.
     function automatic bit listed_miss(real d, real s);
-        return (d == 3.0 && s <= 0.48) || (d == 4.5 && s <= 0.56) || (d == 5.0 && s <= 0.70);
+        return (d == 3.0 && s <= 0.56) || (d == 4.5 && s <= 0.85) || (d == 5.0 && s <= 1.0)
+               || (d == -6.3 && s == 1.15);
     endfunction
 
     task automatic check(input bit ok, input string what, inout int point_failures);
@@ -314,7 +316,7 @@ module tb_cal_fsm;
         @(negedge clk) rst_n = 1'b1;
         @(posedge clk);
         #1;
-        check(offset === 7'd87 && gain === 5'd8 && cal === 1'b0 && cal_done === 1'b0
+        check(offset === 7'd97 && gain === 5'd8 && cal === 1'b0 && cal_done === 1'b0
               && offset_half === 1'b0 && gain_half === 1'b0 && half === 1'b0
               && force_rows === 15'd0, "idle words", point_failures);
 

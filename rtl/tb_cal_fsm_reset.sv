@@ -50,7 +50,7 @@ module tb_cal_fsm_reset;
         if ($isunknown(gain_half))   unknown[6] = 1;
         if ($isunknown(cal_done))    unknown[7] = 1;
         if ({cal, force_rows, half, offset, gain, offset_half, gain_half, cal_done}
-            !== {1'b0, 15'd0, 1'b0, 7'd87, 5'd8, 1'b0, 1'b0, 1'b0})
+            !== {1'b0, 15'd0, 1'b0, 7'd97, 5'd8, 1'b0, 1'b0, 1'b0})
             wrong_values++;
     endtask
 

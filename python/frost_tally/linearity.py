@@ -1,45 +1,97 @@
-"""Linearity figures of the linearity bench, from the files its deck writes into its run folder."""
+"""Linearity figures of the linearity bench, from the files its deck writes into its run folder.
+
+The static transitions are the mean of a rising and a falling ramp of the line, which cancels
+the comparators' first-order lag. The deck writes the two ramp windows into ramp.txt.
+"""
 
 import os
 import sys
 from pathlib import Path
 
-from frost_tally.transitions import (COMPARATORS, TransitionError, linearity, read_levels,
-                                     transitions_from_file)
+import numpy as np
+
+from frost_tally.transitions import (COMPARATORS, TransitionError, find_transitions, linearity,
+                                     read_levels, read_wrdata)
 
 MIDSCALE = 8
+RAMPS = ("ramp_up", "ramp_down")
 
 
-def read_clocked(path):
+def _numbers(path, expected):
     try:
         text = Path(path).read_text()
     except OSError as error:
         raise TransitionError(f"{path}: {error.strerror or error}") from None
-    words = [line.strip() for line in text.splitlines() if line.strip() and not line.lstrip().startswith("#")]
-    if len(words) != 1:
-        raise TransitionError(f"{path}: expected one clocked threshold, found {len(words)} lines")
-    try:
-        value = float(words[0])
-    except ValueError:
-        raise TransitionError(f"{path}: not a number: {words[0]!r}") from None
-    if value != value or value in (float("inf"), float("-inf")):
-        raise TransitionError(f"{path}: not a finite number")
-    return value
+    rows = [line.split() for line in text.splitlines() if line.strip() and not line.lstrip().startswith("#")]
+    if len(rows) != expected:
+        raise TransitionError(f"{path}: expected {expected} rows, found {len(rows)}")
+    result = []
+    for row in rows:
+        try:
+            values = [float(word) for word in row[1:]]
+        except ValueError:
+            raise TransitionError(f"{path}: not a number in {' '.join(row)!r}") from None
+        if not values or not all(np.isfinite(values)):
+            raise TransitionError(f"{path}: row {' '.join(row)!r} has no finite value")
+        result.append((row[0], values))
+    return result
+
+
+def read_clocked(path):
+    (_, values), = _numbers(path, 1)
+    if len(values) != 1:
+        raise TransitionError(f"{path}: expected one clocked threshold")
+    return values[0]
+
+
+def read_windows(path):
+    windows = dict(_numbers(path, 2))
+    if set(windows) != set(RAMPS) or any(len(window) != 2 or window[0] >= window[1] for window in windows.values()):
+        raise TransitionError(f"{path}: needs rows ramp_up and ramp_down, each with a start and a later end")
+    return windows
+
+
+def read_endpoints(path):
+    ends = dict(_numbers(path, 2))
+    if set(ends) != {"0", "15"} or any(len(value) != 1 for value in ends.values()):
+        raise TransitionError(f"{path}: needs the levels of counts 0 and 15")
+    lsb = (ends["15"][0] - ends["0"][0]) / 15
+    if lsb <= 0:
+        raise TransitionError(f"{path}: the level of count 15 is not above that of count 0")
+    return lsb
+
+
+def static_transitions(sweep_path, windows, vdd):
+    sweep = read_wrdata(sweep_path)
+    time = sweep.column("time")
+    line = sweep.column("v(line)")
+    outputs = [sweep.column(f"v(tb{index})") for index in range(1, COMPARATORS + 1)]
+    found = []
+    for name in RAMPS:
+        start, end = windows[name]
+        inside = (time >= start) & (time <= end)
+        if np.count_nonzero(inside) < 32:
+            raise TransitionError(f"{sweep_path}: fewer than 32 points in the {name} window")
+        found.append(find_transitions(line[inside], [output[inside] for output in outputs], vdd, edge="fall"))
+    volts = tuple((up + down) / 2 for up, down in zip(found[0].volts, found[1].volts))
+    lag = max(abs(up - down) / 2 for up, down in zip(found[0].volts, found[1].volts))
+    return volts, lag
 
 
 def figures(folder, vdd):
     folder = Path(folder)
-    outputs = [f"v(tb{index})" for index in range(1, COMPARATORS + 1)]
-    found = transitions_from_file(folder / "sweep.txt", "v(line)", outputs, vdd, edge="fall")
-    calibrated = linearity(found, read_levels(folder / "levels_calibrated.txt"))
-    nominal = linearity(found, read_levels(folder / "levels_nominal.txt"))
+    volts, lag = static_transitions(folder / "sweep.txt", read_windows(folder / "ramp.txt"), vdd)
+    calibrated = linearity(volts, read_levels(folder / "levels_calibrated.txt"))
+    nominal_lsb = read_endpoints(folder / "levels_nominal.txt")
+    steps = np.diff(volts)
     clocked = read_clocked(folder / "clocked.txt")
     return {
         "dnl_max_lsb": calibrated.dnl_max_lsb,
         "inl_max_lsb": calibrated.inl_max_lsb,
-        "dnl_uncal_max_lsb": nominal.dnl_max_lsb,
-        "static_minus_clocked_lsb": (found.volts[MIDSCALE - 1] - clocked) / calibrated.lsb_v,
-        "monotonic": 1 if found.monotonic else 0,
+        "dnl_uncal_max_lsb": float(np.max(np.abs(steps / nominal_lsb - 1))),
+        "static_minus_clocked_lsb": (volts[MIDSCALE - 1] - clocked) / calibrated.lsb_v,
+        "ramp_lag_lsb": lag / calibrated.lsb_v,
+        "monotonic": int(bool(np.all(steps > 0))),
     }
 
 
