@@ -12,7 +12,7 @@ iaggressor vdd 0 pulse(0 {aggressor_ma*1m} 3n 200p 200p {0.5/37meg-200p} {1/37me
 * clock (high is reset, low is evaluate), pattern and inputs, 200 ps edges through 100 ohm
 astimulus [d_clk d_wen d_wdata d_wl0 d_wl1 d_wl2 d_wl3 d_wl4 d_wl5 d_wl6 d_wl7 d_wl8 d_wl9 d_wl10 d_wl11 d_wl12 d_wl13 d_wl14 d_wl15 d_rst_n d_en d_recal d_x0 d_x1 d_x2 d_x3 d_x4 d_x5 d_x6 d_x7 d_x8 d_x9 d_x10 d_x11 d_x12 d_x13 d_x14] stimulus
 .model stimulus d_source(input_file="$ROOT/benches/column.stim")
-apins [d_wen d_wdata d_wl0 d_wl1 d_wl2 d_wl3 d_wl4 d_wl5 d_wl6 d_wl7 d_wl8 d_wl9 d_wl10 d_wl11 d_wl12 d_wl13 d_wl14 d_wl15 d_rst_n d_en d_recal d_x0 d_x1 d_x2 d_x3 d_x4 d_x5 d_x6 d_x7 d_x8 d_x9 d_x10 d_x11 d_x12 d_x13 d_x14] [s_clk s_wen s_wdata s_wl0 s_wl1 s_wl2 s_wl3 s_wl4 s_wl5 s_wl6 s_wl7 s_wl8 s_wl9 s_wl10 s_wl11 s_wl12 s_wl13 s_wl14 s_wl15 s_rst_n s_en s_recal s_x0 s_x1 s_x2 s_x3 s_x4 s_x5 s_x6 s_x7 s_x8 s_x9 s_x10 s_x11 s_x12 s_x13 s_x14] pins
+apins [d_clk d_wen d_wdata d_wl0 d_wl1 d_wl2 d_wl3 d_wl4 d_wl5 d_wl6 d_wl7 d_wl8 d_wl9 d_wl10 d_wl11 d_wl12 d_wl13 d_wl14 d_wl15 d_rst_n d_en d_recal d_x0 d_x1 d_x2 d_x3 d_x4 d_x5 d_x6 d_x7 d_x8 d_x9 d_x10 d_x11 d_x12 d_x13 d_x14] [s_clk s_wen s_wdata s_wl0 s_wl1 s_wl2 s_wl3 s_wl4 s_wl5 s_wl6 s_wl7 s_wl8 s_wl9 s_wl10 s_wl11 s_wl12 s_wl13 s_wl14 s_wl15 s_rst_n s_en s_recal s_x0 s_x1 s_x2 s_x3 s_x4 s_x5 s_x6 s_x7 s_x8 s_x9 s_x10 s_x11 s_x12 s_x13 s_x14] pins
 .model pins dac_bridge(out_low=0 out_high={vdd} t_rise=200p t_fall=200p)
 rclk s_clk clk 100
 rwen s_wen wen 100

@@ -1,7 +1,8 @@
 .subckt bias_array drive line vdd vss
-* 0.5 cu to vdd in evaluate; with the offset word at 97, the gain word at 8 and the
-* parasitic line load of the first cut this puts 7.5 products at vdd/2
+* 0.5 cu to vdd in evaluate and 3.5 cu held at ground: with the line's measured parasitics
+* (line bench at tt) this puts the neutral offset word near 97 and the line at 45 cu for gain code 0
 xchi line hi sky130_fd_pr__cap_mim_m3_1 w=7.734 l=7.734
+xclo line vss sky130_fd_pr__cap_mim_m3_1 w=20.71 l=20.71
 
 * plate driver, two inverters from drive
 xa1 nd drive vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26

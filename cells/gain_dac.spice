@@ -1,21 +1,24 @@
 .subckt gain_dac g4 g3 g2 g1 g0 ghalf drive rst line vdd vss
-* group j is 3.9 cu x 2^j split in equal halves; an on group takes one half to vdd and
-* holds the other at ground, which adds capacitance to the line without moving mid-scale
+* group j is 3.9 cu x 2^j split in two; an on group takes one part to vdd and holds the other
+* at ground, which adds capacitance to the line without moving mid-scale. The grounded part is
+* 5.7% larger: an off group's floating plates keep a few percent of their capacitance on the
+* line, and the line bench at tt showed mid-scale falling by 11 offset codes from gain code 0
+* to 31 with equal parts
 * off groups float both plates in evaluate, so only their plate parasitic stays on the line;
 * the plates are released on rst, which falls before any plate is driven, so they follow the whole rise
 xh0 line h0 sky130_fd_pr__cap_mim_m3_1 w=15.42 l=15.42
-xl0 line l0 sky130_fd_pr__cap_mim_m3_1 w=15.42 l=15.42
+xl0 line l0 sky130_fd_pr__cap_mim_m3_1 w=15.856 l=15.856
 xh1 line h1 sky130_fd_pr__cap_mim_m3_1 w=21.869 l=21.869
-xl1 line l1 sky130_fd_pr__cap_mim_m3_1 w=21.869 l=21.869
+xl1 line l1 sky130_fd_pr__cap_mim_m3_1 w=22.486 l=22.486
 xh2 line h2 sky130_fd_pr__cap_mim_m3_1 w=30.99 l=30.99
-xl2 line l2 sky130_fd_pr__cap_mim_m3_1 w=30.99 l=30.99
+xl2 line l2 sky130_fd_pr__cap_mim_m3_1 w=31.862 l=31.862
 xh3 line h3 sky130_fd_pr__cap_mim_m3_1 w=43.889 l=43.889
-xl3 line l3 sky130_fd_pr__cap_mim_m3_1 w=43.889 l=43.889
+xl3 line l3 sky130_fd_pr__cap_mim_m3_1 w=45.122 l=45.122
 xh4 line h4 sky130_fd_pr__cap_mim_m3_1 w=62.131 l=62.131
-xl4 line l4 sky130_fd_pr__cap_mim_m3_1 w=62.131 l=62.131
+xl4 line l4 sky130_fd_pr__cap_mim_m3_1 w=63.875 l=63.875
 * half-step group, on once calibration is done, centres the truncating gain search
 xhh line hh sky130_fd_pr__cap_mim_m3_1 w=10.86 l=10.86
-xlh line lh sky130_fd_pr__cap_mim_m3_1 w=10.86 l=10.86
+xlh line lh sky130_fd_pr__cap_mim_m3_1 w=11.168 l=11.168
 
 * plate drivers, 24 um of pfet per pF on the high half, 10 um of nfet per pF on the low half
 xdh0 drive g0 h0 rst vdd vss gain_dac_high s=11.6
@@ -72,7 +75,12 @@ xa1 na rst ma vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 
 xa2 ma on vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 xa3 na rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xa4 na on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xc1 ng na vdd vdd sky130_fd_pr__pfet_01v8 w={max(0.84,s/2)} l=0.15 ad={max(0.84,s/2)*0.29} as={max(0.84,s/2)*0.29} pd={2*max(0.84,s/2)+0.58} ps={2*max(0.84,s/2)+0.58}
-xc2 ng na vss vss sky130_fd_pr__nfet_01v8 w={max(0.42,s/4)} l=0.15 ad={max(0.42,s/4)*0.29} as={max(0.42,s/4)*0.29} pd={2*max(0.42,s/4)+0.58} ps={2*max(0.42,s/4)+0.58}
+* taper to the pull-down gate, which must turn off within the gap after rst falls
+xb1 nb na vdd vdd sky130_fd_pr__pfet_01v8 w={max(0.84,s/32)} l=0.15 ad={max(0.84,s/32)*0.29} as={max(0.84,s/32)*0.29} pd={2*max(0.84,s/32)+0.58} ps={2*max(0.84,s/32)+0.58}
+xb2 nb na vss vss sky130_fd_pr__nfet_01v8 w={max(0.42,s/64)} l=0.15 ad={max(0.42,s/64)*0.29} as={max(0.42,s/64)*0.29} pd={2*max(0.42,s/64)+0.58} ps={2*max(0.42,s/64)+0.58}
+xc1 nc nb vdd vdd sky130_fd_pr__pfet_01v8 w={max(0.84,s/8)} l=0.15 ad={max(0.84,s/8)*0.29} as={max(0.84,s/8)*0.29} pd={2*max(0.84,s/8)+0.58} ps={2*max(0.84,s/8)+0.58}
+xc2 nc nb vss vss sky130_fd_pr__nfet_01v8 w={max(0.42,s/16)} l=0.15 ad={max(0.42,s/16)*0.29} as={max(0.42,s/16)*0.29} pd={2*max(0.42,s/16)+0.58} ps={2*max(0.42,s/16)+0.58}
+xe1 ng nc vdd vdd sky130_fd_pr__pfet_01v8 w={max(0.84,s/2)} l=0.15 ad={max(0.84,s/2)*0.29} as={max(0.84,s/2)*0.29} pd={2*max(0.84,s/2)+0.58} ps={2*max(0.84,s/2)+0.58}
+xe2 ng nc vss vss sky130_fd_pr__nfet_01v8 w={max(0.42,s/4)} l=0.15 ad={max(0.42,s/4)*0.29} as={max(0.42,s/4)*0.29} pd={2*max(0.42,s/4)+0.58} ps={2*max(0.42,s/4)+0.58}
 xd2 plate ng vss vss sky130_fd_pr__nfet_01v8 w={s} l=0.15 ad={s*0.29} as={s*0.29} pd={2*s+0.58} ps={2*s+0.58}
 .ends

@@ -15,7 +15,7 @@ vdd=$4
 root=$(cd "$(dirname "$0")/.." && pwd)
 bench=$root/benches/blocks/$name.sp
 cell=$root/cells/$name.spice
-run=$root/build/helper_blocks
+run=$root/build/blocks
 : "${PDK_ROOT:?PDK_ROOT is not set}"
 lib=$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
 
@@ -47,20 +47,20 @@ echo "# $name $corner ${temp}C ${vdd}V"
 [ -n "$results" ] && echo "$results"
 
 if [ "$status" -ne 0 ]; then
-    echo "FAIL: ngspice exit status $status, see $log" >&2
+    echo "FAIL: ngspice exit status $status, see $log"
+    exit 1
+fi
+if [ -z "$results" ]; then
+    echo "FAIL: no results printed, see $log"
+    exit 1
+fi
+if echo "$results" | awk '$1 ~ /^(errors|violations)$/ && $3 + 0 != 0 { bad = 1 } END { exit !bad }'; then
+    echo "FAIL: nonzero errors or violations"
     exit 1
 fi
 if grep -iqE 'error[: ]|failed|fatal|unknown|not found|aborted|too small|singular' "$log"; then
     grep -iE 'error[: ]|failed|fatal|unknown|not found|aborted|too small|singular' "$log" | head -5 >&2
-    echo "FAIL: simulator reported a problem, see $log" >&2
-    exit 1
-fi
-if [ -z "$results" ]; then
-    echo "FAIL: no results printed, see $log" >&2
-    exit 1
-fi
-if echo "$results" | awk '$1 ~ /^(errors|violations)$/ && $3 + 0 != 0 { bad = 1 } END { exit !bad }'; then
-    echo "FAIL: nonzero errors or violations" >&2
+    echo "FAIL: simulator reported a problem, see $log"
     exit 1
 fi
 echo "PASS"
