@@ -124,8 +124,8 @@ cb2 b2 0 10f
 cb1 b1 0 10f
 cb0 b0 0 10f
 
-* mid-scale step capacitor
-xstep line stepplate sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+* mid-scale step capacitor, two units, its plate at vdd/2 in evaluate outside the step cycles
+xstep line stepplate sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62
 rstep stepsrc stepplate 100
 
 .csparam vddc={vdd}
