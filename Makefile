@@ -33,7 +33,8 @@ $(BUILD)/rtl/tb_cal_fsm_reset.vvp: rtl/tb_cal_fsm_reset.sv rtl/cal_fsm.sv
 
 # the column at the typical corner, with its codes
 sim: rtl $(VENV)/.done
-	$(SIGNOFF) sim $(CONFIG) column --corner tt
+	$(SIGNOFF) sim $(CONFIG) column --corner tt --out $(BUILD)/sim
+	grep -h '^.codes:' $(BUILD)/sim/spec/column/tt/run.log | tr -d '"'
 
 # calibration engine around its real-valued line model
 logic: $(BUILD)/rtl/tb_cal_fsm.vvp

@@ -48,9 +48,9 @@ Trim ranges and Cu
 ------------------
 
 Cu is 248.6 fF (cap_mim_m3_1, 11 x 11 um). The line bench at tt (``signoff sim
-signoff/frost_tally.toml line --corner tt``) measured the line at 41.6, 72.4 and 160 Cu for gain
-codes 0, 8 and 31 before the 3.5 Cu held at ground was added to the bias array, and an offset step
-of 0.150 Cu. With that bias the line is 45.1 Cu at gain code 0 and 3.85 Cu more for each code.
+signoff/frost_tally.toml line --corner tt``, lean deck without the storage array) measures the line at
+45.1, 76.9 and 166.9 Cu for gain codes 0, 8 and 31, an offset step of 0.150 Cu, and mid-scale within
+3 mV of VDD/2 at all three gain codes with the offset word at 97.
 
 * Gain DAC: 5 bits of 3.9 Cu, so the line runs from 45.1 Cu (span 1.66x) to 166 Cu (span 0.45x).
   The drift table needs 0.493x to 1.547x, which the range covers with 9% and 7% margin.
@@ -62,10 +62,10 @@ of 0.150 Cu. With that bias the line is 45.1 Cu at gain code 0 and 3.85 Cu more 
   At the nominal gain code the fast and hot corner would need 40 codes above the neutral word, and
   seven bits cannot serve both passes there. The pass-1 word is rescaled from its centre for every
   gain trial and saturates at 0 and 127.
-* Capacitance room: at gain code 8 the line is 75.9 Cu, of which the cells take 15.5, the offset
-  DAC 19.1, the gain groups that are on 31.2 and the bias array 4.0. The remaining 6.1 Cu is the
-  line's own load (comparator inputs, off-group plates, wiring, reset switch and the testbenches'
-  1 Cu step capacitor), so the bank fits at Cu = 248.6 fF.
+* Capacitance room: at gain code 8 the line is 76.9 Cu, of which the cells take 15.5, the offset
+  DAC 19.1, the gain groups that are on 31.2 and the bias array 4.0. The remaining 7.1 Cu (1.8 pF)
+  is the line's own load: comparator inputs, the plates of the off groups, wiring and the reset
+  switch. The bank fits at Cu = 248.6 fF, with the bias array's 3.5 Cu at ground as the margin.
 
 Budgets at risk
 ---------------
@@ -74,8 +74,10 @@ Budgets at risk
   and gain fit at T(8), T(2) and T(14) the end thresholds sit 0.6 to 1.1 LSB off at ss, -40 C and
   0.5 LSB off at sf, -40 C (schematic, bank alone), so codes_after_calibration and the DNL row are
   at risk there by about that much.
-* DNL from mismatch: the calibrated LSB at ss is 0.49x to 0.54x of nominal, about 12 mV, so
-  comparator mismatch counts twice as much as the plan's budget assumed.
+* DNL from mismatch: the 30-sample linearity runs of the CI run give a worst DNL of 0.70 LSB at
+  tt and up to 1.71 LSB at ss, with the bank's pfet stacks at 0.5 to 9 um2. The calibrated LSB at ss
+  is 0.49x to 0.54x of nominal, about 12 mV, so mismatch counts twice as much there as the plan's
+  budget assumed.
 * Settling: the line bench at tt gives 0.086 LSB left 3 ns after the evaluate edge, against 0.05.
 
 Review cases
@@ -185,3 +187,26 @@ Review cases
        eighth bit: the neutral word moved to 97, the first pass runs at gain code 0, and the
        rescaled word saturates.
      - ``make logic``; offset_code at every corner in CI.
+
+Run times
+---------
+
+CPU minutes of one ngspice run on one thread, read from the process's CPU time while the runs
+shared this 8-core machine with others (``signoff sim ... --corner tt`` or ``ss``):
+
+============ ======== ======== ===================================================
+bench        tt       ss       note
+============ ======== ======== ===================================================
+column       12       17       3.47 us; 9 runs in CI (5 corners, aggressor at tt
+                               and ss, ss at -40 and 85 C)
+linearity    5        10       3.42 us; 60 runs in CI (30 samples at tt and ss);
+                               the ss time is from the deck before the step
+                               capacitor change, which did not change its length
+power        7        not run  1.76 us; tt only
+line         6        not run  2.56 us; outside CI
+standby      0.5      not run  400 ns
+bank_dc      0.2      0.2      DC sweep; outside CI
+============ ======== ======== ===================================================
+
+The linearity runs dominate: about 450 CPU minutes of the whole run, so CI takes more than the 30
+minutes it aims at. The wall time of the run is in the README.

@@ -74,3 +74,67 @@ Bank sweep window at the fast corner
 
 Seen in ``make drift``: at ff the measure of T(14) failed. The threshold sits near 1.28 V there and
 the DC sweep stopped at 1.2 V. The sweep now runs from 0.2 V to 1.5 V.
+
+Off gain groups loaded the line
+-------------------------------
+
+Seen in the line bench at tt (``signoff sim signoff/frost_tally.toml line --corner tt``): the line
+measured 68 Cu at gain code 0 against about 45 Cu, the LSB from the unit steps and from the offset
+span disagreed by 27%, and mid-scale moved with the gain code.
+
+Cause: the off groups' plates were released by an inverter chain from drive, and the low half's
+chain started with a weak NOR driving a large taper. Plates that rose before the release saw the
+off groups as capacitance to ground, so the result depended on which driver was faster.
+
+Fix: the gain DAC releases its plates on rst, which falls before drive rises, through a tapered
+chain, and the phase generator waits two more inverter delays (l = 0.5 um) after rst before raising
+drive. The line bench then gave 45.1, 76.9 and 166.9 Cu at codes 0, 8 and 31.
+
+Mid-scale moved with the gain code
+----------------------------------
+
+Seen in the same bench after that fix: with equal halves, mid-scale at offset word 97 sat 11 codes
+higher at gain code 0 than at 31, and the gain search in the column bench at tt ended at code 5
+instead of 7 with 12 of 16 codes right.
+
+Cause: an off group's floating plates keep a few percent of their capacitance on the line, and the
+driven half's pfet drain is larger than the held half's nfet drain, so turning a group on added
+more charge than half its capacitance.
+
+Fix: the grounded part of every group is 5.7% larger. The line bench then gave mid-scale within
+3 mV of VDD/2 at gain codes 0, 8 and 31.
+
+Testbench step capacitor biased the calibration
+-----------------------------------------------
+
+Seen in a debug run of the column deck at tt: the first offset pass ended at word 101 where the
+line bench put the neutral word near 98, and every gain trial then sat half an LSB high.
+
+Cause: the mid-scale step capacitor of the testbench had its plate at ground outside its steps, so
+it acted as 1 Cu of bias to ground and moved the neutral word by about 3 codes.
+
+Fix: the step capacitor is 2 Cu and its plate sits at VDD/2 in every evaluate half-period outside
+its steps, where it adds capacitance but no offset, like a split gain group. The column bench at
+tt then calibrated to offset 98 and gain 6 with all 16 codes right.
+
+Ramp windows broken by the step capacitor
+-----------------------------------------
+
+Seen in the linearity bench at tt: the transition finder refused the rising ramp because the line
+turned back by 1.8 mV. The step capacitor's plate returned to ground inside the ramp window, and
+the 1 ohm forcing switch did not hold the line against it. The plate now stays at VDD/2 from the
+last clocked evaluate to the end of the run.
+
+Bow of the bank's transfer at slow and cold
+-------------------------------------------
+
+Seen in the bank alone (bank sized at tt, then an ideal offset and gain fit at T(2), T(8) and
+T(14)): the end thresholds sit 0.6 to 1.1 LSB off at ss, -40 C, and the column bench at ss gives 6
+of 16 codes right with offset 57 and gain 14.
+
+Cause: the spacing of switching points set by a width ratio follows the devices' operating region.
+At slow and cold the nfets of the low comparators approach weak inversion, which compresses the low
+end, while the top end widens.
+
+Fix: none yet. Longer nfets (0.15 and 0.25 um were tried in the same fit) bow as much. The row is
+on the pending list with its figure.
