@@ -28,7 +28,7 @@ review of the plan, the comparator drift table and the trim choices are in
 
 Every figure is from the schematic with estimated wire loads (no block is drawn yet), made by one
 run of `.ci/run` (`make test`, then `signoff run signoff/frost_tally.toml`) in a fresh clone on
-2026-12-25, whose verdict was VERDICT. Corners are those of the locked limits: tt (1.8 V, 27 C),
+2026-12-25, whose verdict was SIGNOFF OPEN (every miss on signoff/pending). Corners are those of the locked limits: tt (1.8 V, 27 C),
 ss (1.71 V, -40 C), ff (1.89 V, 85 C), sf (1.71 V, -40 C) and fs (1.71 V, 85 C).
 
 | row | limit | tt | ss | ff | sf | fs | status |
@@ -37,17 +37,22 @@ ss (1.71 V, -40 C), ff (1.89 V, 85 C), sf (1.71 V, -40 C) and fs (1.71 V, 85 C).
 | weights read back wrong (memory_readback) | 0 | 0 | 10 | 15 | 0 | 0 | pending |
 | mid-scale threshold error, clocked (midscale_error) | 0.25 LSB | 0.042 | 0.042 | 0.125 | 0.208 | 0.125 | met |
 | calibration cycles from enable (calibration_cycles) | 24 | 20 | 20 | 20 | 20 | 20 | met |
-| codes correct with the rail aggressor (codes_under_aggressor) | 16 | 16 | AGG_SS | | | | pending |
-| code valid after the evaluate edge (code_valid_time, ss at -40 / 85 C) | 20 ns | | CV_SS | | | | pending |
-| worst DNL after calibration, 30 samples (dnl_after_calibration) | 0.5 LSB | 0.70 | 1.71 (24 of 30 read) | | | | pending |
+| codes correct with the rail aggressor (codes_under_aggressor) | 16 | 16 | 6 | | | | pending |
+| code valid after the evaluate edge (code_valid_time, ss at -40 / 85 C) | 20 ns | | 24.4 / 13.1 | | | | pending |
+| worst DNL after calibration, 30 samples (dnl_after_calibration) | 0.5 LSB | 0.70 | 1.71 | | | | pending |
 | worst DNL before calibration, same samples (stretch) | 0.5 LSB | 0.69 | 1.30 | | | | printed |
 | worst INL after calibration, same samples (stretch) | 0.2 LSB | 1.00 | 3.09 | | | | printed |
-| supply power, random patterns (supply_power) | 1.1 mW | POWER | | | | | met |
-| disabled bank current (stretch, ff at 85 C) | 1 uA | | | STANDBY | | | printed |
+| supply power, random patterns (supply_power) | 1.1 mW | 0.627 | | | | | met |
+| disabled bank current (stretch, ff at 85 C) | 1 uA | | | 0.017 | | | printed |
 | engine testbench failures (logic_bench) | 0 | 0 | | | | | met |
 | engine outputs unknown after reset (logic_reset) | 0 | 0 | | | | | met |
 | model against transistors (model_agreement) | 0.1 LSB | | | | | | not built |
 | stock flow of cal_fsm (flow rows) | | | | | | | not built |
+
+The run took 93 minutes on 8 cores (83 of them in the spec check, mostly the 60 linearity runs),
+so CI runs past its 30-minute aim by about an hour. The stretch rows are printed and gate nothing;
+before calibration the worst DNL is 0.69 LSB at tt, and the worst INL after calibration is 1.00 LSB
+at tt and 3.09 LSB at ss.
 
 The engine testbench also lists 15 known misses: drift points that no corner of the drift table
 shows (a positive offset with a span of 1.0 or less, and the largest negative offset with a widened
