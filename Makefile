@@ -58,7 +58,7 @@ signoff: rtl $(VENV)/.done
 
 test: rtl pytest signoff
 
-# bank switching points at the corners and the crossings, outside CI
+# pfet length study and bank switching points at the corners and the crossings, outside CI
 length-study: $(VENV)/.done
 	$(PYTHON) tools/length_study.py
 

@@ -1,11 +1,9 @@
 .subckt gain_dac g4 g3 g2 g1 g0 ghalf drive rst line vdd vss
-* group j is 3.9 cu x 2^j split in two; an on group takes one part to vdd and holds the other
-* at ground, which adds capacitance to the line without moving mid-scale. The grounded part is
-* 5.7% larger: an off group's floating plates keep a few percent of their capacitance on the
-* line, and the line bench at tt showed mid-scale falling by 11 offset codes from gain code 0
-* to 31 with equal parts
-* off groups float both plates in evaluate, so only their plate parasitic stays on the line;
-* the plates are released on rst, which falls before any plate is driven, so they follow the whole rise
+* group j is 3.9 cu x 2^j split in two: an on group takes one part to vdd and holds the other
+* at ground, and an off group floats both plates in evaluate, released on rst so that they
+* follow the whole rise of the line. The grounded part is 5.7% larger because floating plates
+* keep a few percent of their capacitance on the line; with equal parts mid-scale fell by
+* 11 offset codes from gain code 0 to 31 (line bench, tt).
 xh0 line h0 sky130_fd_pr__cap_mim_m3_1 w=15.42 l=15.42
 xl0 line l0 sky130_fd_pr__cap_mim_m3_1 w=15.856 l=15.856
 xh1 line h1 sky130_fd_pr__cap_mim_m3_1 w=21.869 l=21.869

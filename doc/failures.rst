@@ -138,3 +138,11 @@ end, while the top end widens.
 
 Fix: none yet. Longer nfets (0.15 and 0.25 um were tried in the same fit) bow as much. The row is
 on the pending list with its figure.
+
+Testbench slips in the column deck
+----------------------------------
+
+Two slips in the column testbench voided runs at tt. The clock bit was added to the stimulus
+source but not to its bridge, so every bridged input moved one place and en never rose; both bit
+lists now carry it. The register sample check used -1 as its missing-value mark, and an output at
+-1e-9 V tripped it; the mark is now -100 and the check is below -50.

@@ -27,7 +27,7 @@ module cal_fsm (
     // line capacitance in tenths of Cu: 45.1 at gain code 0, 3.9 a code
     localparam logic [10:0] LINE_BASE     = 11'd451;
     localparam logic [10:0] LINE_STEP     = 11'd39;
-    localparam logic [17:0] LINE_FIRST    = 18'd451;
+    localparam logic [17:0] LINE_FIRST    = 18'(LINE_BASE + LINE_STEP * GAIN_FIRST);
     localparam logic [14:0] ROWS_TOP      = 15'h1fff;
     localparam logic [14:0] ROWS_BOTTOM   = 15'h0001;
 
