@@ -4,7 +4,7 @@ vsupply vsrc 0 {vdd}
 rsupply vsrc vdd 5
 vfoot foot 0 {vdd}
 vline line 0 {vdd/2}
-xdut line foot tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 vdd 0 comparator_bank
+xdut line foot tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 0 0 0 vdd vdd vdd vdd 0 comparator_bank
 
 * encoder input load, two transmission-gate channels per output
 ctb1 tb1 0 4f
@@ -28,9 +28,11 @@ set num_threads=1
 dc vline 0.2 1.5 0.0005
 let half = v(vdd)/2
 let lsb = v(vdd)/75
-meas dc t2 when v(tb2)=half fall=1
-meas dc t8 when v(tb8)=half fall=1
-meas dc t14 when v(tb14)=half fall=1
+let i = 1
+while i le 15
+  meas dc t$&i when v(tb$&i)=half fall=1
+  let i = i + 1
+end
 meas dc vdd_actual find v(vdd) at=0.9
 let offset = (t8 - vdd_actual/2)/(vdd_actual/75)
 let span = (t14 - t2)/(12*vdd_actual/75)

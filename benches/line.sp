@@ -81,7 +81,7 @@ xbias drive line vdd 0 bias_array
 xoffset o6 o5 o4 o3 o2 o1 o0 ohalf drive line vdd 0 offset_dac
 xgain g4 g3 g2 g1 g0 ghalf drive rst line vdd 0 gain_dac
 cwire line 0 200f
-xbank line foot tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 vdd 0 comparator_bank
+xbank line foot tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 0 0 0 vdd vdd vdd vdd 0 comparator_bank
 xencoder tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 b3 b2 b1 b0 vdd 0 encoder
 cb3 b3 0 10f
 cb2 b2 0 10f

@@ -117,7 +117,7 @@ xgain g4 g3 g2 g1 g0 gain_half drive rst line vdd 0 gain_dac
 cwire line 0 200f
 
 * quantizer loaded by the encoder
-xbank line foot tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 vdd 0 comparator_bank
+xbank line foot tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 0 0 0 vdd vdd vdd vdd 0 comparator_bank
 xencoder tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 b3 b2 b1 b0 vdd 0 encoder
 cb3 b3 0 10f
 cb2 b2 0 10f

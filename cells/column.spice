@@ -48,7 +48,7 @@ xoffset o6 o5 o4 o3 o2 o1 o0 ohalf drive line vdd vss offset_dac
 xgain g4 g3 g2 g1 g0 ghalf drive rst line vdd vss gain_dac
 
 * quantizer
-xbank line foot tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 vdd vss comparator_bank
+xbank line foot tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 down0 down1 down2 up0_n up1_n up2_n vdd vss comparator_bank
 xencoder tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 b3 b2 b1 b0 vdd vss encoder
 xregister clk b3 b2 b1 b0 q3 q2 q1 q0 vdd vss code_register
 
