@@ -98,7 +98,14 @@ re_f0 e_f0 f0 100
 re_cal e_cal cal 100
 
 * the column
-xdut clk en x0 x1 x2 x3 x4 x5 x6 x7 x8 x9 x10 x11 x12 x13 x14 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wdata wen cal f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 half o6 o5 o4 o3 o2 o1 o0 offset_half g4 g3 g2 g1 g0 gain_half b3 b2 b1 b0 q3 q2 q1 q0 line vdd 0 column
+xdut clk en x0 x1 x2 x3 x4 x5 x6 x7 x8 x9 x10 x11 x12 x13 x14 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wdata wen cal f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 half o6 o5 o4 o3 o2 o1 o0 offset_half g4 g3 g2 g1 g0 gain_half down0 down1 down2 up0_n up1_n up2_n b3 b2 b1 b0 q3 q2 q1 q0 line vdd 0 column
+* bow trim off until the engine drives it
+rdown0 down0 0 100
+rdown1 down1 0 100
+rdown2 down2 0 100
+rup0 vdd up0_n 100
+rup1 vdd up1_n 100
+rup2 vdd up2_n 100
 
 * mid-scale step capacitor, two units, its plate at vdd/2 in evaluate outside the step cycles
 xstep line stepplate sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62

@@ -56,6 +56,7 @@ rlow 0 tie_low 100
 xdut clk en x0 x1 x2 x3 x4 x5 x6 x7 x8 x9 x10 x11 x12 x13 x14 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wdata wen tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low
 + tie_high tie_high tie_low tie_low tie_low tie_low tie_high tie_low
 + tie_low tie_high tie_low tie_low tie_low tie_low
++ tie_low tie_low tie_low tie_high tie_high tie_high
 + b3 b2 b1 b0 q3 q2 q1 q0 line vdd 0 column
 cq3 q3 0 20f
 cq2 q2 0 20f

@@ -1,4 +1,4 @@
-.subckt column clk en x0 x1 x2 x3 x4 x5 x6 x7 x8 x9 x10 x11 x12 x13 x14 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wdata wen cal force0 force1 force2 force3 force4 force5 force6 force7 force8 force9 force10 force11 force12 force13 force14 half o6 o5 o4 o3 o2 o1 o0 ohalf g4 g3 g2 g1 g0 ghalf b3 b2 b1 b0 q3 q2 q1 q0 line vdd vss
+.subckt column clk en x0 x1 x2 x3 x4 x5 x6 x7 x8 x9 x10 x11 x12 x13 x14 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wdata wen cal force0 force1 force2 force3 force4 force5 force6 force7 force8 force9 force10 force11 force12 force13 force14 half o6 o5 o4 o3 o2 o1 o0 ohalf g4 g3 g2 g1 g0 ghalf down0 down1 down2 up0_n up1_n up2_n b3 b2 b1 b0 q3 q2 q1 q0 line vdd vss
 * phases and line reset
 xphase clk en rst drive foot vdd vss phase_generator
 xreset rst line vss reset_switch
