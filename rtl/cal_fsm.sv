@@ -13,76 +13,82 @@ module cal_fsm (
     output logic [4:0]  gain,
     output logic        offset_half,
     output logic        gain_half,
+    output logic        gain_quarter,
+    output logic [3:0]  bow,
     output logic        cal_done
 );
 
     localparam logic [6:0]  OFFSET_MID    = 7'd97;
     localparam logic [4:0]  GAIN_MID      = 5'd8;
-    // The first offset pass runs at gain code 0, where the line has the least
-    // capacitance, so the offset word reaches both drift extremes there.
-    localparam logic [4:0]  GAIN_FIRST    = 5'd0;
     localparam logic [6:0]  OFFSET_MSB    = 7'b100_0000;
-    localparam logic [4:0]  GAIN_MSB      = 5'b1_0000;
-    localparam logic [14:0] ROWS_MID      = 15'h007f;
-    // line capacitance in tenths of Cu: 45.1 at gain code 0, 3.9 a code
-    localparam logic [10:0] LINE_BASE     = 11'd451;
-    localparam logic [10:0] LINE_STEP     = 11'd39;
-    localparam logic [17:0] LINE_FIRST    = 18'(LINE_BASE + LINE_STEP * GAIN_FIRST);
-    localparam logic [14:0] ROWS_TOP      = 15'h1fff;
+    localparam logic [5:0]  SPAN_MSB      = 6'b10_0000;
     localparam logic [14:0] ROWS_BOTTOM   = 15'h0001;
+    localparam logic [14:0] ROWS_MID      = 15'h007f;
+    localparam logic [14:0] ROWS_TOP      = 15'h1fff;
+
+    // The level 1.5 sits 6 LSB below mid-scale, which is 40 offset codes, so a word that holds
+    // comparator 2 scales about 137 and not about the mid word.
+    localparam logic [8:0]  PIVOT         = 9'd137;
+
+    // line capacitance in fortieths of Cu: 45.1 at gain code 0 and 3.9 a code; the span word
+    // counts half codes (the half-step group is its last search bit) and the quarter group
+    // centres what the search leaves
+    localparam logic [12:0] LINE_BASE     = 13'd1804;
+    localparam logic [12:0] LINE_HALF     = 13'd78;
+    localparam logic [12:0] LINE_QUARTER  = 13'd39;
+    localparam logic [12:0] LINE_FIRST    = 13'(LINE_BASE + LINE_HALF * SPAN_MSB);
+    // bow fingers: code 3 is neutral, each code above it lowers the end thresholds
+    localparam logic [3:0]  BOW_NEUTRAL   = 4'd3;
 
     typedef enum logic [1:0] {
         IDLE,
-        OFFSET_COARSE,
+        OFFSET_ANCHOR,
         GAIN_SEARCH,
-        OFFSET_FINE
+        OFFSET_MIDSCALE
     } pass_t;
 
     pass_t      pass;
     logic [2:0] position;
-    logic [6:0] coarse_offset;
+    logic [5:0] span;
+    logic [6:0] anchor_offset;
     logic       en_last;
 
     logic       start;
-    logic [2:0] code_upper;
-    logic       code_msb;
-    logic       position_odd;
     logic       keep;
     logic [6:0] trial_mask;
     logic [6:0] next_mask;
     logic [6:0] offset_decided;
-    logic [4:0] gain_decided;
-    logic [4:0] gain_trial;
-    logic [6:0] scale_source;
-    logic [4:0] scale_gain;
-    logic [6:0] scaled_offset;
+    logic [5:0] span_decided;
+    logic [5:0] span_trial;
+    logic [6:0] gain_offset;
+    logic [6:0] anchor_final;
+    logic signed [8:0] bow_offset;
+    logic signed [9:0] bow_scaled;
+    logic signed [9:0] bow_sum;
+    logic [3:0] bow_code;
 
-    // pass-1 offset rescaled to another gain code
-    // The truncating search leaves the pass-1 word half a code low on average, so the
-    // word is rescaled from its centre (word + 0.5), in half codes.
-    function automatic logic [6:0] rescale(input logic [6:0] word, input logic [4:0] code);
-        logic [10:0] span;
-        logic [7:0]  distance;
-        logic [18:0] product;
-        logic [8:0]  shift;
+    // anchor word moved to another line capacitance, holding the level of comparator 2 in volts;
+    // the word is taken from its centre (word + 0.5), since the search truncates
+    function automatic logic [6:0] rescale(input logic [6:0] word, input logic [5:0] half_codes,
+                                           input logic with_quarter);
+        logic [12:0] capacitance;
+        logic [8:0]  distance;
+        logic [22:0] product;
+        logic [9:0]  shift;
         begin
-            span     = LINE_BASE + LINE_STEP * code;
-            distance = (word >= OFFSET_MID) ? {word - OFFSET_MID, 1'b1} : {OFFSET_MID - word, 1'b0} - 8'd1;
-            product  = distance * span;
-            // rounds to nearest, ties away from the mid code
-            shift    = 9'((product + LINE_FIRST) / (2 * LINE_FIRST));
-            if (word >= OFFSET_MID)
-                rescale = (shift > 9'd127 - OFFSET_MID) ? 7'd127 : OFFSET_MID + shift[6:0];
+            capacitance = LINE_BASE + LINE_HALF * half_codes + (with_quarter ? LINE_QUARTER : 13'd0);
+            distance    = 2 * (PIVOT - word) - 9'd1;
+            product     = distance * capacitance;
+            shift       = 10'((product + LINE_FIRST) / (2 * LINE_FIRST));
+            if (shift > 10'(PIVOT))
+                rescale = 7'd0;
+            else if (shift < 10'(PIVOT - 9'd127))
+                rescale = 7'd127;
             else
-                rescale = (shift > 9'(OFFSET_MID)) ? 7'd0 : OFFSET_MID - shift[6:0];
+                rescale = 7'(PIVOT - shift);
         end
     endfunction
 
-    assign code_upper   = code_d[3:1];
-    assign code_msb     = code_d[3];
-    assign position_odd = position[0];
-
-    // request
     always_comb begin
         start = 1'b0;
         if (recal || (en && !en_last))
@@ -94,37 +100,42 @@ module cal_fsm (
     // the else branch and a known bit is stored.
     always_comb begin
         keep = 1'b0;
-        if (pass == GAIN_SEARCH) begin
-            if (position_odd) begin
-                if (code_upper == 3'b000)
+        case (pass)
+            OFFSET_ANCHOR:
+                if (code_d < 4'd2)
                     keep = 1'b1;
-            end else begin
-                if (code_upper == 3'b111)
+            GAIN_SEARCH:
+                if (code_d >= 4'd14)
                     keep = 1'b1;
-            end
-        end else begin
-            if (code_msb == 1'b0)
-                keep = 1'b1;
-        end
+            default:
+                if (code_d < 4'd8)
+                    keep = 1'b1;
+        endcase
     end
 
     // trial bit resolved
     assign trial_mask     = 7'd1 << position;
     assign next_mask      = trial_mask >> 1;
     assign offset_decided = keep ? offset : offset & ~trial_mask;
-    assign gain_decided   = keep ? gain : gain & ~trial_mask[4:0];
-    assign gain_trial     = gain_decided | next_mask[4:0];
+    assign span_decided   = keep ? span : span & ~trial_mask[5:0];
+    assign span_trial     = span_decided | next_mask[5:0];
 
-    // offset for the next gain trial
-    assign scale_source  = (pass == OFFSET_COARSE) ? offset_decided : coarse_offset;
-    assign scale_gain    = (pass == OFFSET_COARSE) ? GAIN_MSB : gain_trial;
-    assign scaled_offset = rescale(scale_source, scale_gain);
+    assign gain_offset    = rescale(anchor_offset, span_trial, 1'b0);
+
+    // bow: where the mid-scale word leaves the anchor line, in offset codes; three quarters of
+    // it is applied, because the end comparators' own spread inflates the estimate
+    assign anchor_final   = rescale(anchor_offset, {gain, gain_half}, 1'b1);
+    assign bow_offset     = $signed({2'b00, anchor_final}) - $signed({2'b00, offset_decided});
+    assign bow_scaled     = (bow_offset < 0) ? -((-bow_offset * 3 + 2) >>> 2) : (bow_offset * 3 + 2) >>> 2;
+    assign bow_sum        = bow_scaled + $signed({6'd0, BOW_NEUTRAL});
+    assign bow_code       = (bow_sum < 0) ? 4'd0 : (bow_sum > 15) ? 4'd15 : 4'(bow_sum);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             pass          <= IDLE;
             position      <= 3'd0;
-            coarse_offset <= OFFSET_MID;
+            span          <= '0;
+            anchor_offset <= OFFSET_MID;
             en_last       <= 1'b0;
             cal           <= 1'b0;
             force_rows    <= '0;
@@ -133,6 +144,8 @@ module cal_fsm (
             gain          <= GAIN_MID;
             offset_half   <= 1'b0;
             gain_half     <= 1'b0;
+            gain_quarter  <= 1'b0;
+            bow           <= BOW_NEUTRAL;
             cal_done      <= 1'b0;
         end else begin
             en_last <= en;
@@ -141,49 +154,57 @@ module cal_fsm (
             case (pass)
                 IDLE: begin
                     if (start) begin
-                        pass        <= OFFSET_COARSE;
+                        pass        <= OFFSET_ANCHOR;
                         position    <= 3'd6;
                         cal         <= 1'b1;
-                        force_rows  <= ROWS_MID;
+                        force_rows  <= ROWS_BOTTOM;
                         half        <= 1'b1;
-                        offset      <= OFFSET_MSB;
-                        gain        <= GAIN_FIRST;
-                        offset_half <= 1'b0;
-                        gain_half   <= 1'b0;
+                        offset       <= OFFSET_MSB;
+                        gain         <= SPAN_MSB[5:1];
+                        offset_half  <= 1'b0;
+                        gain_half    <= 1'b0;
+                        gain_quarter <= 1'b0;
+                        bow          <= BOW_NEUTRAL;
                         cal_done    <= 1'b0;
                     end
                 end
 
-                OFFSET_COARSE: begin
+                OFFSET_ANCHOR: begin
                     if (position != 3'd0) begin
                         position <= position - 3'd1;
                         offset   <= offset_decided | next_mask;
                     end else begin
                         pass          <= GAIN_SEARCH;
-                        position      <= 3'd4;
-                        coarse_offset <= offset_decided;
-                        offset        <= scaled_offset;
-                        gain          <= GAIN_MSB;
+                        position      <= 3'd5;
+                        span          <= SPAN_MSB;
+                        anchor_offset <= offset_decided;
+                        offset        <= offset_decided;
                         force_rows    <= ROWS_TOP;
                     end
                 end
 
                 GAIN_SEARCH: begin
                     if (position != 3'd0) begin
-                        position   <= position - 3'd1;
-                        gain       <= gain_trial;
-                        offset     <= scaled_offset;
-                        force_rows <= position_odd ? ROWS_TOP : ROWS_BOTTOM;
+                        position  <= position - 3'd1;
+                        span      <= span_trial;
+                        gain      <= span_trial[5:1];
+                        gain_half <= span_trial[0];
+                        offset    <= gain_offset;
                     end else begin
-                        pass       <= OFFSET_FINE;
-                        position   <= 3'd6;
-                        gain       <= gain_decided;
-                        offset     <= OFFSET_MSB;
-                        force_rows <= ROWS_MID;
+                        // the quarter group goes on here, so that the last offset pass sees
+                        // every capacitance that the line will have
+                        pass         <= OFFSET_MIDSCALE;
+                        position     <= 3'd6;
+                        span         <= span_decided;
+                        gain         <= span_decided[5:1];
+                        gain_half    <= span_decided[0];
+                        gain_quarter <= 1'b1;
+                        offset       <= OFFSET_MSB;
+                        force_rows   <= ROWS_MID;
                     end
                 end
 
-                OFFSET_FINE: begin
+                OFFSET_MIDSCALE: begin
                     if (position != 3'd0) begin
                         position <= position - 3'd1;
                         offset   <= offset_decided | next_mask;
@@ -194,7 +215,7 @@ module cal_fsm (
                         half        <= 1'b0;
                         offset      <= offset_decided;
                         offset_half <= 1'b1;
-                        gain_half   <= 1'b1;
+                        bow         <= bow_code;
                         cal_done    <= 1'b1;
                     end
                 end

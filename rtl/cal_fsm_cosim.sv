@@ -2,11 +2,11 @@
 
 // d_cosim takes the vectors most significant bit first in the node list:
 // din  = {clk, rst_n, en, recal, code_d[3:0]}
-// dout = {cal_done, gain_half, offset_half, gain[4:0], offset[6:0], half, force_rows[14:0], cal}
+// dout = {gain_quarter, bow[3:0], cal_done, gain_half, offset_half, gain[4:0], offset[6:0], half, force_rows[14:0], cal}
 // known is low while any output holds x or z; the benches fail their run on it
 module cal_fsm_cosim (
     input  logic [7:0]  din,
-    output logic [31:0] dout,
+    output logic [36:0] dout,
     output logic        known
 );
 
@@ -23,7 +23,9 @@ module cal_fsm_cosim (
         .gain        (dout[28:24]),
         .offset_half (dout[29]),
         .gain_half   (dout[30]),
-        .cal_done    (dout[31])
+        .cal_done    (dout[31]),
+        .bow         (dout[35:32]),
+        .gain_quarter(dout[36])
     );
 
     assign known = !$isunknown(dout);

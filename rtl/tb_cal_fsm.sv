@@ -11,6 +11,9 @@ module tb_cal_fsm;
     localparam real CODE_CLEAR  = 2.0;
     localparam int  MAX_CYCLES  = 24;
     localparam int  TIMEOUT     = 40;
+    localparam int  CONDITIONS  = 11;
+    localparam int  BOW_CODES   = 16;
+    localparam int  BOW_NEUTRAL = 3;
 
     localparam int  D_POINTS = 10;
     localparam int  S_POINTS = 10;
@@ -29,7 +32,18 @@ module tb_cal_fsm;
     logic [4:0]  gain;
     logic        offset_half;
     logic        gain_half;
+    logic        gain_quarter;
+    logic [3:0]  bow;
     logic        cal_done;
+
+    // measured static switching points of the bank, by condition and bow code
+    string       curve_name [CONDITIONS];
+    real         curve_vdd [CONDITIONS];
+    real         curve_point [CONDITIONS * BOW_CODES * 15];
+    real         bow_step [15];
+    int          curve = -1;
+    real         vdd = VDD;
+    int          curve_failures = 0;
 
     real         drift_offset = 0.0;
     real         drift_span = 1.0;
@@ -61,6 +75,8 @@ module tb_cal_fsm;
         .gain        (gain),
         .offset_half (offset_half),
         .gain_half   (gain_half),
+        .gain_quarter(gain_quarter),
+        .bow         (bow),
         .cal_done    (cal_done)
     );
 
@@ -68,18 +84,22 @@ module tb_cal_fsm;
 
     // line and comparator model
     function automatic real line_capacitance();
-        return C_BASE + STEP * gain + gain_half * STEP / 2.0;
+        return C_BASE + STEP * gain + gain_half * STEP / 2.0 + gain_quarter * STEP / 4.0;
     endfunction
 
     function automatic real line_level(real units);
         real charge;
         charge = units + B_HI + 0.15 * offset + 0.075 * offset_half
-                 + STEP * gain / 2.0 + gain_half * STEP / 4.0;
-        return VDD * charge / line_capacitance();
+                 + STEP * gain / 2.0 + gain_half * STEP / 4.0 + gain_quarter * STEP / 8.0;
+        return vdd * charge / line_capacitance();
     endfunction
 
+    // a straight bank moves with the bow code by the steps measured at tt
     function automatic real threshold(int index);
-        return VDD * (0.5 + (drift_offset + drift_span * (index - 8)) / 75.0);
+        if (curve >= 0)
+            return curve_point[(curve * BOW_CODES + bow) * 15 + index - 1];
+        return VDD * (0.5 + (drift_offset + drift_span * (index - 8)) / 75.0)
+               + (int'(bow) - BOW_NEUTRAL) * bow_step[index - 1] * drift_span;
     endfunction
 
     function automatic logic [3:0] quantize(real level);
@@ -106,13 +126,12 @@ module tb_cal_fsm;
             code_d <= #(CODE_VALID) quantize(line_level(units));
     end
 
-    // reference for the gain-pass offset
-    function automatic int rescale_reference(int first, int code);
-        int product;
-        int shift;
-        product = (2 * (first - 97) + 1) * (451 + 39 * code);
-        shift = (((product < 0) ? -product : product) + 451) / 902;
-        rescale_reference = (product < 0) ? 97 - shift : 97 + shift;
+    // reference for the gain-pass offset: the anchor word scaled about the word that would put
+    // comparator 2 at mid-supply, rounded to nearest
+    function automatic int rescale_reference(int first, int half_codes);
+        real scaled;
+        scaled = (137.0 - first - 0.5) * (45.1 + 1.95 * half_codes) / (45.1 + 3.9 * 16);
+        rescale_reference = 137 - $rtoi(scaled + 0.5);
         if (rescale_reference < 0)
             rescale_reference = 0;
         if (rescale_reference > 127)
@@ -120,8 +139,10 @@ module tb_cal_fsm;
     endfunction
 
     function automatic logic [14:0] rows_expected(int index);
-        if (index >= 8 && index <= 12)
-            return (index % 2 == 0) ? 15'h1fff : 15'h0001;
+        if (index <= 7)
+            return 15'h0001;
+        if (index <= 13)
+            return 15'h1fff;
         return 15'h007f;
     endfunction
 
@@ -130,7 +151,9 @@ module tb_cal_fsm;
     endfunction
 
     function automatic bit outputs_known();
-        return !$isunknown({cal, force_rows, half, offset, gain, offset_half, gain_half, cal_done});
+        // Icarus reads $isunknown wrongly on vectors wider than 32 bits, so the trim is checked apart
+        return !$isunknown({cal, force_rows, half, offset, gain, offset_half, gain_half, cal_done})
+               && !$isunknown({bow, gain_quarter});
     endfunction
 
     // one calibration, checked edge by edge
@@ -172,26 +195,29 @@ module tb_cal_fsm;
             if (edge_count == 8) begin
                 if ($isunknown(sampled_code))
                     first_offset = -1;
-                else if (sampled_code < 8)
+                else if (sampled_code < 2)
                     first_offset = previous_offset;
                 else
                     first_offset = previous_offset & 7'h7e;
             end
-            if (edge_count >= 8 && edge_count <= 12 && first_offset >= 0)
-                if (offset !== 7'(rescale_reference(first_offset, gain)))
+            if (edge_count >= 8 && edge_count <= 13 && first_offset >= 0)
+                if (offset !== 7'(rescale_reference(first_offset, 2 * gain + gain_half)))
                     rescale_ok = 0;
 
             if (cal_done === 1'b1) begin
                 done = 1;
                 cycles = edge_count;
                 if (cal !== 1'b0 || force_rows !== 15'd0 || half !== 1'b0
-                    || offset_half !== 1'b1 || gain_half !== 1'b1)
+                    || offset_half !== 1'b1 || gain_quarter !== 1'b1)
                     protocol_ok = 0;
-            end else if (edge_count <= 19) begin
+            end else if (edge_count <= 20) begin
                 if (cal !== 1'b1 || half !== 1'b1 || offset_half !== 1'b0
-                    || gain_half !== 1'b0 || force_rows !== rows_expected(edge_count))
+                    || gain_quarter !== (edge_count >= 14) || bow !== 4'(BOW_NEUTRAL)
+                    || force_rows !== rows_expected(edge_count))
                     protocol_ok = 0;
-                if (edge_count <= 7 && gain !== 5'd0)
+                if (edge_count <= 7 && gain_half !== 1'b0)
+                    protocol_ok = 0;
+                if (edge_count <= 8 && gain !== 5'd16)
                     protocol_ok = 0;
             end else begin
                 protocol_ok = 0;
@@ -216,7 +242,7 @@ module tb_cal_fsm;
 
     function automatic real threshold_error(int index);
         real error;
-        error = (threshold(index) - line_level(index - 0.5)) / (VDD / line_capacitance());
+        error = (threshold(index) - line_level(index - 0.5)) / (vdd / line_capacitance());
         return (error < 0.0) ? -error : error;
     endfunction
 
@@ -233,18 +259,21 @@ module tb_cal_fsm;
     // offset with a widened span saturates the gain-pass offset at 0.
     function automatic bit listed_miss(real d, real s);
         return (d == 3.0 && s <= 0.56) || (d == 4.5 && s <= 0.85) || (d == 5.0 && s <= 1.0)
-               || (d == -6.3 && s == 1.15);
+               || (d == -6.3 && s >= 1.15);
     endfunction
 
     task automatic check(input bit ok, input string what, inout int point_failures);
         if (!ok) begin
             point_failures++;
-            if (listed_miss(drift_offset, drift_span)) begin
+            if (curve < 0 && listed_miss(drift_offset, drift_span)) begin
                 listed_misses++;
                 $display("MISS %s at d=%0.2f s=%0.2f (listed)", what, drift_offset, drift_span);
             end else begin
                 failures++;
-                $display("FAIL %s at d=%0.2f s=%0.2f", what, drift_offset, drift_span);
+                if (curve >= 0)
+                    $display("FAIL %s at %s", what, curve_name[curve]);
+                else
+                    $display("FAIL %s at d=%0.2f s=%0.2f", what, drift_offset, drift_span);
             end
         end
     endtask
@@ -307,6 +336,95 @@ module tb_cal_fsm;
                  in_range ? "inside " : "outside", (point_failures == 0) ? "pass" : "FAIL");
     endtask
 
+    // one calibration on a measured curve: every code, the mid-scale row and every threshold
+    task automatic run_curve(input int index, input bit use_recal);
+        int  cycles;
+        int  correct;
+        bit  known_ok;
+        bit  protocol_ok;
+        bit  rescale_ok;
+        int  point_failures;
+        real worst;
+        real midscale;
+
+        curve = index;
+        vdd = curve_vdd[index];
+        point_failures = 0;
+        calibrate(use_recal, cycles, known_ok, protocol_ok, rescale_ok);
+        check(known_ok, "unknown output", point_failures);
+        check(cycles > 0 && cycles <= MAX_CYCLES, "cal_cycles", point_failures);
+        check(protocol_ok, "protocol", point_failures);
+        check(rescale_ok, "gain-pass offset", point_failures);
+
+        read_codes(correct);
+        worst = 0.0;
+        for (int i = 1; i <= 15; i++)
+            if (threshold_error(i) > worst)
+                worst = threshold_error(i);
+        midscale = threshold_error(8);
+        check(correct == 16, "codes", point_failures);
+        check(midscale <= 0.25, "mid-scale error", point_failures);
+        if (point_failures != 0)
+            curve_failures++;
+
+        $display("curve  %-11s start=%s anchor=%3d offset=%3d gain=%2d bow=%2d cal_cycles=%0d codes=%0d worst_lsb=%5.3f mid_lsb=%5.3f %s",
+                 curve_name[index], use_recal ? "recal" : "en   ", dut.anchor_offset, offset, gain, bow, cycles, correct,
+                 worst, midscale, (point_failures == 0) ? "pass" : "FAIL");
+        curve = -1;
+        vdd = VDD;
+    endtask
+
+    task automatic read_curves();
+        int    file;
+        int    count;
+        int    index;
+        int    code;
+        string line;
+        string name;
+        real   supply;
+        real   value [15];
+
+        file = $fopen("tests/cases/bank_curves.txt", "r");
+        if (file == 0) begin
+            $display("FAIL bank curves missing");
+            failures++;
+            return;
+        end
+        count = 0;
+        while ($fgets(line, file)) begin
+            if (line.len() < 2 || line.substr(0, 0) == "#")
+                continue;
+            if ($sscanf(line, "%s %f %d %f %f %f %f %f %f %f %f %f %f %f %f %f %f %f", name, supply, code,
+                        value[0], value[1], value[2], value[3], value[4], value[5], value[6], value[7],
+                        value[8], value[9], value[10], value[11], value[12], value[13], value[14]) != 18) begin
+                $display("FAIL bank curves: unreadable line %s", line);
+                failures++;
+                continue;
+            end
+            index = count / BOW_CODES;
+            if (index >= CONDITIONS || code != count % BOW_CODES) begin
+                $display("FAIL bank curves out of order at %s", line);
+                failures++;
+                break;
+            end
+            curve_name[index] = name;
+            curve_vdd[index] = supply;
+            for (int i = 0; i < 15; i++)
+                curve_point[(index * BOW_CODES + code) * 15 + i] = value[i];
+            count++;
+        end
+        $fclose(file);
+        if (count != CONDITIONS * BOW_CODES) begin
+            $display("FAIL bank curves: %0d rows of %0d", count, CONDITIONS * BOW_CODES);
+            failures++;
+        end
+
+        // typical steps per bow code in volts at the nominal span, for the straight banks
+        for (int i = 0; i < 15; i++)
+            bow_step[i] = (curve_point[(BOW_CODES - 1) * 15 + i] - curve_point[BOW_NEUTRAL * 15 + i])
+                          / (BOW_CODES - 1 - BOW_NEUTRAL);
+    endtask
+
     initial begin
         int run;
         int point_failures;
@@ -317,8 +435,13 @@ module tb_cal_fsm;
         @(posedge clk);
         #1;
         check(offset === 7'd97 && gain === 5'd8 && cal === 1'b0 && cal_done === 1'b0
-              && offset_half === 1'b0 && gain_half === 1'b0 && half === 1'b0
-              && force_rows === 15'd0, "idle words", point_failures);
+              && offset_half === 1'b0 && gain_half === 1'b0 && gain_quarter === 1'b0 && half === 1'b0
+              && bow === 4'(BOW_NEUTRAL) && force_rows === 15'd0, "idle words", point_failures);
+        read_curves();
+
+        // measured bank at the corners and crossings, bow included
+        for (int c = 0; c < CONDITIONS; c++)
+            run_curve(c, c % 2);
 
         // drift grid, measured extremes included
         run = 0;
@@ -338,6 +461,7 @@ module tb_cal_fsm;
         $display("failed points = %0d, of which outside DAC range = %0d", failed_points, failed_outside);
         $display("worst threshold error = %0.3f LSB, inside DAC range = %0.3f LSB", worst_overall, worst_in_range);
         $display("worst mid-scale error inside DAC range = %0.3f LSB", midscale_in_range);
+        $display("failed curves = %0d of %0d", curve_failures, CONDITIONS);
         $display("listed_misses = %0d", listed_misses);
         $display("failures = %0d", failures);
         $finish;

@@ -2,7 +2,7 @@
 
 module tb_cal_fsm_reset;
 
-    localparam int OUTPUTS = 8;
+    localparam int OUTPUTS = 10;
 
     logic        clk = 1'b1;
     logic        rst_n = 1'b1;
@@ -16,6 +16,8 @@ module tb_cal_fsm_reset;
     logic [4:0]  gain;
     logic        offset_half;
     logic        gain_half;
+    logic        gain_quarter;
+    logic [3:0]  bow;
     logic        cal_done;
 
     bit          unknown [OUTPUTS];
@@ -35,6 +37,8 @@ module tb_cal_fsm_reset;
         .gain        (gain),
         .offset_half (offset_half),
         .gain_half   (gain_half),
+        .gain_quarter(gain_quarter),
+        .bow         (bow),
         .cal_done    (cal_done)
     );
 
@@ -49,8 +53,10 @@ module tb_cal_fsm_reset;
         if ($isunknown(offset_half)) unknown[5] = 1;
         if ($isunknown(gain_half))   unknown[6] = 1;
         if ($isunknown(cal_done))    unknown[7] = 1;
-        if ({cal, force_rows, half, offset, gain, offset_half, gain_half, cal_done}
-            !== {1'b0, 15'd0, 1'b0, 7'd97, 5'd8, 1'b0, 1'b0, 1'b0})
+        if ($isunknown(bow))         unknown[8] = 1;
+        if ($isunknown(gain_quarter)) unknown[9] = 1;
+        if ({cal, force_rows, half, offset, gain, offset_half, gain_half, cal_done} !==
+            {1'b0, 15'd0, 1'b0, 7'd97, 5'd8, 1'b0, 1'b0, 1'b0} || bow !== 4'd3 || gain_quarter !== 1'b0)
             wrong_values++;
     endtask
 

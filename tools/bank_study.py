@@ -1,0 +1,188 @@
+"""Comparator bank alone: switching points at the corners and crossings, the bow left after the
+engine's calibration, and the spread of the switching points over fixed mismatch seeds.
+
+    python3 tools/bank_study.py corners            nominal devices, corners and crossings
+    python3 tools/bank_study.py mismatch [--seeds 30] [--corners tt,ss]
+    python3 tools/bank_study.py curves             writes tests/cases/bank_curves.txt
+"""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RUNS = ROOT / "build" / "bank_study"
+
+# process, vdd, temp, passives
+CONDITIONS = {
+    "tt": ("tt", 1.80, 27, "typ"),
+    "ss": ("ss", 1.71, -40, "high"),
+    "ff": ("ff", 1.89, 85, "low"),
+    "sf": ("sf", 1.71, -40, "typ"),
+    "fs": ("fs", 1.71, 85, "typ"),
+    "ss_85_171": ("ss", 1.71, 85, "high"),
+    "ss_85_189": ("ss", 1.89, 85, "high"),
+    "ff_m40_171": ("ff", 1.71, -40, "low"),
+    "ff_m40_189": ("ff", 1.89, -40, "low"),
+    "fs_m40_171": ("fs", 1.71, -40, "typ"),
+    "fs_m40_189": ("fs", 1.89, -40, "typ"),
+}
+
+OFFSET_STEP_LSB = 0.15
+BOW_NEUTRAL = 3
+
+
+def section(path, name):
+    text = path.read_text()
+    body = re.search(rf"^\.lib {name}[ \t]*$(.*?)^\.endl", text, re.S | re.M)[1]
+    for line in body.split("\n"):
+        words = [word.strip("\"'") for word in line.split()]
+        if line.startswith(".lib "):
+            yield from section(path.parent / words[1], words[2])
+        elif line.startswith(".include "):
+            yield f".include {path.parent / words[1]}"
+        elif line.startswith("."):
+            yield line
+
+
+def header(condition, seed):
+    process, vdd, temp, passives = CONDITIONS[condition]
+    library = Path(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined/sky130.lib.spice")
+    lines = "\n".join(section(library, process + ("_mm" if seed else "")))
+    if passives != "typ":
+        lines = lines.replace("res_nom", f"res_{passives}").replace("cap_nom", f"cap_{passives}")
+        lines = lines.replace("res_typical__cap_typical", f"res_{passives}__cap_{passives}")
+    return f"{lines}\n.option seed={seed or 1}\n.temp {temp}\n.param vdd={vdd}\n"
+
+
+def bow_levels(code):
+    return "\n".join(f"vbow{bit} bow{bit} 0 {{vdd*{(code >> bit) & 1}}}" for bit in range(4))
+
+
+def deck(condition, seed, code=BOW_NEUTRAL):
+    tb = " ".join(f"tb{i}" for i in range(1, 16))
+    loads = "\n".join(f"ctb{i} tb{i} 0 4f" for i in range(1, 16))
+    return f"""* bank study {condition} seed {seed} trim {code}
+{header(condition, seed)}
+.include {ROOT}/cells/comparator_bank.spice
+vsupply vsrc 0 {{vdd}}
+rsupply vsrc vdd 5
+vfoot foot 0 {{vdd}}
+vline line 0 {{vdd/2}}
+{bow_levels(code)}
+xdut line foot {tb} bow0 bow1 bow2 bow3 vdd 0 comparator_bank
+{loads}
+.control
+set num_threads=1
+dc vline 0.2 1.5 0.0005
+let half = v(vdd)/2
+let i = 1
+while i le 15
+  meas dc t$&i when v(tb$&i)=half fall=1
+  let i = i + 1
+end
+meas dc supply find i(vsupply) at=0.9
+.endc
+.end
+"""
+
+
+def simulate(job):
+    condition, seed, code = job
+    folder = RUNS / condition
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"seed{seed}_bow{code}.sp"
+    path.write_text(deck(condition, seed, code))
+    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder, timeout=600)
+    values = dict(re.findall(r"^(t\d+|supply)\s+=\s+(\S+)", result.stdout, re.M))
+    points = [float(values.get(f"t{i}", "nan")) for i in range(1, 16)]
+    if result.returncode or any(not (point > 0) for point in points):
+        raise RuntimeError(f"{path}: simulation failed\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    return points, -float(values["supply"]) * 1e6
+
+
+def calibrate(points):
+    """Thresholds against the levels after the engine's passes, in calibrated LSB, and its bow code."""
+    lsb = (points[13] - points[1]) / 12
+    anchor = points[7] - 7.5 * lsb
+    bow = ((points[1] - points[7]) / lsb + 6) / OFFSET_STEP_LSB
+    errors = [(point - anchor) / lsb - (index + 0.5) for index, point in enumerate(points)]
+    return lsb, errors, bow
+
+
+def corners(arguments):
+    jobs = [(name, 0, BOW_NEUTRAL) for name in CONDITIONS]
+    with ThreadPoolExecutor(arguments.jobs) as pool:
+        nominal = dict(zip(CONDITIONS, pool.map(simulate, jobs)))
+    codes = {}
+    for name in CONDITIONS:
+        _, _, bow = calibrate(nominal[name][0])
+        codes[name] = max(0, min(15, BOW_NEUTRAL + round(bow)))
+    jobs = [(name, 0, codes[name]) for name in CONDITIONS if codes[name] != BOW_NEUTRAL]
+    with ThreadPoolExecutor(arguments.jobs) as pool:
+        trimmed = dict(zip([job[0] for job in jobs], pool.map(simulate, jobs)))
+    print("condition   lsb_mv  t8-vdd/2  bow  I_uA  errors before trim (LSB) | after trim")
+    for name in CONDITIONS:
+        points, current = nominal[name]
+        vdd = CONDITIONS[name][1]
+        lsb, errors, bow = calibrate(points)
+        after = errors
+        if name in trimmed:
+            # the engine's words were found with the trim off, so the levels stay put
+            after = [(point - (points[7] - 7.5 * lsb)) / lsb - (index + 0.5) for index, point in enumerate(trimmed[name][0])]
+        worst = max(abs(error) for error in after)
+        print(f"{name:11s} {lsb*1e3:6.2f} {(points[7]-vdd/2)/(vdd/75):+7.2f} {bow:+5.1f} {current:6.1f} "
+              + " ".join(f"{error:+.2f}" for error in errors)
+              + f" | code {codes[name]:2d} worst {worst:.2f}: " + " ".join(f"{error:+.2f}" for error in after))
+
+
+def mismatch(arguments):
+    for name in arguments.corners.split(","):
+        jobs = [(name, seed, BOW_NEUTRAL) for seed in range(1, arguments.seeds + 1)]
+        with ThreadPoolExecutor(arguments.jobs) as pool:
+            samples = list(pool.map(simulate, jobs))
+        count = len(samples)
+        sigma = []
+        for index in range(15):
+            values = [points[index] for points, _ in samples]
+            mean = sum(values) / count
+            sigma.append((sum((value - mean) ** 2 for value in values) / (count - 1)) ** 0.5)
+        worst = 0.0
+        for points, _ in samples:
+            # ideal two-point calibration on comparators 2 and 14
+            lsb = (points[13] - points[1]) / 12
+            steps = [(points[index + 1] - points[index]) / lsb - 1 for index in range(14)]
+            worst = max(worst, max(abs(step) for step in steps))
+        current = sum(value for _, value in samples) / count
+        print(f"{name}: sigma mV " + " ".join(f"{value*1e3:.2f}" for value in sigma))
+        print(f"{name}: worst dnl after ideal two-point calibration = {worst:.3f} LSB over {count} seeds, "
+              f"bank current at mid-supply {current:.1f} uA")
+
+
+def curves(arguments):
+    jobs = [(name, 0, code) for name in CONDITIONS for code in range(16)]
+    with ThreadPoolExecutor(arguments.jobs) as pool:
+        results = list(pool.map(simulate, jobs))
+    lines = ["# generated by tools/bank_study.py curves from the schematic of cells/comparator_bank.spice;",
+             "# condition, vdd, bow code, then the 15 static switching points in volts"]
+    for (name, _, code), (points, _) in zip(jobs, results):
+        lines.append(f"{name} {CONDITIONS[name][1]:.2f} {code} " + " ".join(f"{point:.5f}" for point in points))
+    (ROOT / "tests" / "cases" / "bank_curves.txt").write_text("\n".join(lines) + "\n")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("study", choices=["corners", "mismatch", "curves"])
+    parser.add_argument("--seeds", type=int, default=30)
+    parser.add_argument("--corners", default="tt,ss")
+    parser.add_argument("--jobs", type=int, default=3)
+    arguments = parser.parse_args()
+    {"corners": corners, "mismatch": mismatch, "curves": curves}[arguments.study](arguments)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
