@@ -72,9 +72,10 @@ def deck(condition, seed, code=BOW_NEUTRAL):
 vsupply vsrc 0 {{vdd}}
 rsupply vsrc vdd 5
 vfoot foot 0 {{vdd}}
+vpre pre 0 0
 vline line 0 {{vdd/2}}
 {bow_levels(code)}
-xdut line foot {tb} bow0 bow1 bow2 bow3 vdd 0 comparator_bank
+xdut line foot pre {tb} bow0 bow1 bow2 bow3 vdd 0 comparator_bank
 {loads}
 .control
 set num_threads=1

@@ -13,10 +13,11 @@ rclk clk_source clk 100
 ven en_source 0 pwl(0 {vdd} 137n {vdd} 137.2n 0 180n 0 180.2n {vdd})
 ren en_source en 100
 
-xdut clk en rst drive foot vdd vss phase_generator
+xdut clk en rst drive foot pre vdd vss phase_generator
 
 cdrive drive 0 1.2p
 cfoot foot 0 150f
+cpre pre 0 350f
 crst rst 0 50f
 
 .control
@@ -39,10 +40,22 @@ while phase < 10
   meas tran vr find v(rst) at=$&t
   meas tran vd find v(drive) at=$&t
   meas tran vf find v(foot) at=$&t
+  meas tran vp find v(pre) at=$&t
+  let enabled = 1
+  if t gt 140n
+    if t lt 180n
+      let enabled = 0
+    end
+  end
   if evaluate
-    let errors = errors + (vr gt low) + (vd lt high) + (vf lt high)
+    let errors = errors + (vr gt low) + (vd lt high) + (vf lt high) + (vp gt low)
   else
     let errors = errors + (vr lt high) + (vd gt low) + (vf gt low)
+    if enabled
+      let errors = errors + (vp lt high)
+    else
+      let errors = errors + (vp gt low)
+    end
   end
   let phase = phase + 1
 end
@@ -54,6 +67,10 @@ meas tran t_drive_start when v(drive)=low rise=1 td=74n
 meas tran t_drive_rise10 when v(drive)=low rise=1 td=74n
 meas tran t_drive_rise90 when v(drive)=high rise=1 td=74n
 meas tran t_foot_start when v(foot)=low rise=1 td=74n
+meas tran t_drive_half when v(drive)=half rise=1 td=74n
+meas tran t_foot_half when v(foot)=half rise=1 td=74n
+meas tran t_pre_fall when v(pre)=half fall=1 td=74n
+meas tran t_pre_rise when v(pre)=half rise=1 td=99n
 
 * clk rising at 100 ns
 meas tran t_clk_rise when v(clk)=half rise=1 td=99n
@@ -79,12 +96,16 @@ let drive_rise_ns = (t_drive_rise90 - t_drive_rise10) * 1e9
 let drive_fall_ns = (t_drive_fall10 - t_drive_fall90) * 1e9
 let en_to_drive_ns = (t_en_drive - t_en_fall) * 1e9
 let en_to_rst_ns = (t_en_rst - t_en_fall) * 1e9
+let foot_delay_ns = (t_foot_half - t_drive_half) * 1e9
+let pre_to_foot_ns = (t_foot_half - t_pre_fall) * 1e9
+let pre_rise_ns = (t_pre_rise - t_clk_rise) * 1e9
 
 let violations = (rst_to_drive_ns lt 0.2) + (rst_to_foot_ns lt 0.2)
 let violations = violations + (drive_hold_ns lt 0.5) + (drive_hold_ns gt 1.5)
 let violations = violations + (foot_hold_ns lt 0.5) + (foot_hold_ns gt 1.5)
 let violations = violations + (drive_to_rst_ns le 0)
 let violations = violations + (drive_rise_ns gt 0.4) + (drive_fall_ns gt 0.4)
+let violations = violations + (foot_delay_ns lt 2) + (foot_delay_ns gt 6)
 
 echo "errors = $&errors"
 echo "violations = $&violations"
@@ -98,6 +119,9 @@ echo "drive_rise_ns = $&drive_rise_ns"
 echo "drive_fall_ns = $&drive_fall_ns"
 echo "en_to_drive_ns = $&en_to_drive_ns"
 echo "en_to_rst_ns = $&en_to_rst_ns"
+echo "foot_delay_ns = $&foot_delay_ns"
+echo "pre_to_foot_ns = $&pre_to_foot_ns"
+echo "pre_rise_ns = $&pre_rise_ns"
 .endc
 
 .end
