@@ -1,5 +1,6 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/frost_tally.toml
+BANK_CONFIG := signoff/comparator_bank.toml
 BUILD := build
 VENV := $(BUILD)/venv
 PYTHON := $(VENV)/bin/python
@@ -7,7 +8,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all rtl sim test pytest signoff logic reset stimulus length-study drift line blocks clean
+.PHONY: all rtl sim test pytest signoff logic reset stimulus length-study drift bank-corners bank-mismatch bank-curves line blocks layout trim-search clean
 
 all: rtl
 
@@ -17,7 +18,7 @@ $(VENV)/.done:
 	$(VENV)/bin/pip install -q pytest numpy
 	touch $@
 
-rtl: $(BUILD)/rtl/cal_fsm_cosim.vvp
+rtl: $(BUILD)/rtl/cal_fsm_cosim.vvp $(BUILD)/rtl/cal_fsm_search.vvp
 
 $(BUILD)/rtl/cal_fsm_cosim.vvp: rtl/cal_fsm_cosim.sv rtl/cal_fsm.sv
 	mkdir -p $(BUILD)/rtl
@@ -36,6 +37,13 @@ sim: rtl $(VENV)/.done
 	$(SIGNOFF) sim $(CONFIG) column --corner tt --out $(BUILD)/sim
 	grep -h '^.codes:' $(BUILD)/sim/spec/column/tt/run.log | tr -d '"'
 
+# cal_fsm against one sample's bank and line, for the linearity bench
+trim-search: $(BUILD)/rtl/cal_fsm_search.vvp
+
+$(BUILD)/rtl/cal_fsm_search.vvp: rtl/cal_fsm_search.sv rtl/cal_fsm.sv
+	mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -o $@ rtl/cal_fsm.sv rtl/cal_fsm_search.sv
+
 # calibration engine around its real-valued line model
 logic: $(BUILD)/rtl/tb_cal_fsm.vvp
 	vvp -n $< | tee $(BUILD)/rtl/tb_cal_fsm.log | grep -E '^(FAIL|MISS)|^listed_misses|^failures'
@@ -53,8 +61,12 @@ stimulus: $(VENV)/.done
 pytest: $(VENV)/.done
 	PYTHONPATH=python $(PYTHON) -m pytest -q tests
 
-signoff: rtl $(VENV)/.done
-	$(SIGNOFF) run $(CONFIG)
+# both configurations run; the make fails if either does
+signoff: rtl layout $(VENV)/.done
+	status=0; \
+	$(SIGNOFF) run $(BANK_CONFIG) || status=1; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	exit $$status
 
 test: rtl pytest signoff
 
@@ -68,6 +80,17 @@ drift:
 	$(SIGNOFF) sim $(CONFIG) bank_dc --corner ff --at temp=-40 --at vdd=1.71,1.89
 	$(SIGNOFF) sim $(CONFIG) bank_dc --corner fs --at temp=-40 --at vdd=1.71,1.89
 
+# bank alone, outside CI: switching points and the bow left by the engine at the corners and
+# crossings, 30 mismatch seeds at tt and ss, and the measured curves that the engine's testbench reads
+bank-corners:
+	python3 tools/bank_study.py corners
+
+bank-mismatch:
+	python3 tools/bank_study.py mismatch --seeds 30 --corners tt,ss
+
+bank-curves:
+	python3 tools/bank_study.py curves
+
 # 16 line levels at gain codes 0, 8 and 31, outside CI
 line:
 	$(SIGNOFF) sim $(CONFIG) line --corner ss
@@ -76,6 +99,10 @@ line:
 blocks:
 	for block in phase_generator row_driver write_drivers encoder code_register; do \
 	  tools/run_block_bench.sh $$block tt 27 1.8 && tools/run_block_bench.sh $$block ss -40 1.71 || exit 1; done
+
+# comparator bank drawn from its schematic's sizes
+layout:
+	$${PYTHON_EXE:-python3} layout/comparator_bank.py $(BUILD)/gds/comparator_bank.gds
 
 clean:
 	rm -rf $(BUILD)

@@ -42,46 +42,26 @@ rg1 s_g1 g1 100
 rg0 s_g0 g0 100
 rghalf s_ghalf ghalf 100
 
-* line, trims and bias as in the column, without the storage array
-xphase clk en rst drive foot vdd 0 phase_generator
-xreset rst line 0 reset_switch
-xrow0 x0 0 0 drive ra0 rb0 vdd 0 row_driver
-xunit0 line ra0 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xrow1 x1 0 0 drive ra1 rb1 vdd 0 row_driver
-xunit1 line ra1 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xrow2 x2 0 0 drive ra2 rb2 vdd 0 row_driver
-xunit2 line ra2 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xrow3 x3 0 0 drive ra3 rb3 vdd 0 row_driver
-xunit3 line ra3 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xrow4 x4 0 0 drive ra4 rb4 vdd 0 row_driver
-xunit4 line ra4 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xrow5 x5 0 0 drive ra5 rb5 vdd 0 row_driver
-xunit5 line ra5 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xrow6 x6 0 0 drive ra6 rb6 vdd 0 row_driver
-xunit6 line ra6 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xrow7 x7 0 0 drive ra7 rb7 vdd 0 row_driver
-xunit7 line ra7 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xrow8 x8 0 0 drive ra8 rb8 vdd 0 row_driver
-xunit8 line ra8 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xrow9 x9 0 0 drive ra9 rb9 vdd 0 row_driver
-xunit9 line ra9 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xrow10 x10 0 0 drive ra10 rb10 vdd 0 row_driver
-xunit10 line ra10 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xrow11 x11 0 0 drive ra11 rb11 vdd 0 row_driver
-xunit11 line ra11 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xrow12 x12 0 0 drive ra12 rb12 vdd 0 row_driver
-xunit12 line ra12 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xrow13 x13 0 0 drive ra13 rb13 vdd 0 row_driver
-xunit13 line ra13 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xrow14 x14 0 0 drive ra14 rb14 vdd 0 row_driver
-xunit14 line ra14 sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xrow15 0 0 0 drive ra15 rb15 vdd 0 row_driver
-xunit15 line ra15 sky130_fd_pr__cap_mim_m3_1 w=7.734 l=7.734
-xbias drive line vdd 0 bias_array
-xoffset o6 o5 o4 o3 o2 o1 o0 ohalf drive line vdd 0 offset_dac
-xgain g4 g3 g2 g1 g0 ghalf drive rst line vdd 0 gain_dac
-cwire line 0 200f
-xbank line foot tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 0 0 0 vdd vdd vdd vdd 0 comparator_bank
+* line, trims and bias as in the column, with the quantizer as its load; calibration inputs held low
+.include lean_line.inc
+rcal cal 0 100
+rhalf half 0 100
+rf0 f0 0 100
+rf1 f1 0 100
+rf2 f2 0 100
+rf3 f3 0 100
+rf4 f4 0 100
+rf5 f5 0 100
+rf6 f6 0 100
+rf7 f7 0 100
+rf8 f8 0 100
+rf9 f9 0 100
+rf10 f10 0 100
+rf11 f11 0 100
+rf12 f12 0 100
+rf13 f13 0 100
+rf14 f14 0 100
+xbank line foot pre tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 vdd vdd 0 0 vdd 0 comparator_bank
 xencoder tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 b3 b2 b1 b0 vdd 0 encoder
 cb3 b3 0 10f
 cb2 b2 0 10f

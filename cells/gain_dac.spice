@@ -1,4 +1,4 @@
-.subckt gain_dac g4 g3 g2 g1 g0 ghalf drive rst line vdd vss
+.subckt gain_dac g4 g3 g2 g1 g0 ghalf gquarter drive rst line vdd vss
 * group j is 3.9 cu x 2^j split in two: an on group takes one part to vdd and holds the other
 * at ground, and an off group floats both plates in evaluate, released on rst so that they
 * follow the whole rise of the line. The grounded part is 5.7% larger because floating plates
@@ -14,9 +14,13 @@ xh3 line h3 sky130_fd_pr__cap_mim_m3_1 w=43.889 l=43.889
 xl3 line l3 sky130_fd_pr__cap_mim_m3_1 w=45.122 l=45.122
 xh4 line h4 sky130_fd_pr__cap_mim_m3_1 w=62.131 l=62.131
 xl4 line l4 sky130_fd_pr__cap_mim_m3_1 w=63.875 l=63.875
-* half-step group, on once calibration is done, centres the truncating gain search
+* half-step group, the last bit of the gain search, and quarter-step group, on before the last
+* offset pass to centre what the search leaves: at gain code 0 one code is 8.6% of the line, which
+* left T(14) up to half an LSB off at ff
 xhh line hh sky130_fd_pr__cap_mim_m3_1 w=10.86 l=10.86
 xlh line lh sky130_fd_pr__cap_mim_m3_1 w=11.168 l=11.168
+xhq line hq sky130_fd_pr__cap_mim_m3_1 w=7.68 l=7.68
+xlq line lq sky130_fd_pr__cap_mim_m3_1 w=7.897 l=7.897
 
 * plate drivers, 24 um of pfet per pF on the high half, 10 um of nfet per pF on the low half
 xdh0 drive g0 h0 rst vdd vss gain_dac_high s=11.6
@@ -31,6 +35,8 @@ xdh4 drive g4 h4 rst vdd vss gain_dac_high s=186
 xdl4 drive g4 l4 rst vdd vss gain_dac_low s=77.6
 xdhh drive ghalf hh rst vdd vss gain_dac_high s=5.8
 xdlh drive ghalf lh rst vdd vss gain_dac_low s=2.4
+xdhq drive gquarter hq rst vdd vss gain_dac_high s=2.9
+xdlq drive gquarter lq rst vdd vss gain_dac_low s=1.2
 
 * bottom plate parasitics, met3 over field at the kit's typical 12.6 aF/um2 and 0.108 fF/um
 cph0 h0 vss 10.2f
@@ -45,6 +51,8 @@ cph4 h4 vss 76f
 cpl4 l4 vss 76f
 cphh hh vss 6.7f
 cplh lh vss 6.7f
+cphq hq vss 4.1f
+cplq lq vss 4.1f
 .ends
 
 .subckt gain_dac_high drive on plate rst vdd vss s=10

@@ -1,0 +1,96 @@
+frost-tally linearity: switching points of the bank, dc sweeps of the line at the neutral and final bow codes
+
+* line from the bench's source through 100 ohm, footers on and precharge off, supply through 5 ohm
+vsupply vsrc 0 {vdd}
+rsupply vsrc vdd 5
+vfoot footsrc 0 {vdd}
+rfoot footsrc foot 100
+rpre pre 0 100
+vline linesrc 0 {vdd/2}
+rline linesrc line 100
+
+* bow code 3 while calibrating
+vbow0 bow0 0 {vdd}
+vbow1 bow1 0 {vdd}
+vbow2 bow2 0 0
+vbow3 bow3 0 0
+xbank line foot pre tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 bow0 bow1 bow2 bow3 vdd 0 comparator_bank
+
+* encoder input load
+ctb1 tb1 0 4f
+ctb2 tb2 0 4f
+ctb3 tb3 0 4f
+ctb4 tb4 0 4f
+ctb5 tb5 0 4f
+ctb6 tb6 0 4f
+ctb7 tb7 0 4f
+ctb8 tb8 0 4f
+ctb9 tb9 0 4f
+ctb10 tb10 0 4f
+ctb11 tb11 0 4f
+ctb12 tb12 0 4f
+ctb13 tb13 0 4f
+ctb14 tb14 0 4f
+ctb15 tb15 0 4f
+
+* the trim search sets the final code; below 0 the deck finds the points at the neutral code
+.param bow_final = -1
+.csparam final = {bow_final}
+.csparam vddc = {vdd}
+
+.control
+set num_threads=1
+set norefvalue
+set wr_singlescale
+set wr_vecnames
+let half = vddc/2
+let low = 0.2*vddc
+let high = 0.8*vddc
+
+* neutral code: a coarse sweep, then 0.1 mV steps about each crossing. The second deck of a
+* sample repeats the coarse sweep alone, which must match the first deck's to show that both
+* drew the same mismatch.
+dc vline $&low $&high 2e-3
+wrdata neutral_coarse.txt v(line) v(tb1) v(tb2) v(tb3) v(tb4) v(tb5) v(tb6) v(tb7) v(tb8) v(tb9) v(tb10) v(tb11) v(tb12) v(tb13) v(tb14) v(tb15)
+if final lt 0
+  set coarse = $curplot
+  foreach i 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    setplot $coarse
+    let crossing = -1
+    meas dc crossing when v(tb$i)=half fall=1
+    let start = crossing - 2.5e-3
+    let stop = crossing + 2.5e-3
+    dc vline $&start $&stop 1e-4
+    let crossing = -1
+    meas dc crossing when v(tb$i)=half fall=1
+    echo "neutral_t$i = $&crossing"
+  end
+end
+
+* final code
+if final ge 0
+  let level = vddc*(final % 2)
+  alter vbow0 dc = $&level
+  let level = vddc*(floor(final/2) % 2)
+  alter vbow1 dc = $&level
+  let level = vddc*(floor(final/4) % 2)
+  alter vbow2 dc = $&level
+  let level = vddc*(floor(final/8) % 2)
+  alter vbow3 dc = $&level
+  dc vline $&low $&high 2e-3
+  wrdata final_coarse.txt v(line) v(tb1) v(tb2) v(tb3) v(tb4) v(tb5) v(tb6) v(tb7) v(tb8) v(tb9) v(tb10) v(tb11) v(tb12) v(tb13) v(tb14) v(tb15)
+  set coarse = $curplot
+  foreach i 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    setplot $coarse
+    let crossing = -1
+    meas dc crossing when v(tb$i)=half fall=1
+    let start = crossing - 2.5e-3
+    let stop = crossing + 2.5e-3
+    dc vline $&start $&stop 1e-4
+    let crossing = -1
+    meas dc crossing when v(tb$i)=half fall=1
+    echo "final_t$i = $&crossing"
+  end
+end
+.endc
+.end

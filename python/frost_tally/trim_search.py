@@ -1,0 +1,371 @@
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import numpy as np
+
+from frost_tally.transitions import COMPARATORS, TransitionError, find_transitions, linearity, read_wrdata
+
+ROOT = Path(__file__).resolve().parents[2]
+BANK_DECK = ROOT / "benches" / "linearity_bank.sp"
+LINE_DECK = ROOT / "benches" / "linearity_line.sp"
+LEAN_LINE = ROOT / "benches" / "lean_line.inc"
+ENGINE = ROOT / "build" / "rtl" / "cal_fsm_search.vvp"
+ENGINE_SOURCES = (ROOT / "rtl" / "cal_fsm.sv", ROOT / "rtl" / "cal_fsm_search.sv")
+
+NOMINAL_OFFSET = 97
+NOMINAL_GAIN = 8
+LEVELS = COMPARATORS + 1
+LSBS_PER_SUPPLY = 75
+
+# schedule in ns. The levels of a phase are stepped within one evaluate half-period, since the
+# floating line then reaches the same charge as in a cycle of its own: at ss the 16 levels of a
+# sample agreed with 50 ns cycles to 0.0001 LSB, for a sixth of the CPU time.
+RESET_NS = 20.0
+FIRST_NS = 10.0
+STEP_NS = 4.0
+CHANGE_NS = 2.0
+SETTLE_LOOK_NS = 1.0
+
+# limits in LSB of vdd/75
+SETTLE_LIMIT = 0.005
+MODEL_LIMIT = 0.05
+COARSE_AGREEMENT_V = 2.5e-3
+
+INPUTS = (["clk"] + [f"x{row}" for row in range(15)] + [f"f{row}" for row in range(15)] + ["cal", "half"]
+          + [f"o{bit}" for bit in range(6, -1, -1)] + ["ohalf"] + [f"g{bit}" for bit in range(4, -1, -1)]
+          + ["ghalf", "gquarter"])
+
+CAPACITANCES = (["base_capacitance"] + [f"gain_capacitance_{bit}" for bit in range(5)]
+                + ["gain_half_capacitance", "gain_quarter_capacitance"])
+CHARGES = (["half_unit", "base_charge"] + [f"offset_charge_{bit}" for bit in range(7)] + ["offset_half_charge"]
+           + [f"gain_charge_{bit}" for bit in range(5)] + ["gain_half_charge", "gain_quarter_charge"])
+
+
+class SearchError(Exception):
+    """A simulation, a file or a figure of the trim search that cannot be trusted."""
+
+
+@dataclass(frozen=True)
+class Setting:
+    rows: int = 0
+    cal: bool = False
+    half: bool = False
+    offset: int = NOMINAL_OFFSET
+    offset_half: bool = False
+    gain: int = NOMINAL_GAIN
+    gain_half: bool = False
+    gain_quarter: bool = False
+
+    def states(self):
+        bits = {name: 0 for name in INPUTS}
+        for row in range(self.rows):
+            bits[f"f{row}" if self.cal else f"x{row}"] = 1
+        bits["cal"] = int(self.cal)
+        bits["half"] = int(self.half)
+        for bit in range(7):
+            bits[f"o{bit}"] = (self.offset >> bit) & 1
+        bits["ohalf"] = int(self.offset_half)
+        for bit in range(5):
+            bits[f"g{bit}"] = (self.gain >> bit) & 1
+        bits["ghalf"] = int(self.gain_half)
+        bits["gquarter"] = int(self.gain_quarter)
+        return bits
+
+    def capacitance_terms(self):
+        return [1] + [(self.gain >> bit) & 1 for bit in range(5)] + [int(self.gain_half), int(self.gain_quarter)]
+
+    def charge_terms(self):
+        return ([int(self.half), 1] + [(self.offset >> bit) & 1 for bit in range(7)] + [int(self.offset_half)]
+                + [(self.gain >> bit) & 1 for bit in range(5)] + [int(self.gain_half), int(self.gain_quarter)])
+
+
+# schedules
+
+def nominal_phases():
+    """Levels at the nominal trims, then an offset and a gain staircase for the line model."""
+    nominal = [Setting(rows=count) for count in range(LEVELS)]
+    anchor = Setting(rows=1, cal=True, half=True, offset=0, gain=16)
+    offsets = [replace(anchor, offset=(1 << bits) - 1) for bits in range(8)]
+    offsets.append(replace(offsets[-1], offset_half=True))
+    # each gain group gets a level at 0 and at 4 rows, for its charge and its capacitance. Groups
+    # are only switched on within evaluate: one turned off there would float holding charge,
+    # which no real cycle does.
+    gains = []
+    steps = [Setting(gain=(1 << bits) - 1) for bits in range(6)]
+    steps.append(replace(steps[-1], gain_half=True))
+    steps.append(replace(steps[-1], gain_quarter=True))
+    for index, step in enumerate(steps):
+        counts = (0, 4) if index % 2 == 0 else (4, 0)
+        gains += [replace(step, rows=count) for count in counts]
+    return [nominal, offsets, gains]
+
+
+def final_phases(trims):
+    base = Setting(offset=trims["offset"], offset_half=bool(trims["offset_half"]), gain=trims["gain"],
+                   gain_half=bool(trims["gain_half"]), gain_quarter=bool(trims["gain_quarter"]))
+    return [[replace(base, rows=count) for count in range(LEVELS)]]
+
+
+def schedule(phases):
+    """Stimulus rows (time in ns, bits), the sample time of every setting, and the stop time."""
+    rows = []
+    samples = []
+    start = 0.0
+    for phase in phases:
+        held = rows[-1][1] if rows else phase[0].states()
+        rows.append((start, dict(held, clk=1)))
+        rows.append((start + CHANGE_NS, dict(phase[0].states(), clk=1)))
+        fall = start + RESET_NS
+        rows.append((fall, dict(phase[0].states(), clk=0)))
+        for index, setting in enumerate(phase):
+            sample = fall + FIRST_NS + STEP_NS * index
+            if index:
+                rows.append((sample - STEP_NS + 0.1, dict(setting.states(), clk=0)))
+            samples.append((sample, setting))
+        start = samples[-1][0] + 0.5
+    return rows, samples, start + CHANGE_NS
+
+
+def stimulus_text(rows):
+    lines = ["* time " + " ".join(INPUTS)]
+    for time, bits in rows:
+        lines.append(f"{time:.3f}ns " + " ".join(f"{bits[name]}s" for name in INPUTS))
+    return "\n".join(lines) + "\n"
+
+
+# decks
+
+def write_deck(template, folder, header, netlist, params):
+    """Copy a bench deck into a run folder with the run's models and cells, and set its parameters."""
+    try:
+        title, body = template.read_text().split("\n", 1)
+    except (OSError, ValueError) as error:
+        raise SearchError(f"{template}: cannot read the deck ({error})") from None
+    body = body.replace(".include lean_line.inc", f'.include "{LEAN_LINE}"')
+    for name, value in params.items():
+        body, count = re.subn(rf"^\.param {name} = \S+$", f".param {name} = {value}", body, flags=re.M)
+        if count != 1:
+            raise SearchError(f"{template}: no line '.param {name} = ...'")
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / template.name
+    path.write_text(f'{title}\n.include "{header}"\n.include "{netlist}"\n{body}')
+    return path
+
+
+def simulate(deck):
+    # No .spiceinit is read (-n): under ngbehavior=hsa the bank's dc sweeps take some ten times
+    # longer. The two modes draw different mismatch, so every deck of a sample must run alike.
+    result = subprocess.run(["ngspice", "-b", "-n", deck.name], cwd=deck.parent, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (deck.parent / "ngspice.log").write_text(output)
+    errors = [line for line in output.splitlines() if re.match(r"\s*(error|fatal)", line, re.I)]
+    if result.returncode or errors:
+        raise SearchError(f"{deck}: ngspice failed ({errors[0].strip() if errors else f'exit {result.returncode}'})")
+    return output
+
+
+# bank
+
+def read_points(output, tag, path):
+    found = dict(re.findall(rf"^{tag}_t(\d+) = (\S+)\s*$", output, re.M))
+    try:
+        points = [float(found[str(index)]) for index in range(1, COMPARATORS + 1)]
+    except KeyError as error:
+        raise SearchError(f"{path}: switching point {tag}_t{error.args[0]} missing") from None
+    except ValueError:
+        raise SearchError(f"{path}: unreadable switching point among {tag}_t1 .. t{COMPARATORS}") from None
+    if not all(np.isfinite(points)) or min(points) <= 0:
+        raise SearchError(f"{path}: a {tag} switching point was not found")
+    return points
+
+
+def check_coarse(path, points, vdd):
+    """The coarse sweep must show each output falling once, near its fine switching point."""
+    names = [f"v(tb{index})" for index in range(1, COMPARATORS + 1)]
+    sweep = read_wrdata(path)
+    found = find_transitions(sweep.column("v(line)"), [sweep.column(name) for name in names], vdd, names=names)
+    for index, (coarse, fine) in enumerate(zip(found.volts, points), start=1):
+        if abs(coarse - fine) > COARSE_AGREEMENT_V:
+            raise SearchError(f"{path}: comparator {index} at {coarse:.4f} V coarse and {fine:.4f} V fine")
+
+
+def bank_points(folder, header, netlist, vdd, final=None):
+    """Switching points at the neutral code, or at the final code when one is given."""
+    deck = write_deck(BANK_DECK, folder, header, netlist, {"bow_final": -1 if final is None else final})
+    output = simulate(deck)
+    tag = "neutral" if final is None else "final"
+    points = read_points(output, tag, deck)
+    check_coarse(folder / f"{tag}_coarse.txt", points, vdd)
+    return points
+
+
+def same_mismatch(first, second):
+    """Both bank decks of a sample must give the very same neutral sweep."""
+    try:
+        if first.read_bytes() != second.read_bytes():
+            raise SearchError(f"{second}: differs from {first}, so the decks drew another mismatch")
+    except OSError as error:
+        raise SearchError(f"{error.filename}: {error.strerror}") from None
+
+
+# line
+
+def line_levels(folder, header, netlist, vdd, phases):
+    rows, samples, stop = schedule(phases)
+    deck = write_deck(LINE_DECK, folder, header, netlist, {"stop": f"{stop:.1f}n"})
+    (folder / "stimulus.txt").write_text(stimulus_text(rows))
+    simulate(deck)
+    levels, settling = levels_at(folder / "line.txt", [time for time, _ in samples], vdd)
+    return [setting for _, setting in samples], levels, settling
+
+
+def levels_at(path, times, vdd):
+    """Line levels at the sample times (ns), and the most that any of them moved in the ns before."""
+    wave = read_wrdata(path)
+    time = wave.column("time")
+    line = wave.column("v(line)")
+    times = np.asarray(times, dtype=float) * 1e-9
+    if time[0] > 0 or time[-1] < times[-1]:
+        raise SearchError(f"{path}: covers {time[0]:.4g} to {time[-1]:.4g} s, not every level")
+    levels = np.interp(times, time, line)
+    earlier = np.interp(times - SETTLE_LOOK_NS * 1e-9, time, line)
+    settling = float(np.max(np.abs(levels - earlier))) / (vdd / LSBS_PER_SUPPLY)
+    if settling > SETTLE_LIMIT:
+        raise SearchError(f"{path}: a level still moves {settling:.4f} LSB in its last ns")
+    if not np.all((levels > 0) & (levels < vdd)):
+        raise SearchError(f"{path}: a level lies outside the supply")
+    return levels, settling
+
+
+def fit_line(settings, levels, vdd):
+    """Constants of the line model, in row units, fitted to measured levels.
+
+    The model is v = vdd (rows + charges) / capacitance, with a charge and a capacitance for each
+    trim element that can go high, which is linear in the constants once multiplied out.
+    """
+    ratio = np.asarray(levels, dtype=float) / vdd
+    matrix = np.array([[share * term for term in setting.capacitance_terms()]
+                       + [-term for term in setting.charge_terms()]
+                       for share, setting in zip(ratio, settings)], dtype=float)
+    rows = np.array([setting.rows for setting in settings], dtype=float)
+    if np.linalg.matrix_rank(matrix) < len(CAPACITANCES) + len(CHARGES):
+        raise SearchError("the levels do not fix every constant of the line model")
+    solution = np.linalg.lstsq(matrix, rows, rcond=None)[0]
+    constants = dict(zip(CAPACITANCES + CHARGES, (float(value) for value in solution)))
+    error = np.max(np.abs(model_levels(constants, settings, vdd) - np.asarray(levels))) / (vdd / LSBS_PER_SUPPLY)
+    return constants, float(error)
+
+
+def model_levels(constants, settings, vdd):
+    capacitances = np.array([constants[name] for name in CAPACITANCES])
+    charges = np.array([constants[name] for name in CHARGES])
+    return np.array([vdd * (setting.rows + np.dot(setting.charge_terms(), charges))
+                     / np.dot(setting.capacitance_terms(), capacitances) for setting in settings])
+
+
+# engine
+
+def run_engine(folder, neutral, constants, vdd):
+    if not ENGINE.exists() or any(ENGINE.stat().st_mtime < source.stat().st_mtime for source in ENGINE_SOURCES):
+        raise SearchError(f"{ENGINE.relative_to(ROOT)} is missing or older than its sources (make trim-search)")
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "thresholds.txt").write_text("".join(f"{point:.9g}\n" for point in neutral))
+    lines = [f"vdd {vdd:.9g}"] + [f"{name} {value:.9g}" for name, value in constants.items()]
+    (folder / "line_model.txt").write_text("\n".join(lines) + "\n")
+    result = subprocess.run(["vvp", "-n", str(ENGINE), "+thresholds=thresholds.txt", "+line=line_model.txt",
+                             "+trims=trims.txt"], cwd=folder, capture_output=True, text=True)
+    (folder / "vvp.log").write_text(result.stdout + result.stderr)
+    if result.returncode:
+        raise SearchError(f"{folder}: the engine run failed (exit {result.returncode})")
+    return read_trims(folder / "trims.txt")
+
+
+TRIMS = {"offset": 127, "gain": 31, "offset_half": 1, "gain_half": 1, "gain_quarter": 1, "bow": 15,
+         "cal_cycles": 40}
+
+
+def read_trims(path):
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SearchError(f"{path}: {error.strerror or error}") from None
+    trims = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) != 2 or fields[0] not in TRIMS or not fields[1].isdigit():
+            raise SearchError(f"{path}: unreadable line '{line}'")
+        if fields[0] in trims or int(fields[1]) > TRIMS[fields[0]]:
+            raise SearchError(f"{path}: '{line}' repeated or out of range")
+        trims[fields[0]] = int(fields[1])
+    if set(trims) != set(TRIMS):
+        raise SearchError(f"{path}: needs {', '.join(TRIMS)}")
+    return trims
+
+
+# figures
+
+def figures(neutral, final_points, nominal_levels, final_levels):
+    try:
+        calibrated = linearity(final_points, final_levels)
+        uncalibrated = linearity(neutral, nominal_levels)
+    except TransitionError as error:
+        raise SearchError(str(error)) from None
+    return {
+        "dnl_max_lsb": calibrated.dnl_max_lsb,
+        "inl_max_lsb": calibrated.inl_max_lsb,
+        "dnl_uncal_max_lsb": uncalibrated.dnl_max_lsb,
+    }
+
+
+def search(folder, header, netlist, vdd):
+    neutral = bank_points(folder / "bank", header, netlist, vdd)
+
+    settings, levels, settling = line_levels(folder / "line", header, netlist, vdd, nominal_phases())
+    constants, model_error = fit_line(settings, levels, vdd)
+    if model_error > MODEL_LIMIT:
+        raise SearchError(f"the line model misses a measured level by {model_error:.3f} LSB")
+    nominal = levels[:LEVELS]
+
+    trims = run_engine(folder / "engine", neutral, constants, vdd)
+
+    final_points = bank_points(folder / "bank_final", header, netlist, vdd, trims["bow"])
+    same_mismatch(folder / "bank" / "neutral_coarse.txt", folder / "bank_final" / "neutral_coarse.txt")
+
+    _, final_levels, final_settling = line_levels(folder / "line_final", header, netlist, vdd,
+                                                  final_phases(trims))
+
+    values = figures(neutral, final_points, nominal, final_levels)
+    values.update({
+        "offset_code": trims["offset"],
+        "gain_code": trims["gain"],
+        "gain_half": trims["gain_half"],
+        "bow_code": trims["bow"],
+        "line_model_error_lsb": model_error,
+        "line_settling_lsb": max(settling, final_settling),
+    })
+    return values
+
+
+def main():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        print(f"frost_tally.trim_search: {', '.join(missing)} not set", file=sys.stderr)
+        return 2
+    try:
+        values = search(Path(os.environ["SIGNOFF_DIR"]).resolve(), Path(os.environ["SIGNOFF_HEADER"]).resolve(),
+                        Path(os.environ["SIGNOFF_NETLIST"]).resolve(), float(os.environ["SIGNOFF_VDD"]))
+    except (SearchError, TransitionError, ValueError, OSError) as error:
+        print(f"frost_tally.trim_search: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
