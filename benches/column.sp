@@ -1,13 +1,13 @@
 frost-tally column: write, calibrate, convert, read back, mid-scale threshold
 
 .param aggressor_ma=0
+.options klu
 .include ../cells/column.spice
 .include column_step.inc
 
-* supply through the rail's source resistance, with the 37 MHz aggressor
+* supply through the rail's source resistance; the 37 MHz aggressor comes with the step source
 vsupply vsrc 0 {vdd}
 rsupply vsrc vdd 5
-iaggressor vdd 0 pulse(0 {aggressor_ma*1m} 3n 200p 200p {0.5/37meg-200p} {1/37meg})
 
 * clock (high is reset, low is evaluate), pattern and inputs, 200 ps edges through 100 ohm
 astimulus [d_clk d_wen d_wdata d_wl0 d_wl1 d_wl2 d_wl3 d_wl4 d_wl5 d_wl6 d_wl7 d_wl8 d_wl9 d_wl10 d_wl11 d_wl12 d_wl13 d_wl14 d_wl15 d_rst_n d_en d_recal d_x0 d_x1 d_x2 d_x3 d_x4 d_x5 d_x6 d_x7 d_x8 d_x9 d_x10 d_x11 d_x12 d_x13 d_x14] stimulus
@@ -57,13 +57,18 @@ asense [b3 b2 b1 b0] [l_b3 l_b2 l_b1 l_b0] sense
 .model sense adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 afsm [d_clk d_rst_n d_en d_recal l_b3 l_b2 l_b1 l_b0]
 + [l_cal_done l_gain_half l_offset_half l_g4 l_g3 l_g2 l_g1 l_g0 l_o6 l_o5 l_o4 l_o3 l_o2 l_o1 l_o0 l_half
-+ l_f14 l_f13 l_f12 l_f11 l_f10 l_f9 l_f8 l_f7 l_f6 l_f5 l_f4 l_f3 l_f2 l_f1 l_f0 l_cal l_known] engine
++ l_f14 l_f13 l_f12 l_f11 l_f10 l_f9 l_f8 l_f7 l_f6 l_f5 l_f4 l_f3 l_f2 l_f1 l_f0 l_cal l_gain_quarter l_bow3 l_bow2 l_bow1 l_bow0 l_known] engine
 .model engine d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_fsm_cosim.vvp"] delay=10p)
 alevels [l_cal_done l_gain_half l_offset_half l_g4 l_g3 l_g2 l_g1 l_g0 l_o6 l_o5 l_o4 l_o3 l_o2 l_o1 l_o0 l_half
-+ l_f14 l_f13 l_f12 l_f11 l_f10 l_f9 l_f8 l_f7 l_f6 l_f5 l_f4 l_f3 l_f2 l_f1 l_f0 l_cal l_known]
++ l_f14 l_f13 l_f12 l_f11 l_f10 l_f9 l_f8 l_f7 l_f6 l_f5 l_f4 l_f3 l_f2 l_f1 l_f0 l_cal l_gain_quarter l_bow3 l_bow2 l_bow1 l_bow0 l_known]
 + [e_cal_done e_gain_half e_offset_half e_g4 e_g3 e_g2 e_g1 e_g0 e_o6 e_o5 e_o4 e_o3 e_o2 e_o1 e_o0 e_half
-+ e_f14 e_f13 e_f12 e_f11 e_f10 e_f9 e_f8 e_f7 e_f6 e_f5 e_f4 e_f3 e_f2 e_f1 e_f0 e_cal known] levels
++ e_f14 e_f13 e_f12 e_f11 e_f10 e_f9 e_f8 e_f7 e_f6 e_f5 e_f4 e_f3 e_f2 e_f1 e_f0 e_cal e_gain_quarter e_bow3 e_bow2 e_bow1 e_bow0 known] levels
 .model levels dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=200p t_fall=200p)
+re_gain_quarter e_gain_quarter gain_quarter 100
+re_bow3 e_bow3 bow3 100
+re_bow2 e_bow2 bow2 100
+re_bow1 e_bow1 bow1 100
+re_bow0 e_bow0 bow0 100
 re_cal_done e_cal_done cal_done 100
 re_gain_half e_gain_half gain_half 100
 re_offset_half e_offset_half offset_half 100
@@ -98,14 +103,7 @@ re_f0 e_f0 f0 100
 re_cal e_cal cal 100
 
 * the column
-xdut clk en x0 x1 x2 x3 x4 x5 x6 x7 x8 x9 x10 x11 x12 x13 x14 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wdata wen cal f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 half o6 o5 o4 o3 o2 o1 o0 offset_half g4 g3 g2 g1 g0 gain_half down0 down1 down2 up0_n up1_n up2_n b3 b2 b1 b0 q3 q2 q1 q0 line vdd 0 column
-* bow trim off until the engine drives it
-rdown0 down0 0 100
-rdown1 down1 0 100
-rdown2 down2 0 100
-rup0 vdd up0_n 100
-rup1 vdd up1_n 100
-rup2 vdd up2_n 100
+xdut clk en x0 x1 x2 x3 x4 x5 x6 x7 x8 x9 x10 x11 x12 x13 x14 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wdata wen cal f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 half o6 o5 o4 o3 o2 o1 o0 offset_half g4 g3 g2 g1 g0 gain_half gain_quarter bow0 bow1 bow2 bow3 b3 b2 b1 b0 q3 q2 q1 q0 line vdd 0 column
 
 * mid-scale step capacitor, two units, its plate at vdd/2 in evaluate outside the step cycles
 xstep line stepplate sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62
@@ -118,19 +116,30 @@ cq1 q1 0 20f
 cq0 q0 0 20f
 
 .csparam vddc={vdd}
+.csparam aggressor={aggressor_ma}
 .control
 set num_threads=1
-save v(clk) v(vdd) v(en) v(cal_done) v(known) v(b3) v(b2) v(b1) v(b0) v(q3) v(q2) v(q1) v(q0)
-+ v(o6) v(o5) v(o4) v(o3) v(o2) v(o1) v(o0) v(g4) v(g3) v(g2) v(g1) v(g0) v(line)
-* steps up to 0.5 ns between events: the engine's inputs change on the bench clock and at
-* comparator decisions, which the 100 ps precision of the engine absorbs
-tran 0.1n 3.47u 0 0.5n
+save v(vdd) v(en) v(cal_done) v(known) v(b3) v(b2) v(b1) v(b0) v(q3) v(q2) v(q1) v(q0)
++ v(o6) v(o5) v(o4) v(o3) v(o2) v(o1) v(o0) v(g4) v(g3) v(g2) v(g1) v(g0) v(bow3) v(bow2) v(bow1) v(bow0)
+
+* slot k is decided at 1100 + 50k ns. Slots 44 to 60 convert every count again in the other
+* rail state and are run only with the aggressor, where the states differ.
+let slots = 44
+if aggressor gt 0
+  let slots = 61
+end
+let tstop = 1115n + 50n*(slots - 1)
+let tlast = tstop - 5n
+* XSPICE lowers trtol to 1 whenever an A device is present, which more than doubles the time
+* points; the default of 7 is restored
+set xtrtol=7
+tran 0.1n $&tstop 0 0.5n
 
 let half = vddc/2
 
 * an unknown engine output after reset voids the run
 let known_min = -1
-meas tran known_min min v(known) from=20n to=3.46u
+meas tran known_min min v(known) from=20n to=$&tlast
 if known_min lt half
   echo "error: calibration engine output unknown after reset"
   quit 1
@@ -147,15 +156,11 @@ if t_done lt t_en
 end
 let cal_cycles = ceil((t_done - t_en)/50n)
 
-* registered codes, one slot a cycle from 1200 ns: counts 0-10, read-back 11-25,
-* rewrite 26, counts 11-15 in 27-31, mid-scale steps 32-44
-let weights = vector(15)
-compose weights values 1 1 0 1 0 1 1 0 1 1 0 1 1 0 1
-let codes = vector(45)*0
-
+* registered codes, sampled 10 ns after each slot's decision
+let codes = vector(slots)*0
 let slot = 0
-while slot lt 45
-  let tq = 1260n + 50n*slot
+while slot lt slots
+  let tq = 1110n + 50n*slot
   let code = 0
   let bit = 0
   while bit lt 4
@@ -185,57 +190,76 @@ while slot lt 45
   let slot = slot + 1
 end
 
+* slot plan of stimulus.py: counts by value, their repeats, read-back by row, steps from slot 0
+let count_slot = vector(16)
+compose count_slot values 20 21 22 24 25 26 27 28 29 30 19 36 37 38 34 35
+let repeat_slot = vector(16)
+compose repeat_slot values 50 51 52 54 55 56 57 58 59 60 49 46 47 48 44 45
+let read_slot = vector(15)
+compose read_slot values 18 23 13 31 14 32 33 15 39 40 16 41 42 17 43
+let weights = vector(15)
+compose weights values 1 1 0 1 0 1 1 0 1 1 0 1 1 0 1
+
+* a count is right when every conversion of it is
 let codes_correct = 0
 let count = 0
 while count lt 16
-  if count lt 11
-    let slot = count
-  else
-    let slot = count + 16
-  end
+  let right = 0
+  let slot = count_slot[count]
   if codes[slot] eq count
-    let codes_correct = codes_correct + 1
+    let right = 1
   end
+  if slots gt 44
+    let slot = repeat_slot[count]
+    if codes[slot] ne count
+      let right = 0
+    end
+  end
+  let codes_correct = codes_correct + right
   let count = count + 1
 end
 
 let readback_errors = 0
 let row = 0
 while row lt 15
-  if codes[row + 11] ne weights[row]
+  let slot = read_slot[row]
+  if codes[slot] ne weights[row]
     let readback_errors = readback_errors + 1
   end
   let row = row + 1
 end
 
-* code valid: last crossing of any encoder bit after the evaluate edge, over the count slots
+* code valid: last crossing of any encoder bit after the evaluate edge, over every count conversion
 let code_valid_ns = 0
-let count = 0
-while count lt 16
-  if count lt 11
-    let slot = count
+let conversion = 0
+while conversion lt 32
+  let count = conversion % 16
+  if conversion lt 16
+    let slot = count_slot[count]
   else
-    let slot = count + 16
+    let slot = repeat_slot[count]
   end
-  let tfall = 1225n + 50n*slot
-  let tend = tfall + 24.5n
-  let last = 0
-  let t3 = 0
-  let t2 = 0
-  let t1 = 0
-  let t0 = 0
-  meas tran t3 when v(b3)=half cross=LAST from=$&tfall to=$&tend
-  meas tran t2 when v(b2)=half cross=LAST from=$&tfall to=$&tend
-  meas tran t1 when v(b1)=half cross=LAST from=$&tfall to=$&tend
-  meas tran t0 when v(b0)=half cross=LAST from=$&tfall to=$&tend
-  let last = max(max(t3, t2), max(t1, t0))
-  if last gt 0
-    let settle = (last - tfall)/1n
-    if settle gt code_valid_ns
-      let code_valid_ns = settle
+  if slot lt slots
+    let tfall = 1075n + 50n*slot
+    let tend = tfall + 24.5n
+    let last = 0
+    let t3 = 0
+    let t2 = 0
+    let t1 = 0
+    let t0 = 0
+    meas tran t3 when v(b3)=half cross=LAST from=$&tfall to=$&tend
+    meas tran t2 when v(b2)=half cross=LAST from=$&tfall to=$&tend
+    meas tran t1 when v(b1)=half cross=LAST from=$&tfall to=$&tend
+    meas tran t0 when v(b0)=half cross=LAST from=$&tfall to=$&tend
+    let last = max(max(t3, t2), max(t1, t0))
+    if last gt 0
+      let settle = (last - tfall)/1n
+      if settle gt code_valid_ns
+        let code_valid_ns = settle
+      end
     end
   end
-  let count = count + 1
+  let conversion = conversion + 1
 end
 
 * mid-scale: 7 products plus a unit stepped from 0 to 1 LSB in twelfths
@@ -243,7 +267,7 @@ let flip = -1
 let step = 0
 while step lt 13
   if flip lt 0
-    if codes[32 + step] ge 8
+    if codes[step] ge 8
       let flip = step
     end
   end
@@ -260,25 +284,30 @@ end
 let midscale_error_lsb = abs(midscale_signed_lsb)
 
 let ripple = -1
-meas tran ripple pp v(vdd) from=1200n to=3.46u
+meas tran ripple pp v(vdd) from=1050n to=$&tlast
 let rail_ripple_mv = ripple*1000
 
 let offset_code = 0
 let gain_code = 0
-meas tran ov6 find v(o6) at=3.46u
-meas tran ov5 find v(o5) at=3.46u
-meas tran ov4 find v(o4) at=3.46u
-meas tran ov3 find v(o3) at=3.46u
-meas tran ov2 find v(o2) at=3.46u
-meas tran ov1 find v(o1) at=3.46u
-meas tran ov0 find v(o0) at=3.46u
-meas tran gv4 find v(g4) at=3.46u
-meas tran gv3 find v(g3) at=3.46u
-meas tran gv2 find v(g2) at=3.46u
-meas tran gv1 find v(g1) at=3.46u
-meas tran gv0 find v(g0) at=3.46u
+meas tran ov6 find v(o6) at=$&tlast
+meas tran ov5 find v(o5) at=$&tlast
+meas tran ov4 find v(o4) at=$&tlast
+meas tran ov3 find v(o3) at=$&tlast
+meas tran ov2 find v(o2) at=$&tlast
+meas tran ov1 find v(o1) at=$&tlast
+meas tran ov0 find v(o0) at=$&tlast
+meas tran gv4 find v(g4) at=$&tlast
+meas tran gv3 find v(g3) at=$&tlast
+meas tran gv2 find v(g2) at=$&tlast
+meas tran gv1 find v(g1) at=$&tlast
+meas tran gv0 find v(g0) at=$&tlast
 let offset_code = 64*(ov6 gt half) + 32*(ov5 gt half) + 16*(ov4 gt half) + 8*(ov3 gt half) + 4*(ov2 gt half) + 2*(ov1 gt half) + (ov0 gt half)
 let gain_code = 16*(gv4 gt half) + 8*(gv3 gt half) + 4*(gv2 gt half) + 2*(gv1 gt half) + (gv0 gt half)
+meas tran bv3 find v(bow3) at=$&tlast
+meas tran bv2 find v(bow2) at=$&tlast
+meas tran bv1 find v(bow1) at=$&tlast
+meas tran bv0 find v(bow0) at=$&tlast
+let bow_code = 8*(bv3 gt half) + 4*(bv2 gt half) + 2*(bv1 gt half) + (bv0 gt half)
 
 echo "codes: $&codes"
 echo "codes_correct = $&codes_correct"
@@ -290,5 +319,6 @@ echo "midscale_signed_lsb = $&midscale_signed_lsb"
 echo "rail_ripple_mv = $&rail_ripple_mv"
 echo "offset_code = $&offset_code"
 echo "gain_code = $&gain_code"
+echo "bow_code = $&bow_code"
 .endc
 .end

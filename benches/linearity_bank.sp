@@ -9,6 +9,10 @@ rpre pre 0 100
 vline linesrc 0 {vdd/2}
 rline linesrc line 100
 
+* the bank's schematic: its drawn netlist adds capacitance only, which a dc sweep does not see,
+* and took three times as long
+.include comparator_bank.spice
+
 * bow code 3 while calibrating
 vbow0 bow0 0 {vdd}
 vbow1 bow1 0 {vdd}
@@ -44,8 +48,8 @@ set norefvalue
 set wr_singlescale
 set wr_vecnames
 let half = vddc/2
-let low = 0.2*vddc
-let high = 0.8*vddc
+let low = 0.3*vddc
+let high = 0.75*vddc
 
 * neutral code: a coarse sweep, then 0.1 mV steps about each crossing. The second deck of a
 * sample repeats the coarse sweep alone, which must match the first deck's to show that both
@@ -58,8 +62,8 @@ if final lt 0
     setplot $coarse
     let crossing = -1
     meas dc crossing when v(tb$i)=half fall=1
-    let start = crossing - 2.5e-3
-    let stop = crossing + 2.5e-3
+    let start = crossing - 1.5e-3
+    let stop = crossing + 1.5e-3
     dc vline $&start $&stop 1e-4
     let crossing = -1
     meas dc crossing when v(tb$i)=half fall=1
@@ -84,8 +88,8 @@ if final ge 0
     setplot $coarse
     let crossing = -1
     meas dc crossing when v(tb$i)=half fall=1
-    let start = crossing - 2.5e-3
-    let stop = crossing + 2.5e-3
+    let start = crossing - 1.5e-3
+    let stop = crossing + 1.5e-3
     dc vline $&start $&stop 1e-4
     let crossing = -1
     meas dc crossing when v(tb$i)=half fall=1

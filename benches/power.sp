@@ -1,6 +1,7 @@
 frost-tally supply power with random weights and inputs at the nominal trims
 
 .include ../cells/column.spice
+.options klu
 
 vsupply vsrc 0 {vdd}
 rsupply vsrc vdd 5
@@ -56,7 +57,7 @@ rlow 0 tie_low 100
 xdut clk en x0 x1 x2 x3 x4 x5 x6 x7 x8 x9 x10 x11 x12 x13 x14 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wdata wen tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low tie_low
 + tie_high tie_high tie_low tie_low tie_low tie_low tie_high tie_low
 + tie_low tie_high tie_low tie_low tie_low tie_low
-+ tie_low tie_low tie_low tie_high tie_high tie_high
++ tie_low tie_high tie_high tie_low tie_low
 + b3 b2 b1 b0 q3 q2 q1 q0 line vdd 0 column
 cq3 q3 0 20f
 cq2 q2 0 20f
@@ -70,6 +71,8 @@ cb0 b0 0 10f
 .csparam vddc={vdd}
 .control
 set num_threads=1
+* XSPICE lowers trtol to 1 whenever an A device is present; the default of 7 is restored
+set xtrtol=7
 save i(vsupply) v(line)
 tran 0.2n 1.76u
 meas tran supply_current avg i(vsupply) from=150n to=1750n

@@ -1,28 +1,79 @@
-"""Writes the benches' stimulus files: column.stim and linearity.stim (d_source vectors), column_step.inc and linearity_step.inc."""
+"""Writes the benches' stimulus files: column.stim, power.stim and line.stim (d_source vectors), and column_step.inc."""
 
 import random
 from pathlib import Path
 
 PERIOD = 50.0
-EN_RISE = 205.0
-FIRST_EDGE = 250.0
-CAL_EDGES = 20
+EN_RISE = 12.0
+FIRST_EDGE = 50.0
+CAL_EDGES = 21
 WEIGHTS = [1, 1, 0, 1, 0, 1, 1, 0, 1, 1, 0, 1, 1, 0, 1]
 STEPS = 13
 
 SIGNALS = ["clk", "wen", "wdata"] + [f"wl{i}" for i in range(16)] + ["rst_n", "en", "recal"] + [f"x{i}" for i in range(15)]
-LEAN_SIGNALS = ["clk", "rst_n", "en", "recal", "close"] + [f"x{i}" for i in range(15)]
-LEAN_NOMINAL_START = 0.0
-LEAN_CAL_EDGE = 150.0
-LEAN_STEPS = 9
+
+# rail aggressor at 37 MHz, 1.85 of its periods a clock period, so the rail state at the
+# decisions repeats every 20 edges (decision 0 is the start edge, slot k is decided at edge 21 + k)
+AGGRESSOR_PERIOD = 1000.0 / 37.0
+AGGRESSOR_EDGE = 0.2
+START_PHASE = 0.625
+
+# Rail state at decision d (mod 20) with this phase, L while the aggressor draws, lower case
+# 0.7 ns after one of its edges (the others are at least 2 ns after one):
+#   H L L L l H H H L L L H H H h L L L H H
+# The last offset trials (18 to 20) meet H and the first conversions of counts 0, 1, 14 and 15
+# meet L. Each repeat comes 10 edges (mod 20) after its count, in the other state.
+REPEAT_FIRST = 44
 
 
 def slot_start(slot):
     return FIRST_EDGE + (CAL_EDGES - 1) * PERIOD + slot * PERIOD
 
 
-def schedule():
+def aggressor_delay():
+    delay = FIRST_EDGE - START_PHASE * AGGRESSOR_PERIOD - AGGRESSOR_EDGE / 2
+    return delay % AGGRESSOR_PERIOD
+
+
+def plan():
+    """Slots after calibration as (kind, value, rows with x high, write), a write made in the slot's reset half."""
     ones = [row for row, weight in enumerate(WEIGHTS) if weight]
+    zeros = [row for row, weight in enumerate(WEIGHTS) if not weight]
+
+    def count(value, write=None):
+        if value <= len(ones):
+            return ("count", value, set(zeros) | set(ones[:value]), write)
+        return ("count", value, set(range(value)), write)
+
+    def read(row, write=None):
+        return ("read", WEIGHTS[row], {row}, write)
+
+    slots = []
+
+    # mid-scale steps on seven rows that store 1
+    slots += [("step", step, set(ones[:7]), None) for step in range(STEPS)]
+
+    # weights read back, the zero rows first
+    slots += [read(row) for row in zeros + [0]]
+
+    # counts 0 to 10 with inputs on zero-weight rows as well
+    slots += [count(10), count(0), count(1), count(2), read(1)]
+    slots += [count(value) for value in range(3, 10)]
+
+    # zero rows rewritten to 1 for counts 11 to 15
+    slots += [read(3, "ones"), read(5), read(6)]
+    slots += [count(14), count(15), count(11), count(12), count(13)]
+    slots += [read(row) for row in (8, 9, 11, 12, 14)]
+    assert len(slots) == REPEAT_FIRST
+
+    # aggressor runs only: every count again in the other rail state, the pattern written back first
+    slots += [count(14), count(15), count(11), count(12), count(13)]
+    slots += [count(10, "pattern"), count(0), count(1), count(2), ("idle", 0, set(), None)]
+    slots += [count(value) for value in range(3, 10)]
+    return slots
+
+
+def schedule():
     zeros = [row for row, weight in enumerate(WEIGHTS) if not weight]
     events = []
 
@@ -30,97 +81,38 @@ def schedule():
         events.append((time, levels))
 
     put(0.0, **{name: int(name == "clk") for name in SIGNALS})
+    put(10.0, rst_n=1)
+    put(EN_RISE, en=1)
 
-    # pattern writes with the column disabled
-    put(2.0, wen=1)
+    # pattern written in the first reset halves of calibration, which forces every row whatever it stores
     for row in range(16):
-        start = 4.0 + 5.0 * row
+        edge = FIRST_EDGE + PERIOD * (row // 4)
+        if row % 4 == 0:
+            put(edge + 1.0, wen=1)
+        start = edge + 3.0 + 5.0 * (row % 4)
         put(start, wdata=WEIGHTS[row] if row < 15 else 0)
         put(start + 1.0, **{f"wl{row}": 1})
         put(start + 4.0, **{f"wl{row}": 0})
-    put(90.0, wen=0)
-    put(110.0, rst_n=1)
-    put(EN_RISE, en=1)
+        if row % 4 == 3:
+            put(start + 5.0, wen=0, wdata=0)
 
-    slots = []
-
-    # counts 0 to 10 with inputs on zero-weight rows as well
-    for count in range(11):
-        x = set(zeros) | set(ones[:count])
-        slots.append(("count", count, x))
-
-    # weight read-back through one-hot inputs
-    for row in range(15):
-        slots.append(("read", WEIGHTS[row], {row}))
-
-    # zero-weight rows rewritten to 1 during the next reset phase
-    slots.append(("write", None, set()))
-
-    for count in range(11, 16):
-        slots.append(("count", count, set(range(count))))
-
-    for step in range(STEPS):
-        slots.append(("step", step, set(range(7))))
-
+    slots = plan()
     end = slot_start(len(slots)) + PERIOD
     for edge in range(int(end // PERIOD)):
         put(PERIOD * edge + PERIOD / 2, clk=0)
         if edge:
             put(PERIOD * edge, clk=1)
 
-    for slot, (kind, _, x) in enumerate(slots):
+    for slot, (kind, _, x, write) in enumerate(slots):
         start = slot_start(slot) + 2.0
         put(start, **{f"x{row}": int(row in x) for row in range(15)})
-        if kind == "write":
-            put(start, wen=1, wdata=1)
+        if write:
+            put(start, wen=1, wdata=int(write == "ones"))
             for index, row in enumerate(zeros):
                 put(start + 1.0 + 4.0 * index, **{f"wl{row}": 1})
                 put(start + 3.5 + 4.0 * index, **{f"wl{row}": 0})
             put(start + 21.0, wen=0, wdata=0)
     return events, slots
-
-
-LEAN_RAMP = 500.0
-
-
-def lean_schedule():
-    """Clocked until the mid-scale steps are done, then held in evaluate for the line ramps."""
-    events, slots = [], []
-
-    def put(time, **levels):
-        events.append((time, levels))
-
-    put(0.0, **{name: int(name == "clk") for name in LEAN_SIGNALS})
-
-    # nominal-trim end levels: en high while the engine is held in reset
-    put(5.0, en=1)
-    slots.append((0.0, "nominal", 0, set()))
-    slots.append((PERIOD, "nominal", 15, set(range(15))))
-
-    # the engine starts on the first edge after reset is released
-    put(LEAN_CAL_EDGE - 40.0, rst_n=1)
-    done = LEAN_CAL_EDGE + (CAL_EDGES - 1) * PERIOD
-    for count in range(16):
-        slots.append((done + PERIOD * count, "level", count, set(range(count))))
-    for step in range(LEAN_STEPS):
-        slots.append((done + PERIOD * (16 + step), "step", step, set(range(7))))
-
-    for start, _, _, x in slots:
-        put(start + 2.0, **{f"x{row}": int(row in x) for row in range(15)})
-    last = done + PERIOD * (16 + LEAN_STEPS)
-    put(last + 2.0, **{f"x{row}": 0 for row in range(15)})
-    for edge in range(int(last // PERIOD)):
-        put(PERIOD * edge + PERIOD / 2, clk=0)
-        if edge:
-            put(PERIOD * edge, clk=1)
-    put(last, clk=1)
-    put(last + PERIOD / 2, clk=0)
-
-    # the line is forced, up and then down, with the bank held in evaluate
-    ramp_start = last + PERIOD
-    put(ramp_start - 20.0, close=1)
-    windows = ((ramp_start, ramp_start + LEAN_RAMP), (ramp_start + LEAN_RAMP + 10.0, ramp_start + 2 * LEAN_RAMP + 10.0))
-    return events, slots, windows
 
 
 def vectors(events, names):
@@ -134,31 +126,14 @@ def vectors(events, names):
     return "\n".join(lines) + "\n"
 
 
-def lean_sources(slots, windows):
-    levels = {int(start // PERIOD): f"{{vdd*{11 + step}/20}}" for start, kind, step, _ in slots if kind == "step"}
-    (up_start, up_end), (down_start, down_end) = windows
-    ramp = [f"{up_start - 30.0:.1f}n {{vdd/4}}", f"{up_start:.1f}n {{vdd/4}}", f"{up_end:.1f}n {{3*vdd/4}}",
-            f"{down_start:.1f}n {{3*vdd/4}}", f"{down_end:.1f}n {{vdd/4}}"]
-    return ("* generated by benches/stimulus.py\n"
-            "* plate of the 2 Cu step capacitor: at VDD/2 in evaluate, and 0.1 to 0.9 LSB above that\n"
-            "* in the mid-scale cycles\n"
-            f"vstep stepsrc 0 pwl(\n{plate_points(int(up_start // PERIOD), levels, hold=True)} )\n"
-            "* line ramps for the static transitions, rising then falling\n"
-            "vforce force 0 pwl(0 {vdd/4}\n" + "\n".join("+ " + point for point in ramp) + " )\n"
-            f"* ramp windows in seconds: up {up_start * 1e-9:.4g} {up_end * 1e-9:.4g}, down {down_start * 1e-9:.4g} {down_end * 1e-9:.4g}\n")
-
-
-def plate_points(cycles, levels, hold=False):
-    """Step-capacitor plate: 0 in reset, VDD/2 in evaluate, or the given fraction of VDD in a step cycle.
-
-    With hold, the plate stays at VDD/2 from the last cycle's evaluate on."""
+def plate_points(cycles, levels):
+    """Step-capacitor plate: 0 in reset, VDD/2 in evaluate, or the given fraction of VDD in a step cycle."""
     points = ["0 0"]
     for cycle in range(cycles):
         fall = PERIOD * cycle + PERIOD / 2
         level = levels.get(cycle, "{vdd/2}")
         points += [f"{fall + 1.5:.1f}n 0", f"{fall + 1.7:.1f}n {level}"]
-        if not (hold and cycle == cycles - 1):
-            points += [f"{fall + PERIOD / 2 + 2.0:.1f}n {level}", f"{fall + PERIOD / 2 + 2.2:.1f}n 0"]
+        points += [f"{fall + PERIOD / 2 + 2.0:.1f}n {level}", f"{fall + PERIOD / 2 + 2.2:.1f}n 0"]
     return "\n".join("+ " + point for point in points)
 
 
@@ -168,6 +143,12 @@ def steps(starts, cycles):
             "* plate of the 2 Cu step capacitor: at VDD/2 in evaluate, where it adds no offset, and\n"
             "* stepped from 0 to 1 LSB above that in the mid-scale cycles\n"
             f"vstep stepsrc 0 pwl(\n{plate_points(cycles, levels)} )\n")
+
+
+def aggressor():
+    return ("* rail aggressor, drawing aggressor_ma in its first half-period, phased for the slot plan\n"
+            f"iaggressor vdd 0 pulse(0 {{aggressor_ma*1m}} {aggressor_delay():.3f}n {AGGRESSOR_EDGE * 1000:.0f}p {AGGRESSOR_EDGE * 1000:.0f}p"
+            " {0.5/37meg-200p} {1/37meg})\n")
 
 
 POWER_SIGNALS = ["wen", "wdata"] + [f"wl{i}" for i in range(16)] + ["en"] + [f"x{i}" for i in range(15)]
@@ -224,19 +205,13 @@ def write(folder):
     events, slots = schedule()
     (folder / "column.stim").write_text(vectors(events, SIGNALS))
     (folder / "column_step.inc").write_text(steps([slot_start(slot) for slot, item in enumerate(slots) if item[0] == "step"],
-                                                  int(slot_start(len(slots)) // PERIOD) + 1))
-
-    events, lean, windows = lean_schedule()
-    (folder / "linearity.stim").write_text(vectors(events, LEAN_SIGNALS))
-    (folder / "linearity_step.inc").write_text(lean_sources(lean, windows))
+                                                  int(slot_start(len(slots)) // PERIOD) + 1) + aggressor())
     (folder / "power.stim").write_text(vectors(power_schedule(), POWER_SIGNALS))
     (folder / "line.stim").write_text(vectors(line_schedule()[0], LINE_SIGNALS))
-    return slots, lean
+    return slots
 
 
 if __name__ == "__main__":
-    slots, lean = write(Path(__file__).parent)
+    slots = write(Path(__file__).parent)
     for slot, item in enumerate(slots):
         print("column", slot, slot_start(slot), item[0], item[1])
-    for start, kind, value, _ in lean:
-        print("linearity", start, kind, value)

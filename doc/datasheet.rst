@@ -31,13 +31,16 @@ force[14:0]    input     from cal_fsm: forced products
 half           input     from cal_fsm: the half unit of the sixteenth row
 o[6:0], ohalf  input     offset word and its half-step element
 g[4:0], ghalf  input     gain word and its half-step group
+gquarter       input     the gain DAC's quarter-step group
+bow[3:0]       input     bow code of the end comparators' fingers, neutral 3
 b[3:0]         output    encoder output (code_d of cal_fsm), valid at the end of evaluate
 q[3:0]         output    registered code, valid after the rising edge
 line           analog    the column line, for test access only
 ============== ========= =====================================================================
 
 cal_fsm (rtl/cal_fsm.sv) has the ports clk, rst_n, en, recal and code_d[3:0] in, and cal,
-force_rows[14:0], half, offset[6:0], gain[4:0], offset_half, gain_half and cal_done out.
+force_rows[14:0], half, offset[6:0], gain[4:0], offset_half, gain_half, gain_quarter, bow[3:0] and
+cal_done out.
 
 Trims
 -----
@@ -46,7 +49,8 @@ Trims
 trim        element                                               range at tt
 =========== ===================================================== =====================================
 offset      7 bits of 0.15 Cu x 2^j, plus 0.075 Cu after cal_done neutral word 97; 14.55 Cu below, 4.5 Cu above
-gain        5 binary groups of 3.9 Cu x 2^j, plus half a group    line 45.1 Cu (code 0) to 166 Cu (code 31)
+gain        5 binary groups of 3.9 Cu x 2^j, a half and a quarter   line 45.1 Cu (code 0) to 166 Cu (code 31)
+bow         4 binary nfet fingers on comparators 1-4 and 12-15    code 0 to 15, neutral 3
 bias        0.5 Cu driven to VDD, 3.5 Cu held at ground           fixed
 =========== ===================================================== =====================================
 
@@ -57,17 +61,20 @@ floats both plates, released when the reset ends and before any plate is driven.
 Calibration
 -----------
 
-On a rising en, or on recal, cal_fsm runs 19 conversions and raises cal_done 20 cycles after en.
+On a rising en, or on recal, cal_fsm runs 20 conversions and raises cal_done 21 cycles after en.
 
-1. Offset, 7 trials at gain code 0: 7 forced products plus the half unit, a trial bit kept when the
-   code is below 8.
-2. Gain, 5 trials: bits 4, 2 and 0 force 13 products plus the half unit and keep the bit when the
-   code is 14 or more; bits 3 and 1 force 1 product plus the half unit and keep the bit when the code
-   is below 2. For every trial the offset word is the pass-1 word rescaled from its centre to the
-   trial's line capacitance, and saturates at 0 and 127.
-3. Offset again, 7 trials at the final gain code.
+1. Anchor, 7 offset trials at gain code 16: 1 forced product plus the half unit, a trial bit kept
+   when the code is below 2, so that level 1.5 is placed at T(2).
+2. Span, 6 trials of the five gain bits and the half-step group: 13 forced products plus the half
+   unit, a trial bit kept when the code is 14 or more. For every trial the offset word is the anchor
+   word scaled about word 137 to the trial's line capacitance, which keeps level 1.5 at T(2) in
+   volts, and saturates at 0 and 127.
+3. Mid-scale, 7 offset trials at the final gain with the quarter-step group on: 7 forced products
+   plus the half unit, a trial bit kept when the code is below 8.
 
-The half-step elements turn on with cal_done. An unknown code never reaches a stored bit.
+With cal_done the offset half-step element turns on and the bow code is set: three quarters of the
+difference between the anchor word scaled to the final gain and the mid-scale word, rounded, added
+to the neutral code 3 and held within 0 to 15. An unknown code never reaches a stored bit.
 
 Comparator drift and design notes
 ---------------------------------
@@ -80,5 +87,6 @@ pfets are 0.15 um long, and Cu is 248.6 fF.
 Performance
 -----------
 
-The figures, with the runs that made them, are in the results table of the README. They come from
-the schematic with estimated wire loads; the comparator bank is not drawn yet.
+The figures, with the runs that made them, are in the results table of the README. The comparator
+bank is drawn (layout/comparator_bank.py, about 127 x 88 um) and every bench that names it simulates
+its extracted netlist; the other blocks are schematics with estimated wire loads.

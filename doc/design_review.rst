@@ -33,6 +33,26 @@ The LSB is VDD/75 at each condition and the span is (T(14) - T(2))/12 LSB. The s
 than the plan's estimate of 0.63x to 1.27x, because the spacing of switching points set by a width
 ratio scales with VDD - Vtn - abs(Vtp), which falls by half from hot and fast to cold and slow.
 
+The bank after the first review (wider devices, bow fingers, precharge, see below) drifts as
+follows. Run: ``make bank-corners`` (schematic, bow code 3), T(8) in LSB of VDD/75 and the span as
+the calibrated LSB over VDD/75.
+
+=========== ======= ======= ================== ======= ===========================
+process     VDD (V) T (C)   T(8) - VDD/2 (LSB) span    bow (offset codes)
+=========== ======= ======= ================== ======= ===========================
+tt          1.80    27      -0.01              1.000   +0.0
+ss          1.71    -40     -4.33              0.510   +3.9
+ff          1.89    85      +4.63              1.563   -2.1
+sf          1.71    -40     -6.15              0.493   +1.8
+fs          1.71    85      +4.98              1.338   +0.9
+ss          1.71    85      +1.38              1.155   +2.2
+ss          1.89    85      +1.89              1.321   +0.4
+ff          1.71    -40     -2.82              0.600   +1.0
+ff          1.89    -40     -1.91              0.784   -1.7
+fs          1.71    -40     -1.28              0.597   +2.8
+fs          1.89    -40     -0.62              0.772   -0.3
+=========== ======= ======= ================== ======= ===========================
+
 pfet length
 -----------
 
@@ -58,27 +78,72 @@ signoff/frost_tally.toml line --corner tt``, lean deck without the storage array
   14.55 Cu below and 4.5 Cu above. At sf, -40 C the final line is 152 Cu and the drift of 6.28 LSB
   with 1 LSB margin needs 14.76 Cu, so that margin is 0.90 LSB, 0.10 LSB short of the target. At fs,
   85 C the 4.95 LSB drift with margin needs 4.43 Cu at 55.8 Cu.
-* The first offset pass runs at gain code 0, where both extremes fit (4.4 Cu below, 3.6 Cu above).
-  At the nominal gain code the fast and hot corner would need 40 codes above the neutral word, and
-  seven bits cannot serve both passes there. The pass-1 word is rescaled from its centre for every
-  gain trial and saturates at 0 and 127.
-* Capacitance room: at gain code 8 the line is 76.9 Cu, of which the cells take 15.5, the offset
-  DAC 19.1, the gain groups that are on 31.2 and the bias array 4.0. The remaining 7.1 Cu (1.8 pF)
-  is the line's own load: comparator inputs, the plates of the off groups, wiring and the reset
-  switch. The bank fits at Cu = 248.6 fF, with the bias array's 3.5 Cu at ground as the margin.
+* The first offset pass runs at gain code 16 on comparator 2, where its word stays inside the
+  range at every corner and crossing of the drift table (anchor words 49 at sf to 109 at fs in
+  ``make logic``). The word is then scaled for every gain trial about word 137, which would put
+  comparator 2 at mid-supply, so that level 1.5 stays at T(2) in volts and each gain trial looks at
+  T(14) alone. Scaled words saturate at 0 and 127.
+* Gain steps: at gain code 0 one code is 8.6% of the line, which left T(14) up to half an LSB off
+  at ff. The half-step group is the last bit of the gain search and a quarter-step group (0.975 Cu)
+  goes on before the last offset pass, so the search leaves a quarter of a code or less.
+* Capacitance room: the bank of this review loads the line with about 8 Cu (2 pF, measured by the
+  trim search as the shift of the levels with the bank added, ss), against 3.5 Cu of room in the
+  first cut's budget. The calibration absorbs the offset and span this adds, which the offset and
+  gain codes at the corners show (column bench), and the bias array's grounded 3.5 Cu was kept.
 
-Budgets at risk
----------------
+Comparator bank after the first review
+--------------------------------------
 
-* Thresholds after calibration: the bank's transfer bows at slow and cold. After an ideal offset
-  and gain fit at T(8), T(2) and T(14) the end thresholds sit 0.6 to 1.1 LSB off at ss, -40 C and
-  0.5 LSB off at sf, -40 C (schematic, bank alone), so codes_after_calibration and the DNL row are
-  at risk there by about that much.
-* DNL from mismatch: the 30-sample linearity runs of the CI run give a worst DNL of 0.70 LSB at
-  tt and up to 1.71 LSB at ss, with the bank's pfet stacks at 0.5 to 9 um2. The calibrated LSB at ss
-  is 0.49x to 0.54x of nominal, about 12 mV, so mismatch counts twice as much there as the plan's
-  budget assumed.
-* Settling: the line bench at tt gives 0.086 LSB left 3 ns after the evaluate edge, against 0.05.
+Each comparator keeps the two stacked inverter stages of the first cut and the output stage, with
+these changes. Every width is twice the first cut's, fitted again at tt with ``tools/bank_study.py``
+(a fit of each comparator's ratio to T(i) = VDD (i + 29.5)/75). Comparators 1 to 4 and 12 to 15
+carry four binary nfet fingers each (the bow trim), whose units follow the shape of the bow measured
+at ss, ff and sf. The lower pfet of each stack sits in a well of its own on its source. In reset the
+first stage is cut off by a header pfet and the footer, and an equalizing gate holds s at the second
+stage's switching point; the phase generator ends this precharge 3.2 to 4.2 ns after the evaluate
+edge, when the line has settled, and turns the footer on. The output stage is a nand with the
+footer's gate, so out2 at mid-supply in reset draws no current through it.
+
+Bow. The engine holds the comparator 2 word and the mid-scale word after its last pass; their
+difference, with the first scaled to the final gain, is the bow in offset codes. Three quarters of
+it, rounded, are added to the neutral finger code 3. On the measured curves (``make logic``,
+schematic) every code is right at the five corners and the six crossings, with the worst threshold
+error 0.26 (tt), 0.29 (ss), 0.18 (ff), 0.36 (sf) and 0.23 (fs) LSB, and 0.23 to 0.41 LSB at the
+crossings. With ideal continuous words (``make bank-corners``) the worst is 0.34 LSB (ff, 1.89 V,
+-40 C), so the words' resolution adds up to 0.1 LSB.
+
+Decision time at ss, 1.71 V, -40 C, bank alone, 0.15 calibrated LSB of overdrive (bench
+``bank_delay``, from the footer's edge):
+
+========================================================== =========== ===========
+bank                                                       schematic   drawn
+========================================================== =========== ===========
+2x widths, bow fingers, no precharge                                   95.9 ns
+2x widths, body-tied lower pfet, precharge and late footer 20.5 ns     25.8 ns
+========================================================== =========== ===========
+
+At 85 C the drawn bank decides in 5.4 ns. Comparator 1, whose nfet sits in weak inversion at its
+threshold of about 0.68 V, is the slowest. The bank's supply current in reset is 65 uA at tt (3 uA
+at ss, 208 uA at ff), from the second stages held at their switching points.
+
+Mismatch. Three sizes were run as attempts on the bank alone (``make bank-mismatch``, 30 seeds,
+ideal two-point calibration on comparators 2 and 14, schematic):
+
+============================== ========== ========== ============= ============= ============ ============
+bank                           sigma tt   sigma ss   ideal DNL tt  ideal DNL ss  current tt   supply power
+                               (mV)       (mV)       (LSB)         (LSB)         (uA, mid)    tt (mW)
+============================== ========== ========== ============= ============= ============ ============
+first cut (1x)                 2.1 - 3.2  2.5 - 3.9  0.45          1.59          151          0.627
+2x widths                      1.5 - 2.3  1.7 - 2.9  0.31          1.04          290          not run
+4x widths                      1.1 - 1.7  1.1 - 2.1  0.24          0.76          577          not run
+2x, fingers, precharge (kept)  1.4 - 2.6  1.7 - 2.7  0.34          0.96          272          0.822
+============================== ========== ========== ============= ============= ============ ============
+
+The 4x bank loads the line with about 16 Cu, twice the kept bank, and was not taken. The calibrated
+LSB at ss is near 11.6 mV, so a worst DNL of 0.5 LSB over 30 samples needs a sigma near 1.1 mV,
+about three times less than the 2x bank, or some ten times its gate area: far beyond the line's
+capacitance and the decision time at ss. The linearity row at ss therefore stays pending with its
+measured figure.
 
 Review cases
 ------------
@@ -187,6 +252,105 @@ Review cases
        eighth bit: the neutral word moved to 97, the first pass runs at gain code 0, and the
        rescaled word saturates.
      - ``make logic``; offset_code at every corner in CI.
+
+Review of the first circuit
+---------------------------
+
+The first column was read bench by bench from one run of the CI, and the bank was swept alone at
+the corners and crossings. These cases changed the calibration, the bank and the benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R16
+     - The bank's transfer bows: +0.82 and +1.09 LSB at T(1) and T(15) at ss, -0.36 and -0.57 at
+       ff, after a fit anchored at T(8) and sloped by T(2) and T(14).
+     - serious
+     - Bow fingers on comparators 1 to 4 and 12 to 15, set from the bow code that the engine
+       derives from its words (see the bank section above).
+     - ``make bank-corners`` and ``make logic`` (measured curves of every corner and crossing);
+       codes_after_calibration in the column bench at the five corners.
+   * - R17
+     - The alternating gain look read the bow as two opposite span errors (gain code 1 at ff,
+       14 at ss).
+     - serious
+     - The span is decided on T(14) alone, with the comparator 2 word held in volts through the
+       gain trials.
+     - ``make logic``; gain_code printed by the column bench at every corner.
+   * - R18
+     - Code valid 24.4 ns at ss, -40 C, so the clocked switching points were not the static ones.
+     - serious
+     - Precharged decisions with a late footer and body-tied lower pfets (bank section above).
+       Not closed: the drawn bank decides in 25.8 ns at 0.15 LSB (ss, -40 C).
+     - bank_code_valid_time (comparator_bank configuration, drawn bank); code_valid_time in the
+       column bench at ss, -40 and 85 C.
+   * - R19
+     - Sigma of each switching point 2.1 to 3.2 mV at tt and 2.5 to 4.1 mV at ss; worst DNL after
+       an ideal two-point calibration 0.44 LSB at tt and 1.66 LSB at ss.
+     - serious
+     - Widths doubled (sigma 1.4 to 2.6 mV at tt, 1.7 to 2.7 mV at ss). Three recorded attempts
+       (the mismatch table above) show that ss cannot reach 0.5 LSB within the line's capacitance.
+     - ``make bank-mismatch``; dnl_after_calibration, 30 samples at tt and ss.
+   * - R20
+     - The switching points follow VDD by 0.30 to 0.79 V/V and the line by 0.41 to 0.59, so 30
+       mV of rail moves them apart by up to 0.25 LSB at tt and 0.33 LSB at ss.
+     - serious
+     - No filter can remove 37 MHz at the rail node. The column bench converts every count with the
+       rail in both states at the decision.
+     - codes_under_aggressor at tt and ss.
+   * - R21
+     - The column draws about 18 pC from the shared rail within 0.5 ns of each evaluate edge.
+     - minor
+     - 20 pF of nfet gate decoupling (about 3000 um2). Slower plate drivers only delayed the charge
+       by 0.1 to 0.2 ns, because a pfet dumps it once on, and were not kept; 40 pF of decoupling
+       let the line miss its 0.05 LSB settling at 3 ns. The 30 mV goal is not met (about 100 to
+       125 mV); the floor is near 5 ohm x 18 pC / 1.5 ns.
+     - rail_ripple_mv printed by the column bench.
+   * - R22
+     - CI took 93 minutes on 8 cores, about 650 CPU minutes.
+     - serious
+     - Linearity as a trim search (R27); the column bench shortened and run with xtrtol = 7 and
+       KLU (about 6 CPU minutes a plain run at ss, schematic bank).
+     - The timed run in the README.
+   * - R23
+     - The offset word alone cannot split the bow and hold the mid-scale row.
+     - serious
+     - Bow fingers (R16); no pre-distortion of the ratio series.
+     - As R16; midscale_error at every corner.
+   * - R24
+     - The gain half-step group switched on at cal_done diluted the offset charge.
+     - serious
+     - The half-step group is the last bit of the gain search and the quarter-step group goes on
+       before the last offset pass, so nothing changes the line's capacitance after it.
+     - ``make logic`` (protocol checks of every trial); midscale_error at every corner.
+   * - R25
+     - One rail state cannot be held through a calibration: the states at the decisions repeat
+       every 20 cycles.
+     - serious
+     - The aggressor's phase is chosen so that the last offset trials meet one state and the first
+       conversions of counts 0, 1, 14 and 15 the other; every count is converted again 10 cycles
+       later in the other state. One calibration sees one sign of the rail offset only; a second
+       one through recal was not added.
+     - codes_under_aggressor at tt and ss.
+   * - R26
+     - The bank's delay row at half an LSB passes a bank that fails in the column.
+     - serious
+     - bank_delay prints the delay at 0.1, 0.15, 0.25 and 0.5 LSB and is judged at 0.15.
+     - bank_code_valid_time.
+   * - R27
+     - 60 transistor transients of the calibrated line cannot fit the CPU budget.
+     - serious
+     - The linearity bench is a trim search: the bank's switching points from DC sweeps with the
+       sample's mismatch (schematic bank; its drawn netlist adds capacitance only, which a DC sweep
+       does not see), the line's constants from a short transient, the engine in Icarus, and the
+       16 levels at the chosen trims from another short transient.
+     - dnl_after_calibration and its stretch rows; CPU minutes in the run times below.
 
 Run times
 ---------

@@ -136,8 +136,11 @@ Cause: the spacing of switching points set by a width ratio follows the devices'
 At slow and cold the nfets of the low comparators approach weak inversion, which compresses the low
 end, while the top end widens.
 
-Fix: none yet. Longer nfets (0.15 and 0.25 um were tried in the same fit) bow as much. The row is
-on the pending list with its figure.
+Fix: binary nfet fingers on comparators 1 to 4 and 12 to 15, set after calibration from the
+difference between the mid-scale offset word and the comparator 2 word rescaled to the final gain
+(the bow code). The engine's testbench on the measured curves (``make logic``) then leaves every
+threshold within 0.36 LSB at the five corners and within 0.41 LSB at the six crossings, every code
+right. Longer nfets (0.15, 0.25 and 0.35 um, each refitted) bow as much and were not taken.
 
 Testbench slips in the column deck
 ----------------------------------
@@ -146,3 +149,105 @@ Two slips in the column testbench voided runs at tt. The clock bit was added to 
 source but not to its bridge, so every bridged input moved one place and en never rose; both bit
 lists now carry it. The register sample check used -1 as its missing-value mark, and an output at
 -1e-9 V tripped it; the mark is now -100 and the check is below -50.
+
+Gain steps too coarse at the fast corner
+----------------------------------------
+
+Seen in the engine's testbench on the measured curves of the bank (``make logic``): at ff the
+engine chose gain code 0 and T(15) sat 0.53 LSB below its level, with every code but 15 right.
+
+Cause: at gain code 0 one code moves the line capacitance by 8.6%, so level 13.5 moved by 1.1 LSB
+between codes 0 and 1 and the half-step group left up to half an LSB at T(14), which the bow code
+then read as bow.
+
+Fix: the half-step group became the last bit of the gain search, and a quarter-step group (0.975
+Cu, split like the others) is switched on before the last offset pass to centre what the search
+leaves. The worst threshold at ff fell to 0.18 LSB, and calibration takes 21 cycles.
+
+Unknown test on wide vectors in Icarus
+--------------------------------------
+
+Seen in ``make logic`` after the bow code was added: every calibration reported an unknown engine
+output while every output printed known.
+
+Cause: Icarus 13 returns 1 from $isunknown on some known concatenations wider than 32 bits.
+
+Fix: the testbench tests the original 32 bits and the new outputs apart. The co-simulation wrapper
+tests one declared vector, which Icarus reads correctly.
+
+Rounding of the rescale reference
+---------------------------------
+
+Seen in ``make logic``: the gain-pass offset check failed at every point. The testbench rounded
+the rescaled word after subtracting it from 137, the engine before, and at a factor of 1 the two
+differ by one code on the exact half. The reference now rounds the scaled distance, as the engine
+does.
+
+Carry between bow fingers
+-------------------------
+
+Seen in the bank study with the neutral bow code at 4: thresholds after the trim moved unevenly,
+and the worst error at sf rose to 0.43 LSB from 0.23 with the neutral code at 3.
+
+Cause: the finger units below 0.42 um are drawn longer rather than narrower, so the fingers of
+bits 0 and 1 together do not equal the finger of bit 2, and a code step across that carry is not
+one unit. With the neutral code at 4 the first step up crossed it.
+
+Fix: the neutral code is 3 (0011), so the steps used at every corner stay below the carry to 4 or
+only add fingers above it.
+
+Slow decisions at slow and cold
+-------------------------------
+
+Seen in the bank delay bench at ss, 1.71 V, -40 C: at 0.15 LSB of overdrive comparators 1 and 15
+took 47 ns on the schematic and the drawn bank 96 ns, against 20 ns, and at 0.5 LSB comparator
+15 still took 52 ns.
+
+Cause: at ss and -40 C the window VDD - Vtn - abs(Vtp) is near 0.2 V, so the weak device of each
+end comparator works in weak inversion (the pfet of comparator 15 at about 0.86 V of gate drive,
+the nfet of comparator 1 at about 0.68 V), and its current must first pull s from VDD through
+the whole swing to the second stage's threshold. A second stage two and four times larger slowed
+the decision further (22 and 32 ns at comparator 8), and nfets at 0.25 and 0.35 um gained under
+1 ns.
+
+Fix: the lower pfet of each stack has its well on its source (comparator 15 from 52 to 28 ns at 0.5
+LSB), and each decision now starts from the second stage's threshold. In reset the first stage is
+cut off by a header and the footer and an equalizing gate shorts s to the second stage's output;
+the phase generator holds this precharge until 3 to 4 ns into evaluate, when the line has
+settled. The bank delay bench then gives 20.5 ns on the schematic and 25.8 ns drawn at ss, -40 C
+(5.4 ns at 85 C). The row stays pending: comparator 1, limited by its nfet, is the slowest.
+
+Precharge gained nothing with the footer on at the edge
+-------------------------------------------------------
+
+Seen in a first try of the precharge, with the footer and header turned on at the evaluate edge:
+delays at ss, -40 C were unchanged (47 ns at comparator 1).
+
+Cause: the line starts at ground, so the first stage sees a low input for the first nanoseconds and
+runs s to VDD before the line arrives, which undoes the precharge.
+
+Fix: the phase generator delays the footer's rise by a chain of long-channel inverters (3.2 to 4.2
+ns over the corners, block bench of the phase generator) and ends the precharge with it.
+
+Line source that hid the comparator delay
+-----------------------------------------
+
+Seen while sizing the bank for speed: the delay at 0.15 LSB hardly moved with the comparator's
+sizes. The test line was driven through 100 ohm into 19 pF, a 1.9 ns time constant, so the line
+itself needed 11 ns to come within 0.15 LSB of its level. The bank delay bench drives 4 pF, which
+settles within 0.01 LSB in 3 ns.
+
+Co-simulation stalled by a wide output vector
+---------------------------------------------
+
+Seen in the column bench after the bow code and the quarter group were added to the engine's
+co-simulation wrapper: the transient took over 30 CPU minutes a run and did not finish, at tt and
+ss, and a 3 ns run did not finish in 5 minutes.
+
+Cause: the wrapper's output vector grew from 32 to 37 bits. With the same cells, a 3 ns run took
+0.5 s with the 32-bit wrapper and stalled with the 37-bit one, whatever the engine inside (a
+module with constant outputs stalled too), so the Icarus shim of d_cosim mishandles vectors wider
+than 32 bits.
+
+Fix: the wrapper has a second output vector for the new outputs (gain_quarter and the bow code),
+and no vector is wider than 32 bits.

@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[2]
 BANK_DECK = ROOT / "benches" / "linearity_bank.sp"
 LINE_DECK = ROOT / "benches" / "linearity_line.sp"
 LEAN_LINE = ROOT / "benches" / "lean_line.inc"
+BANK = ROOT / "cells" / "comparator_bank.spice"
 ENGINE = ROOT / "build" / "rtl" / "cal_fsm_search.vvp"
 ENGINE_SOURCES = (ROOT / "rtl" / "cal_fsm.sv", ROOT / "rtl" / "cal_fsm_search.sv")
 
@@ -146,6 +147,7 @@ def write_deck(template, folder, header, netlist, params):
     except (OSError, ValueError) as error:
         raise SearchError(f"{template}: cannot read the deck ({error})") from None
     body = body.replace(".include lean_line.inc", f'.include "{LEAN_LINE}"')
+    body = body.replace(".include comparator_bank.spice", f'.include "{BANK}"')
     for name, value in params.items():
         body, count = re.subn(rf"^\.param {name} = \S+$", f".param {name} = {value}", body, flags=re.M)
         if count != 1:

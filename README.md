@@ -12,11 +12,11 @@ calibrates the quantizer's offset and span on enable. The column runs from 1.71 
  x[14:0], force, half ─► row drivers ─► 16 cells (6T + 2 TG + MIM unit) ──┐
  wl[15:0], wdata, wen ─► write drivers ─► bit lines                        │
  offset[6:0] ─► offset DAC (0.15 LSB step) ────────────────────────────────┤
- gain[4:0] ───► gain DAC (split groups, floating when off) ────────────────┤ column line
+ gain[4:0] ───► gain DAC (split groups, floating when off, half and quarter) ┤ column line
  bias array, reset switch ─────────────────────────────────────────────────┘
- column line ─► 15 stacked TIQ comparators + footers ─► encoder ─► register ─► code[3:0]
-                                                               └─► cal_fsm (rtl/)
- clk, en ─► phase generator ─► rst, drive, foot
+ column line ─► 15 stacked TIQ comparators, precharged, with footers and bow fingers ─► encoder ─► register ─► code[3:0]
+                                                               └─► cal_fsm (rtl/): offset, gain, bow
+ clk, en ─► phase generator ─► rst, drive, foot, pre
 ```
 
 The design, its trims and calibration are described in [the datasheet](doc/datasheet.rst). The
@@ -63,37 +63,45 @@ peak to peak without the aggressor, static minus clocked threshold of comparator
 ## Use
 
 Two commands do all the set-up on a fresh machine with the project's tools (ngspice, Icarus
-Verilog and `signoff`) and the SKY130 kit under `$PDK_ROOT`:
+Verilog, KLayout's Python module in `$PYTHON_EXE`, Magic, netgen and `signoff`) and the SKY130 kit
+under `$PDK_ROOT`:
 
 ```
 make sim     # builds the engine and runs the column at tt, printing its codes and figures
-make test    # pytest, then signoff run signoff/frost_tally.toml
+make test    # pytest, then signoff run on both configurations
 ```
 
-`make test` builds a Python environment in `build/venv` with pytest and NumPy, which the
-transition finder uses. `.ci/run` installs the system packages it needs and calls `make test`.
+`make test` builds a Python environment in `build/venv` with pytest and NumPy, which the transition
+finder and the trim search use, draws the comparator bank (`make layout`, build/gds) and builds the
+engine's co-simulation and trim-search images. `.ci/run` installs the system packages it needs and
+calls `make test`.
 
-Other targets, outside CI: `make drift` (bank switching points at the corners and crossings),
-`make length-study` (pfet length study), `make line` (line levels and settling at ss and ff),
-`make blocks` (block testbenches of the logic cells), `make logic` and `make reset` (the engine's
-testbenches in Icarus).
+Other targets, outside CI: `make bank-corners` (the bank's switching points at the corners and
+crossings, with the bow left after an ideal calibration), `make bank-mismatch` (30 seeds at tt and
+ss, sigma of each switching point and the worst DNL after an ideal two-point calibration), `make
+bank-curves` (the measured curves that the engine's testbench reads), `make drift`, `make
+length-study`, `make line`, `make blocks` (block testbenches of the logic cells and the phase
+generator), `make logic` and `make reset` (the engine's testbenches in Icarus).
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the machine (`signoff help`). It runs
-every bench of `signoff/frost_tally.toml` at the corners of the locked limits and judges each figure.
-Its last line is the verdict, and only SIGNOFF PASS is signed off. Rows and parts not met or not
-built yet are listed, each with its reason, in `signoff/pending`.
+every bench of `signoff/comparator_bank.toml` (the drawn bank: DRC, LVS, extraction and its delay row)
+and of `signoff/frost_tally.toml` (the column, with the bank extracted wherever a bench names it) at
+the corners of the locked limits and judges each figure. Its last line is the verdict, and only
+SIGNOFF PASS is signed off. Rows and parts not met or not built yet are listed, each with its
+reason, in `signoff/pending`.
 
 ## Layout of the project
 
 | folder | contents |
 |---|---|
 | cells/ | one hand-written SPICE subcircuit a block, and the column top |
+| layout/ | the comparator bank's layout script (klayout.db), which reads the bank's sizes from cells/ |
 | benches/ | ngspice testbenches; `stimulus.py` writes their stimulus files |
 | rtl/ | cal_fsm, its co-simulation wrapper and its Icarus testbenches |
-| python/frost_tally/ | the transition finder and the linearity figures |
+| python/frost_tally/ | the transition finder and the trim search of the linearity bench |
 | tests/ | pytest tests, their cases and the planted fault |
-| tools/ | the block-bench runner and the pfet length study |
+| tools/ | the block-bench runner, the bank study and the pfet length study |
 | signoff/ | the sign-off configuration, its locked limits and the pending list |
 | doc/ | datasheet, design review and failure notes |
