@@ -51,7 +51,7 @@ trim        element                                               range at tt
 offset      7 bits of 0.15 Cu x 2^j, plus 0.075 Cu after cal_done neutral word 97; 14.55 Cu below, 4.5 Cu above
 gain        5 binary groups of 3.9 Cu x 2^j, a half and a quarter   line 45.1 Cu (code 0) to 166 Cu (code 31)
 bow         4 binary nfet fingers on comparators 1-4 and 12-15    code 0 to 15, neutral 3
-bias        0.5 Cu driven to VDD, 3.5 Cu held at ground           fixed
+bias        1.9 Cu driven to VDD, 2.1 Cu held at ground           fixed
 =========== ===================================================== =====================================
 
 A gain group that is on takes one part to VDD and holds the other at ground; a group that is off
@@ -88,5 +88,5 @@ Performance
 -----------
 
 The figures, with the runs that made them, are in the results table of the README. The comparator
-bank is drawn (layout/comparator_bank.py, about 127 x 88 um) and every bench that names it simulates
+bank is drawn (layout/comparator_bank.py, about 182 x 69 um) and every bench that names it simulates
 its extracted netlist; the other blocks are schematics with estimated wire loads.

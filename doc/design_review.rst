@@ -88,8 +88,10 @@ signoff/frost_tally.toml line --corner tt``, lean deck without the storage array
   goes on before the last offset pass, so the search leaves a quarter of a code or less.
 * Capacitance room: the bank of this review loads the line with about 8 Cu (2 pF, measured by the
   trim search as the shift of the levels with the bank added, ss), against 3.5 Cu of room in the
-  first cut's budget. The calibration absorbs the offset and span this adds, which the offset and
-  gain codes at the corners show (column bench), and the bias array's grounded 3.5 Cu was kept.
+  first cut's budget. The calibration absorbs the span this adds, but the load to ground pulled
+  every level down by about 1.4 LSB and ran the mid-scale word past 127 at ff and fs. The bias array
+  now drives 1.9 Cu to VDD and holds 2.1 Cu at ground (0.5 and 3.5 Cu before), which brings the
+  word back near 97.
 
 Comparator bank after the first review
 --------------------------------------

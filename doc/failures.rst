@@ -251,3 +251,17 @@ than 32 bits.
 
 Fix: the wrapper has a second output vector for the new outputs (gain_quarter and the bow code),
 and no vector is wider than 32 bits.
+
+Offset range used up by the larger bank
+---------------------------------------
+
+Seen in the column bench with the drawn bank: at ff 9 and at fs 4 of 16 codes were right, with the
+mid-scale error at 0.46 and 0.5 LSB, while tt and ss calibrated with every code or all but one
+right. At tt the mid-scale word had moved from 97 to 106.
+
+Cause: the bank of this review loads the line with about 8 Cu to ground, which pulls every level
+down by about 1.4 LSB at mid-scale. At fs and ff the bank's switching points sit about 5 LSB high,
+and the mid-scale word then needs more than the 30 codes above 97, so it saturated at 127.
+
+Fix: the bias array drives 1.9 Cu to VDD and holds 2.1 Cu at ground (it drove 0.5 Cu and held
+3.5 Cu), which raises every level by about 1.4 LSB and brings the word back near 97.

@@ -15,13 +15,14 @@ LAYERS = {
 }
 LABELS = {"met1": (68, 5), "met2": (69, 5)}
 
-# slot geometry in um
-WMAX = 3.0
+# slot geometry in um; fingers up to 6 um keep the extracted netlist that the column benches
+# simulate to 544 devices, against 763 with 3 um fingers
+WMAX = 6.0
 ROW = 0.29
 GAP = 0.5
 TAP = 0.41
 X0 = 3.37
-PITCH = 7.04
+PITCH = 10.04
 # s runs between the rail and the line gates, away from out2 and f, because their coupling to s
 # cost 3 ns of decision time at ss, -40 C
 TRACK = {
