@@ -67,7 +67,7 @@ On a rising en, or on recal, cal_fsm runs 20 conversions and raises cal_done 21 
    when the code is below 2, so that level 1.5 is placed at T(2).
 2. Span, 6 trials of the five gain bits and the half-step group: 13 forced products plus the half
    unit, a trial bit kept when the code is 14 or more. For every trial the offset word is the anchor
-   word scaled about word 137 to the trial's line capacitance, which keeps level 1.5 at T(2) in
+   word scaled about word 133 to the trial's line capacitance, which keeps level 1.5 at T(2) in
    volts, and saturates at 0 and 127.
 3. Mid-scale, 7 offset trials at the final gain with the quarter-step group on: 7 forced products
    plus the half unit, a trial bit kept when the code is below 8.

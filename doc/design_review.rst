@@ -80,7 +80,7 @@ signoff/frost_tally.toml line --corner tt``, lean deck without the storage array
   85 C the 4.95 LSB drift with margin needs 4.43 Cu at 55.8 Cu.
 * The first offset pass runs at gain code 16 on comparator 2, where its word stays inside the
   range at every corner and crossing of the drift table (anchor words 49 at sf to 109 at fs in
-  ``make logic``). The word is then scaled for every gain trial about word 137, which would put
+  ``make logic``). The word is then scaled for every gain trial about word 133, which would put
   comparator 2 at mid-supply, so that level 1.5 stays at T(2) in volts and each gain trial looks at
   T(14) alone. Scaled words saturate at 0 and 127.
 * Gain steps: at gain code 0 one code is 8.6% of the line, which left T(14) up to half an LSB off
@@ -109,10 +109,11 @@ footer's gate, so out2 at mid-supply in reset draws no current through it.
 Bow. The engine holds the comparator 2 word and the mid-scale word after its last pass; their
 difference, with the first scaled to the final gain, is the bow in offset codes. Three quarters of
 it, rounded, are added to the neutral finger code 3. On the measured curves (``make logic``,
-schematic) every code is right at the five corners and the six crossings, with the worst threshold
-error 0.26 (tt), 0.29 (ss), 0.18 (ff), 0.36 (sf) and 0.23 (fs) LSB, and 0.23 to 0.41 LSB at the
-crossings. With ideal continuous words (``make bank-corners``) the worst is 0.34 LSB (ff, 1.89 V,
--40 C), so the words' resolution adds up to 0.1 LSB.
+schematic, with the line's 8 Cu of bank load in the testbench's line model) every code is right at
+tt, ss, sf and fs and at the six crossings, with the worst threshold error 0.28 (tt), 0.29 (ss),
+0.27 (sf) and 0.24 (fs) LSB, and 0.04 to 0.47 LSB at the crossings. At ff the span of 1.56x is past
+the 1.41x that gain code 0 reaches with the bank's load, and 11 codes are right (a listed miss).
+With ideal continuous words (``make bank-corners``) the worst is 0.34 LSB (ff, 1.89 V, -40 C).
 
 Decision time at ss, 1.71 V, -40 C, bank alone, 0.15 calibrated LSB of overdrive (bench
 ``bank_delay``, from the footer's edge):
@@ -122,9 +123,10 @@ bank                                                       schematic   drawn
 ========================================================== =========== ===========
 2x widths, bow fingers, no precharge                                   95.9 ns
 2x widths, body-tied lower pfet, precharge and late footer 20.5 ns     25.8 ns
+the same, drawn with fingers up to 6 um                                22.4 ns
 ========================================================== =========== ===========
 
-At 85 C the drawn bank decides in 5.4 ns. Comparator 1, whose nfet sits in weak inversion at its
+The last figure is from the CI run named in the README; at 85 C that bank decides in 3.7 ns. Comparator 1, whose nfet sits in weak inversion at its
 threshold of about 0.68 V, is the slowest. The bank's supply current in reset is 65 uA at tt (3 uA
 at ss, 208 uA at ff), from the second stages held at their switching points.
 
@@ -357,22 +359,22 @@ the corners and crossings. These cases changed the calibration, the bank and the
 Run times
 ---------
 
-CPU minutes of one ngspice run on one thread, read from the process's CPU time while the runs
-shared this 8-core machine with others (``signoff sim ... --corner tt`` or ``ss``):
+CPU minutes (user and system) of one run on one thread, read while the runs shared this 8-core
+machine with others. The column figures are for the bank drawn with 3 um fingers (763 devices);
+the bank is now drawn with 6 um fingers (544 devices).
 
-============ ======== ======== ===================================================
-bench        tt       ss       note
-============ ======== ======== ===================================================
-column       12       17       3.47 us; 9 runs in CI (5 corners, aggressor at tt
-                               and ss, ss at -40 and 85 C)
-linearity    5        10       3.42 us; 60 runs in CI (30 samples at tt and ss);
-                               the ss time is from the deck before the step
-                               capacitor change, which did not change its length
-power        7        not run  1.76 us; tt only
-line         6        not run  2.56 us; outside CI
-standby      0.5      not run  400 ns
-bank_dc      0.2      0.2      DC sweep; outside CI
-============ ======== ======== ===================================================
+================ ======== ======== ===================================================
+bench            tt       ss       note
+================ ======== ======== ===================================================
+column           15       15       3.2 us plain (4.1 us with the aggressor, about a
+                                   third more); 9 runs in CI. The same deck with the
+                                   bank's schematic took 7.8 at tt.
+linearity        1.0      1.0      one sample of the trim search; 60 in CI
+power            5.2      not run  1.76 us; tt only
+bank_delay       not run  3.3      60 short transients of the drawn bank; ss at -40
+                                   and 85 C in CI
+standby          0.5      not run  400 ns; ff only in CI
+logic, reset     0.1               Icarus
+================ ======== ======== ===================================================
 
-The linearity runs dominate: about 450 CPU minutes of the whole run, so CI takes more than the 30
-minutes it aims at. The wall time of the run is in the README.
+The whole CI run is timed in the README.

@@ -139,8 +139,8 @@ end, while the top end widens.
 Fix: binary nfet fingers on comparators 1 to 4 and 12 to 15, set after calibration from the
 difference between the mid-scale offset word and the comparator 2 word rescaled to the final gain
 (the bow code). The engine's testbench on the measured curves (``make logic``) then leaves every
-threshold within 0.36 LSB at the five corners and within 0.41 LSB at the six crossings, every code
-right. Longer nfets (0.15, 0.25 and 0.35 um, each refitted) bow as much and were not taken.
+threshold within 0.29 LSB at tt, ss, sf and fs and within 0.47 LSB at the six crossings, every code
+right; ff misses for the span limit noted under the offset range below. Longer nfets (0.15, 0.25 and 0.35 um, each refitted) bow as much and were not taken.
 
 Testbench slips in the column deck
 ----------------------------------
@@ -215,7 +215,7 @@ LSB), and each decision now starts from the second stage's threshold. In reset t
 cut off by a header and the footer and an equalizing gate shorts s to the second stage's output;
 the phase generator holds this precharge until 3 to 4 ns into evaluate, when the line has
 settled. The bank delay bench then gives 20.5 ns on the schematic and 25.8 ns drawn at ss, -40 C
-(5.4 ns at 85 C). The row stays pending: comparator 1, limited by its nfet, is the slowest.
+(5.4 ns at 85 C), and 22.4 ns once the bank was drawn with fingers up to 6 um (CI run of the README). The row stays pending: comparator 1, limited by its nfet, is the slowest.
 
 Precharge gained nothing with the footer on at the edge
 -------------------------------------------------------
@@ -264,4 +264,8 @@ down by about 1.4 LSB at mid-scale. At fs and ff the bank's switching points sit
 and the mid-scale word then needs more than the 30 codes above 97, so it saturated at 127.
 
 Fix: the bias array drives 1.9 Cu to VDD and holds 2.1 Cu at ground (it drove 0.5 Cu and held
-3.5 Cu), which raises every level by about 1.4 LSB and brings the word back near 97.
+3.5 Cu), which raises every level by about 1.4 LSB and brought the word to 93 at tt and 119 at ff
+and fs. The engine's constants follow the line (53.1 Cu at gain code 0, its comparator 2 word
+scaled about 133). Not fixed: the same 8 Cu caps the span at gain code 0 at 1.41x, short of the
+1.56x that ff needs, so ff keeps 6 codes right in the column bench (pending). Freeing that
+capacitance (a smaller grounded bias part and Cu) is the next step.
