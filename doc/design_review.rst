@@ -79,7 +79,7 @@ signoff/frost_tally.toml line --corner tt``, lean deck without the storage array
   with 1 LSB margin needs 14.76 Cu, so that margin is 0.90 LSB, 0.10 LSB short of the target. At fs,
   85 C the 4.95 LSB drift with margin needs 4.43 Cu at 55.8 Cu.
 * The first offset pass runs at gain code 16 on comparator 2, where its word stays inside the
-  range at every corner and crossing of the drift table (anchor words 49 at sf to 109 at fs in
+  range at every corner and crossing of the drift table (anchor words 40 at sf to 103 at fs in
   ``make logic``). The word is then scaled for every gain trial about word 133, which would put
   comparator 2 at mid-supply, so that level 1.5 stays at T(2) in volts and each gain trial looks at
   T(14) alone. Scaled words saturate at 0 and 127.
