@@ -46,6 +46,7 @@ rghalf s_ghalf ghalf 100
 .include lean_line.inc
 rcal cal 0 100
 rhalf half 0 100
+rgquarter gquarter 0 100
 rf0 f0 0 100
 rf1 f1 0 100
 rf2 f2 0 100
