@@ -33,8 +33,9 @@ linearity bench takes the bank's switching points from DC sweeps of its schemati
 netlist adds capacitance only ("schematic"); every other block is a schematic with estimated wire
 loads. Corners are those of the locked limits: tt (1.8 V, 27 C), ss (1.71 V, -40 C), ff (1.89 V,
 85 C), sf (1.71 V, -40 C) and fs (1.71 V, 85 C). The verdicts were SIGNOFF OPEN for both
-configurations in that run but for memory_readback at ff, which had no pending row then and has one
-now (the run's only FAIL); only signoff/pending and documentation changed after it.
+configurations in that run but for memory_readback at ff, which had no pending row then (the run's
+only FAIL). A second run of `.ci/run` in a fresh clone with an empty HOME, on commit 2553202 with that
+row added, exited 0 with SIGNOFF OPEN for both configurations and the same figures.
 
 | row | limit | tt | ss | ff | sf | fs | source | status |
 |---|---|---|---|---|---|---|---|---|
@@ -56,8 +57,9 @@ now (the run's only FAIL); only signoff/pending and documentation changed after 
 | model against transistors (model_agreement) | 0.1 LSB | | | | | | | not built |
 | stock flow of cal_fsm (flow rows) | | | | | | | | not built |
 
-The whole run took 30 minutes on 8 cores and 172 CPU minutes (user plus system, `time`), against
-the budget of 200. The column bench, nine runs with the drawn bank at about 15 CPU minutes each, is
+The first run took 30 minutes on 8 cores and 172 CPU minutes (user plus system, `time`), the
+second 25 minutes and 134 CPU minutes, against the budget of 200; the difference is the load that
+other work put on the machine during the first. The column bench, nine runs with the drawn bank at about 15 CPU minutes each, is
 the largest part, and the 60 linearity samples take about one CPU minute each.
 
 The engine testbench lists 25 known misses: drift points that no corner of the drift table shows,
