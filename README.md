@@ -58,8 +58,8 @@ row added, exited 0 with SIGNOFF OPEN for both configurations and the same figur
 | stock flow of cal_fsm (flow rows) | | | | | | | | not built |
 
 The first run took 30 minutes on 8 cores and 172 CPU minutes (user plus system, `time`), the
-second 25 minutes and 134 CPU minutes, against the budget of 200; the difference is the load that
-other work put on the machine during the first. The column bench, nine runs with the drawn bank at about 15 CPU minutes each, is
+second 25 minutes and 134 CPU minutes, against the budget of 200. The machine's other load during
+the two runs was not measured. The column bench, nine runs with the drawn bank at about 15 CPU minutes each, is
 the largest part, and the 60 linearity samples take about one CPU minute each.
 
 The engine testbench lists 25 known misses: drift points that no corner of the drift table shows,
