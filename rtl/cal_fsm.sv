@@ -50,7 +50,6 @@ module cal_fsm (
 
     pass_t      pass;
     logic [2:0] position;
-    logic [5:0] span;
     logic [6:0] anchor_offset;
     logic       en_last;
 
@@ -59,6 +58,7 @@ module cal_fsm (
     logic [6:0] trial_mask;
     logic [6:0] next_mask;
     logic [6:0] offset_decided;
+    logic [5:0] span;
     logic [5:0] span_decided;
     logic [5:0] span_trial;
     logic [6:0] gain_offset;
@@ -118,6 +118,8 @@ module cal_fsm (
     assign trial_mask     = 7'd1 << position;
     assign next_mask      = trial_mask >> 1;
     assign offset_decided = keep ? offset : offset & ~trial_mask;
+    // the span word is the gain word and the half-step group, in half codes
+    assign span           = {gain, gain_half};
     assign span_decided   = keep ? span : span & ~trial_mask[5:0];
     assign span_trial     = span_decided | next_mask[5:0];
 
@@ -135,7 +137,6 @@ module cal_fsm (
         if (!rst_n) begin
             pass          <= IDLE;
             position      <= 3'd0;
-            span          <= '0;
             anchor_offset <= OFFSET_MID;
             en_last       <= 1'b0;
             cal           <= 1'b0;
@@ -177,7 +178,6 @@ module cal_fsm (
                     end else begin
                         pass          <= GAIN_SEARCH;
                         position      <= 3'd5;
-                        span          <= SPAN_MSB;
                         anchor_offset <= offset_decided;
                         offset        <= offset_decided;
                         force_rows    <= ROWS_TOP;
@@ -187,7 +187,6 @@ module cal_fsm (
                 GAIN_SEARCH: begin
                     if (position != 3'd0) begin
                         position  <= position - 3'd1;
-                        span      <= span_trial;
                         gain      <= span_trial[5:1];
                         gain_half <= span_trial[0];
                         offset    <= gain_offset;
@@ -196,7 +195,6 @@ module cal_fsm (
                         // every capacitance that the line will have
                         pass         <= OFFSET_MIDSCALE;
                         position     <= 3'd6;
-                        span         <= span_decided;
                         gain         <= span_decided[5:1];
                         gain_half    <= span_decided[0];
                         gain_quarter <= 1'b1;
