@@ -40,8 +40,9 @@ rwl14 wl14_source wl14 100
 vwl15 wl15_source 0 pulse(0 {vdd} 61n 200p 200p 1.8n 200n)
 rwl15 wl15_source wl15 100
 
+* wen high through the word slots, which it gates
 * write sequence from 66 ns: hold, hold, write 1, write 0, hold, write 1
-vwen wen_source 0 pwl(0n 0 74n 0 74.2n {vdd} 82n {vdd} 82.2n 0 86n 0 86.2n {vdd})
+vwen wen_source 0 pwl(0n {vdd} 64n {vdd} 64.2n 0 74n 0 74.2n {vdd} 82n {vdd} 82.2n 0 86n 0 86.2n {vdd})
 rwen wen_source wen 100
 vwdata wdata_source 0 pwl(0n 0 70n 0 70.2n {vdd} 78n {vdd} 78.2n 0 86n 0 86.2n {vdd})
 rwdata wdata_source wdata 100
@@ -124,6 +125,10 @@ while step < 6
   let errors = errors + (abs(vq - q_expected[step] * $&vsup) gt low)
   let step = step + 1
 end
+
+* word0 kept low by wen in the hold slot
+meas tran vword find v(word0) at=84n
+let errors = errors + (vword gt low)
 
 meas tran t_wen when v(wen)=half rise=1 td=70n
 meas tran t_blb when v(blb)=half fall=1 td=70n
