@@ -8,7 +8,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all rtl sim test pytest signoff logic reset stimulus length-study drift bank-corners bank-mismatch bank-curves line blocks layout trim-search clean
+.PHONY: all rtl sim test pytest signoff logic reset stimulus length-study drift bank-corners bank-mismatch bank-curves line blocks crossings layout trim-search clean
 
 all: rtl
 
@@ -99,6 +99,10 @@ line:
 blocks:
 	for block in phase_generator row_driver write_drivers encoder code_register; do \
 	  tools/run_block_bench.sh $$block tt 27 1.8 && tools/run_block_bench.sh $$block ss -40 1.71 || exit 1; done
+
+# block benches at the crossings and with the passives at their other extreme
+crossings:
+	python3 tools/crossings.py
 
 # comparator bank drawn from its schematic's sizes
 layout:
