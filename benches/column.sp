@@ -105,8 +105,9 @@ re_cal e_cal cal 100
 * the column
 xdut clk en x0 x1 x2 x3 x4 x5 x6 x7 x8 x9 x10 x11 x12 x13 x14 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wdata wen cal f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 half o6 o5 o4 o3 o2 o1 o0 offset_half g4 g3 g2 g1 g0 gain_half gain_quarter bow0 bow1 bow2 bow3 b3 b2 b1 b0 q3 q2 q1 q0 line vdd 0 column
 
-* mid-scale step capacitor, two units, its plate at vdd/2 in evaluate outside the step cycles
-xstep line stepplate sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62
+* mid-scale step capacitor, a quarter unit, its plate at vdd/2 in evaluate outside the step cycles.
+* Two units of it took 4% from the span at gain code 0.
+xstep line stepplate sky130_fd_pr__cap_mim_m3_1 w=5.407 l=5.407
 rstep stepsrc stepplate 100
 
 * register load

@@ -1,5 +1,6 @@
 frost-tally column line: 16 levels at gain codes 0, 8 and 31, and their settling
 
+.options klu
 vsupply vsrc 0 {vdd}
 rsupply vsrc vdd 5
 vclock clksrc 0 pulse({vdd} 0 25n 200p 200p {25n-200p} 50n)
@@ -72,6 +73,8 @@ cb0 b0 0 10f
 .csparam vddc={vdd}
 .control
 set num_threads=1
+* the A devices lower trtol to 1; the default of 7 is restored
+set xtrtol=7
 save v(line)
 tran 0.1n 2.56u
 

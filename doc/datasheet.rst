@@ -24,7 +24,7 @@ vdd, vss       supply    1.71 to 1.89 V
 clk            input     20 MHz; high is reset, low is evaluate
 en             input     low holds the column in reset with the footers off
 x[14:0]        input     inputs, stable from before the falling edge until the rising edge
-wl[15:0]       input     one-hot word lines, used while the column is in reset
+wl[15:0]       input     one-hot word lines, used while the column is in reset; a word line acts only while wen is high
 wdata, wen     input     write data and write enable
 cal            input     from cal_fsm: forces products during calibration
 force[14:0]    input     from cal_fsm: forced products
@@ -48,10 +48,10 @@ Trims
 =========== ===================================================== =====================================
 trim        element                                               range at tt
 =========== ===================================================== =====================================
-offset      7 bits of 0.15 Cu x 2^j, plus 0.075 Cu after cal_done neutral word 97; 14.55 Cu below, 4.5 Cu above
-gain        5 binary groups of 3.9 Cu x 2^j, a half and a quarter   line 45.1 Cu (code 0) to 166 Cu (code 31)
+offset      7 bits of 0.15 Cu x 2^j, plus 0.075 Cu after cal_done mid-scale at VDD/2 near word 92
+gain        5 binary groups of 3.9 Cu x 2^j, a half and a quarter   line 48.9 Cu (code 0) to 172 Cu (code 31)
 bow         4 binary nfet fingers on comparators 1-4 and 12-15    code 0 to 15, neutral 3
-bias        1.9 Cu driven to VDD, 2.1 Cu held at ground           fixed
+bias        0.5 Cu driven to VDD, 0.5 Cu held at ground           fixed
 =========== ===================================================== =====================================
 
 A gain group that is on takes one part to VDD and holds the other at ground; a group that is off
@@ -67,7 +67,7 @@ On a rising en, or on recal, cal_fsm runs 20 conversions and raises cal_done 21 
    when the code is below 2, so that level 1.5 is placed at T(2).
 2. Span, 6 trials of the five gain bits and the half-step group: 13 forced products plus the half
    unit, a trial bit kept when the code is 14 or more. For every trial the offset word is the anchor
-   word scaled about word 133 to the trial's line capacitance, which keeps level 1.5 at T(2) in
+   word scaled about word 132 to the trial's line capacitance, which keeps level 1.5 at T(2) in
    volts, and saturates at 0 and 127.
 3. Mid-scale, 7 offset trials at the final gain with the quarter-step group on: 7 forced products
    plus the half unit, a trial bit kept when the code is below 8.

@@ -68,30 +68,30 @@ Trim ranges and Cu
 ------------------
 
 Cu is 248.6 fF (cap_mim_m3_1, 11 x 11 um). The line bench at tt (``signoff sim
-signoff/frost_tally.toml line --corner tt``, lean deck without the storage array) measures the line at
-45.1, 76.9 and 166.9 Cu for gain codes 0, 8 and 31, an offset step of 0.150 Cu, and mid-scale within
-3 mV of VDD/2 at all three gain codes with the offset word at 97.
+signoff/frost_tally.toml line --corner tt``, lean deck without the storage array, drawn bank on the
+line) measures the line at 48.9, 81.9 and 172.1 Cu for gain codes 0, 8 and 31, and an offset step of
+0.152 Cu. With the offset word at 97, mid-scale sits 26, 14 and 6 mV above VDD/2 at the three gain
+codes, so the word that centres it is near 92.
 
-* Gain DAC: 5 bits of 3.9 Cu, so the line runs from 45.1 Cu (span 1.66x) to 166 Cu (span 0.45x).
-  The drift table needs 0.493x to 1.547x, which the range covers with 9% and 7% margin.
-* Offset DAC: 7 bits of 0.15 Cu (0.15 LSB at 75 Cu) with the neutral word at 97. That leaves
-  14.55 Cu below and 4.5 Cu above. At sf, -40 C the final line is 152 Cu and the drift of 6.28 LSB
-  with 1 LSB margin needs 14.76 Cu, so that margin is 0.90 LSB, 0.10 LSB short of the target. At fs,
-  85 C the 4.95 LSB drift with margin needs 4.43 Cu at 55.8 Cu.
+* Gain DAC: 5 bits of 3.9 Cu, with a half-step and a quarter-step group. The line runs from 48.9 Cu
+  (span 1.53x at tt) to 172 Cu (span 0.44x). The bank alone needs 0.493x to 1.563x, and the column
+  at ff needs more than gain code 0 gives (see the pending rows below).
+* Offset DAC: 7 bits of 0.15 Cu (0.15 LSB at 75 Cu). The calibrated words run from 8 at sf to 117
+  at fs in ``make logic``, which leaves 8 and 10 codes to the ends.
 * The first offset pass runs at gain code 16 on comparator 2, where its word stays inside the
-  range at every corner and crossing of the drift table (anchor words 40 at sf to 103 at fs in
-  ``make logic``). The word is then scaled for every gain trial about word 133, which would put
+  range at every corner and crossing of the drift table (anchor words 42 at sf to 103 at fs in
+  ``make logic``). The word is then scaled for every gain trial about word 132, which would put
   comparator 2 at mid-supply, so that level 1.5 stays at T(2) in volts and each gain trial looks at
-  T(14) alone. Scaled words saturate at 0 and 127.
-* Gain steps: at gain code 0 one code is 8.6% of the line, which left T(14) up to half an LSB off
-  at ff. The half-step group is the last bit of the gain search and a quarter-step group (0.975 Cu)
-  goes on before the last offset pass, so the search leaves a quarter of a code or less.
-* Capacitance room: the bank of this review loads the line with about 8 Cu (2 pF, measured by the
-  trim search as the shift of the levels with the bank added, ss), against 3.5 Cu of room in the
-  first cut's budget. The calibration absorbs the span this adds, but the load to ground pulled
-  every level down by about 1.4 LSB and ran the mid-scale word past 127 at ff and fs. The bias array
-  now drives 1.9 Cu to VDD and holds 2.1 Cu at ground (0.5 and 3.5 Cu before), which brings the
-  word back near 97.
+  T(14) alone. Scaled words saturate at 0 and 127. The engine takes the word and the line's 50.0 Cu
+  at gain code 0 as parameters (PIVOT and LINE_BASE).
+* Gain steps: at gain code 0 one code is 8% of the line. The half-step group is the last bit of
+  the gain search and a quarter-step group (0.975 Cu) goes on before the last offset pass, so the
+  search leaves a quarter of a code or less.
+* Capacitance room: the bank loads the line with about 8 Cu, against 3.5 Cu of room in the first
+  cut's budget. Because the offset range keeps the mid-scale word near 92, a grounded unit on the
+  line needs a driven one beside it, so each Cu of load costs about two of span at gain code 0. The
+  bias array was cut from 4 Cu (1.9 driven, 2.1 grounded) to 0.5 and 0.5 Cu, and the column
+  bench's step capacitor from 2 Cu to a quarter unit.
 
 Comparator bank after the first review
 --------------------------------------
@@ -148,6 +148,81 @@ LSB at ss is near 11.6 mV, so a worst DNL of 0.5 LSB over 30 samples needs a sig
 about three times less than the 2x bank, or some ten times its gate area: far beyond the line's
 capacitance and the decision time at ss. The linearity row at ss therefore stays pending with its
 measured figure.
+
+Rows still pending
+------------------
+
+Each attempt below was run with ``signoff sim signoff/frost_tally.toml column`` at the named
+corner on the drawn bank, unless marked otherwise. The figures of the kept design are those of the
+CI run named in the README.
+
+codes_after_calibration and memory_readback at ff. The column at ff settles at gain code 0 with
+the span short, so the counts at one end read one off.
+
+=== =========================================================== ============ ========= ==========
+#   design                                                      codes at ff  read-back power tt
+                                                                             errors    (mW)
+=== =========================================================== ============ ========= ==========
+1   bias 1.9 Cu driven and 2.1 Cu grounded, 2 Cu step capacitor 6            15        0.854
+2   bias 0.5 and 0.5 Cu, 2 Cu step capacitor                    9            3         not run
+3   as 2, quarter-unit step capacitor (kept)                    12           0         not run
+4   Cu 323 fF (every unit, element and driver scaled by 1.3),   12           0         0.974
+    bias 0.5 Cu driven and 0.5 Cu falling from VDD, 2 Cu step
+5   as 4, quarter-unit step capacitor                           13           0         0.974
+6   as 5, bow fingers held neutral at span word 0 (engine)      14           15        0.974
+=== =========================================================== ============ ========= ==========
+
+Attempt 1 is the CI run on 2553202. In attempts 2 to 5 the upper counts read one low (counts 10 to
+15 and count 0 in attempt 2, four counts in attempts 3 and 4, three in attempt 5), and in attempt 6
+counts 0 and 1 read one high instead, so the error is a span that is short, not a bow. From the end
+errors the column at ff needs about 1.65x (an estimate), against the 1.56x of the bank's static
+points. The line at gain code 0 holds the 15.5 Cu of cells, the 19.1 Cu of the offset DAC and
+about 11.7 Cu of load, and the offset range needs the mid-scale word near 92, so each Cu of load
+to ground needs a driven Cu beside it. Reaching 1.65x that way takes a Cu some three times larger,
+past the power row. Attempt 4 also raised the own rail ripple at tt from 101 to 125 mV and left one
+code wrong under the aggressor at tt before the step capacitor was cut, so attempt 3 is kept.
+
+codes_after_calibration and codes_under_aggressor at ss. At ss, -40 C counts 4 and 5 read one low
+in every attempt above (14 codes, 13 or 14 with the aggressor). The static points of the same
+corner calibrate with every code right in ``make logic`` (worst 0.20 LSB), so the clocked points
+are higher: comparators 4 and 5 are still deciding at the sampling edge when the level sits within
+about 0.2 LSB of them, which is the decision time of the next row.
+
+code_valid_time and bank_code_valid_time at ss, -40 C. Three designs of the bank were run (bank
+section above): without precharge 95.9 ns, precharged with a late footer and body-tied pfets 25.8
+ns, the same drawn with fingers up to 6 um 22.4 ns, at 0.15 LSB on the bank alone. The column read
+20.9 ns with the 1.9/2.1 Cu bias, 22.4 ns with attempt 2 and 20.9 ns with attempt 4; the figure is
+the slowest decision over the conversions and moves with the residual of calibration. A faster
+decision at 2 mV of overdrive needs a regenerative stage, which the bank does not have.
+
+dnl_after_calibration at ss. Three sizes of the bank are recorded in the mismatch table above.
+
+Crossings
+---------
+
+``make crossings`` runs every logic block's bench at ss, 85 C, ff, -40 C and fs, -40 C, each at
+1.71 and 1.89 V, and at ss, -40 C, 1.71 V with low and ff, 85 C, 1.89 V with high resistors and
+capacitors. None of these benches holds a kit resistor or capacitor, so the two passive runs equal
+the transistor corners. Times in ns:
+
+================ ============================ ============ ============ ============ ============ ============ ============ ============ ============
+block            figures                      ss 85 1.71   ss 85 1.89   ff -40 1.71  ff -40 1.89  fs -40 1.71  fs -40 1.89  ss -40 low   ff 85 high
+================ ============================ ============ ============ ============ ============ ============ ============ ============ ============
+code_register    clock to q                   0.359        0.308        0.249        0.208        0.308        0.259        0.364        0.214
+encoder          code valid                   0.617        0.510        0.363        0.282        0.471        0.383        0.594        0.316
+phase_generator  foot delay                   4.99         4.16         3.31         2.57         3.56         2.80         4.18         3.24
+row_driver       a delay                      0.165        0.143        0.134        0.113        0.142        0.121        0.171        0.118
+write_drivers    bit-line delay               0.209        0.181        0.151        0.127        0.179        0.152        0.197        0.141
+================ ============================ ============ ============ ============ ============ ============ ============ ============ ============
+
+All 40 runs pass (36 CPU minutes). The write drivers failed at ff, -40 C and at ff, 85 C, 1.89 V
+(and, in a separate run, at sf, -40 C) before their word lines were gated with wen (failure notes);
+the figures above are after that fix, whose bench also passes at the five locked corners. The phase
+generator's drive-to-reset margin is smallest at ff, 85 C, 1.89 V (0.037 ns). The comparator bank
+at the crossings is covered by ``make bank-corners`` and by the engine's testbench on the measured
+curves of every crossing. The line bench was not run at the crossings. Its passives move with the
+MIM corner, which scales every unit alike, and the worst case for the span (ff with low
+capacitance) is the locked ff corner.
 
 Review cases
 ------------

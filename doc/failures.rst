@@ -269,3 +269,52 @@ and fs. The engine's constants follow the line (53.1 Cu at gain code 0, its comp
 scaled about 133). Not fixed: the same 8 Cu caps the span at gain code 0 at 1.41x, short of the
 1.56x that ff needs, so ff keeps 6 codes right in the column bench (pending). Freeing that
 capacitance (a smaller grounded bias part and Cu) is the next step.
+
+Bit lines pulled down by a word line outside a write
+----------------------------------------------------
+
+Seen in the write drivers' block bench at the crossings (``make crossings``): at ff, -40 C (1.71
+and 1.89 V), ff, 85 C, 1.89 V and sf, -40 C, 1.71 V one error each. While wen was low and word0
+high, bl fell 0.20 to 0.28 V below vdd against 10% allowed, and 0.57 V with the real cell's access
+device at sf, -40 C. The stored bit held.
+
+Cause: a word line could rise without wen, and the selected cell's access and pull-down devices
+then fought the bit-line holders, which are sized for leakage only.
+
+Fix: each word line is gated with wen (a nand in place of the buffer's first inverter), so a cell
+is never opened outside a write. The bench checks that word0 stays low in its hold slot. Writes and
+bit-line delay are unchanged, and the word line's rising edge is up to 12 ps faster. The column's
+stimulus raises wen at least 1 ns before any word line and drops it at least 1 ns after.
+
+Engine testbench reference at an exact half code
+------------------------------------------------
+
+Seen in ``make logic`` with the line constants moved to 50.0 Cu: six drift points failed the check
+of the gain-pass offset, all at the span word of the anchor pass, where the rescaled word must equal
+the anchor word.
+
+Cause: there the scaled distance is an exact half. The engine's integer division rounds it up, and
+the testbench's real product lands a few ulp either side of the half, so it rounded down in some
+cases.
+
+Fix: at an exact half the testbench accepts either neighbour. Elsewhere the check is unchanged.
+
+Span at ff short at gain code 0
+-------------------------------
+
+Seen in the column bench at ff with the drawn bank: 6 of 16 codes right and 15 weights read back
+wrong, with the gain word at 0 (CI run on 2553202). The line bench measured the line at 52.0 Cu at
+tt and 54.2 Cu at ff for gain code 0 (``signoff sim signoff/frost_tally.toml line``), a span of 1.38x
+at ff against the bank's 1.56x.
+
+Cause: the bank's 8 Cu of load and the bias array's 4 Cu sat on the line at every gain code, and the
+column bench's own mid-scale step capacitor added 2 Cu more. Because the offset range must keep the
+mid-scale word near 92, every grounded unit on the line needs a driven one beside it, so each Cu of
+load costs about two of span.
+
+Fix, in part: the bias array holds 0.5 Cu driven and 0.5 Cu grounded (line at 48.9 Cu at tt), and the
+bench's step capacitor is a quarter unit whose plate swings beyond the rails. ff then had 12 codes
+right and no read-back error (``signoff sim ... column --corner ff``). Not fixed: the upper four
+counts still read one low at ff. A Cu of 323 fF (all units, elements and drivers scaled by 1.3)
+reached 13 codes for 0.974 mW at tt and 25% more rail ripple and was not kept; the attempts are
+recorded in the design review.

@@ -1,6 +1,12 @@
 `timescale 1ns/100ps
 
-module cal_fsm (
+module cal_fsm #(
+    // The level 1.5 sits 6 LSB below mid-scale, which is 40 offset codes, so the anchor word is
+    // scaled about the word that puts comparator 2 at mid-supply, 40 above the mid-scale word.
+    parameter logic [8:0]  PIVOT     = 9'd132,
+    // line capacitance at gain code 0 in fortieths of Cu, comparator bank included
+    parameter logic [12:0] LINE_BASE = 13'd2000
+) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        en,
@@ -26,15 +32,8 @@ module cal_fsm (
     localparam logic [14:0] ROWS_MID      = 15'h007f;
     localparam logic [14:0] ROWS_TOP      = 15'h1fff;
 
-    // The level 1.5 sits 6 LSB below mid-scale, which is 40 offset codes, so a word that holds
-    // comparator 2 scales about 40 codes above the word that puts mid-scale at VDD/2 (93 with the
-    // drawn bank at tt, column bench) and not about the mid word.
-    localparam logic [8:0]  PIVOT         = 9'd133;
-
-    // line capacitance in fortieths of Cu: 53.1 at gain code 0 (45.1 from the line bench and about
-    // 8 of comparator bank) and 3.9 a code; the span word counts half codes (the half-step group
-    // is its last search bit) and the quarter group centres what the search leaves
-    localparam logic [12:0] LINE_BASE     = 13'd2124;
+    // 3.9 Cu a gain code; the span word counts half codes (the half-step group is its last search
+    // bit) and the quarter group centres what the search leaves
     localparam logic [12:0] LINE_HALF     = 13'd78;
     localparam logic [12:0] LINE_QUARTER  = 13'd39;
     localparam logic [12:0] LINE_FIRST    = 13'(LINE_BASE + LINE_HALF * SPAN_MSB);

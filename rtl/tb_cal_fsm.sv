@@ -1,11 +1,12 @@
 `timescale 1ns/1ps
 
-module tb_cal_fsm;
+module tb_cal_fsm #(
+    parameter real C_BASE  = 50.0,
+    parameter real NEUTRAL = 92.0
+);
 
     localparam real VDD         = 1.8;
     localparam real STEP        = 3.9;
-    localparam real C_BASE      = 53.1;
-    localparam real NEUTRAL     = 93.0;
     localparam real B_HI        = C_BASE / 2.0 - 7.5 - 0.15 * NEUTRAL;
     localparam real HALF_PERIOD = 25.0;
     localparam real CODE_VALID  = 20.0;
@@ -63,7 +64,10 @@ module tb_cal_fsm;
     real         worst_in_range = 0.0;
     real         midscale_in_range = 0.0;
 
-    cal_fsm dut (
+    cal_fsm #(
+        .PIVOT    (9'($rtoi(NEUTRAL) + 40)),
+        .LINE_BASE(13'($rtoi(C_BASE * 40.0 + 0.5)))
+    ) dut (
         .clk         (clk),
         .rst_n       (rst_n),
         .en          (en),
@@ -128,15 +132,28 @@ module tb_cal_fsm;
     end
 
     // reference for the gain-pass offset: the anchor word scaled about the word that would put
-    // comparator 2 at mid-supply, rounded to nearest
-    function automatic int rescale_reference(int first, int half_codes);
+    // comparator 2 at mid-supply, rounded to nearest; at an exact half either neighbour is taken,
+    // since the engine's integer division and this real product round a tie differently
+    function automatic bit rescale_matches(int word, int first, int half_codes);
         real scaled;
+        int  low;
+        int  high;
         scaled = (NEUTRAL + 40.0 - first - 0.5) * (C_BASE + 1.95 * half_codes) / (C_BASE + 3.9 * 16);
-        rescale_reference = $rtoi(NEUTRAL) + 40 - $rtoi(scaled + 0.5);
-        if (rescale_reference < 0)
-            rescale_reference = 0;
-        if (rescale_reference > 127)
-            rescale_reference = 127;
+        low = $rtoi(NEUTRAL) + 40 - $rtoi(scaled + 0.5);
+        high = low;
+        if ((scaled - $floor(scaled) > 0.5 - 1e-6) && (scaled - $floor(scaled) < 0.5 + 1e-6)) begin
+            low = $rtoi(NEUTRAL) + 39 - $rtoi($floor(scaled));
+            high = low + 1;
+        end
+        if (low < 0)
+            low = 0;
+        if (high > 127)
+            high = 127;
+        if (low > 127)
+            low = 127;
+        if (high < 0)
+            high = 0;
+        return word >= low && word <= high;
     endfunction
 
     function automatic logic [14:0] rows_expected(int index);
@@ -202,7 +219,7 @@ module tb_cal_fsm;
                     first_offset = previous_offset & 7'h7e;
             end
             if (edge_count >= 8 && edge_count <= 13 && first_offset >= 0)
-                if (offset !== 7'(rescale_reference(first_offset, 2 * gain + gain_half)))
+                if (!rescale_matches(int'(offset), first_offset, 2 * gain + gain_half))
                     rescale_ok = 0;
 
             if (cal_done === 1'b1) begin

@@ -89,7 +89,8 @@ crossings, with the bow left after an ideal calibration), `make bank-mismatch` (
 ss, sigma of each switching point and the worst DNL after an ideal two-point calibration), `make
 bank-curves` (the measured curves that the engine's testbench reads), `make drift`, `make
 length-study`, `make line`, `make blocks` (block testbenches of the logic cells and the phase
-generator), `make logic` and `make reset` (the engine's testbenches in Icarus).
+generator), `make crossings` (the same testbenches at the crossings and the passive extremes), `make
+logic` and `make reset` (the engine's testbenches in Icarus).
 
 ## Sign-off
 
@@ -110,6 +111,6 @@ reason, in `signoff/pending`.
 | rtl/ | cal_fsm, its co-simulation wrapper and its Icarus testbenches |
 | python/frost_tally/ | the transition finder and the trim search of the linearity bench |
 | tests/ | pytest tests, their cases and the planted fault |
-| tools/ | the block-bench runner, the bank study and the pfet length study |
+| tools/ | the block-bench runner, the crossings runner, the bank study and the pfet length study |
 | signoff/ | the sign-off configuration, its locked limits and the pending list |
 | doc/ | datasheet, design review and failure notes |
