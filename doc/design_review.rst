@@ -188,6 +188,11 @@ corner calibrate with every code right in ``make logic`` (worst 0.20 LSB), so th
 are higher: comparators 4 and 5 are still deciding at the sampling edge when the level sits within
 about 0.2 LSB of them, which is the decision time of the next row.
 
+codes_after_calibration and memory_readback at sf. In the CI run named in the README count 0 reads 1
+at sf, -40 C, and one stored 0 reads back wrong through it, while attempt 2 (2 Cu step capacitor)
+had every code right there. T(1) lies within the residual of calibration of level 0 at sf, so 1%
+of line capacitance moves the result.
+
 code_valid_time and bank_code_valid_time at ss, -40 C. Three designs of the bank were run (bank
 section above): without precharge 95.9 ns, precharged with a late footer and body-tied pfets 25.8
 ns, the same drawn with fingers up to 6 um 22.4 ns, at 0.15 LSB on the bank alone. The column read

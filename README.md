@@ -27,29 +27,28 @@ review of the plan, the comparator drift table and the trim choices are in
 ## Results
 
 Every figure below is from one run of `.ci/run` (`make test`: pytest, then `signoff run` on both
-configurations) in a fresh clone with an empty HOME on 2026-12-25, on commit c9d8af2. The comparator
+configurations) in a fresh clone with an empty HOME on 2026-12-25, on commit a562dc1. The comparator
 bank is drawn, and every bench that names it simulates its extracted netlist ("drawn"); the
 linearity bench takes the bank's switching points from DC sweeps of its schematic, since the drawn
 netlist adds capacitance only ("schematic"); every other block is a schematic with estimated wire
 loads. Corners are those of the locked limits: tt (1.8 V, 27 C), ss (1.71 V, -40 C), ff (1.89 V,
-85 C), sf (1.71 V, -40 C) and fs (1.71 V, 85 C). The verdicts were SIGNOFF OPEN for both
-configurations in that run but for memory_readback at ff, which had no pending row then (the run's
-only FAIL). A second run of `.ci/run` in a fresh clone with an empty HOME, on commit 2553202 with that
-row added, exited 0 with SIGNOFF OPEN for both configurations and the same figures.
+85 C), sf (1.71 V, -40 C) and fs (1.71 V, 85 C). The comparator bank's configuration ended SIGNOFF
+OPEN, and the column's SIGNOFF FAIL only because memory_readback at sf had no pending row; that row
+was added afterwards and a second run on the commit that added it is named below.
 
 | row | limit | tt | ss | ff | sf | fs | source | status |
 |---|---|---|---|---|---|---|---|---|
-| codes right after calibration (function_typical, codes_after_calibration) | 16 | 16 | 14 | 6 | 15 | 16 | drawn | met at tt and fs; pending |
-| weights read back wrong (memory_readback) | 0 | 0 | 0 | 15 | 0 | 0 | drawn | pending (ff) |
-| mid-scale threshold error, clocked (midscale_error) | 0.25 LSB | 0.042 | 0.042 | 0.125 | 0.042 | 0.042 | drawn | met |
+| codes right after calibration (function_typical, codes_after_calibration) | 16 | 16 | 14 | 12 | 15 | 16 | drawn | met at tt and fs; pending |
+| weights read back wrong (memory_readback) | 0 | 0 | 0 | 0 | 1 | 0 | drawn | pending (sf) |
+| mid-scale threshold error, clocked (midscale_error) | 0.25 LSB | 0.042 | 0.042 | 0.042 | 0.042 | 0.042 | drawn | met |
 | calibration cycles from enable (calibration_cycles) | 24 | 21 | 21 | 21 | 21 | 21 | drawn | met |
 | codes right with the rail aggressor (codes_under_aggressor) | 16 | 16 | 13 | | | | drawn | met at tt; pending |
-| code valid after the evaluate edge (code_valid_time, ss at -40 / 85 C) | 20 ns | | 20.9 / 13.4 | | | | drawn | pending |
+| code valid after the evaluate edge (code_valid_time, ss at -40 / 85 C) | 20 ns | | 23.3 / 11.8 | | | | drawn | pending |
 | bank alone, decision at 0.15 LSB (bank_code_valid_time, ss at -40 / 85 C) | 20 ns | | 22.4 / 3.7 | | | | drawn | pending |
-| worst DNL after calibration, 30 samples (dnl_after_calibration) | 0.5 LSB | 0.43 | 0.82 | | | | schematic | met at tt; pending |
-| worst DNL before calibration, same samples (stretch) | 0.5 LSB | 0.32 | 0.98 | | | | schematic | printed |
-| worst INL after calibration, same samples (stretch) | 0.2 LSB | 0.80 | 1.00 | | | | schematic | printed |
-| supply power, random patterns (supply_power) | 1.1 mW | 0.854 | | | | | drawn | met |
+| worst DNL after calibration, 30 samples (dnl_after_calibration) | 0.5 LSB | 0.41 | 0.82 | | | | schematic | met at tt; pending |
+| worst DNL before calibration, same samples (stretch) | 0.5 LSB | 0.35 | 0.98 | | | | schematic | printed |
+| worst INL after calibration, same samples (stretch) | 0.2 LSB | 0.67 | 0.93 | | | | schematic | printed |
+| supply power, random patterns (supply_power) | 1.1 mW | 0.839 | | | | | drawn | met |
 | disabled bank current (stretch, ff at 85 C) | 1 uA | | | 0.069 | | | drawn | printed |
 | engine testbench failures (logic_bench) | 0 | 0 | | | | | Icarus | met |
 | engine outputs unknown after reset (logic_reset) | 0 | 0 | | | | | Icarus | met |
@@ -57,16 +56,15 @@ row added, exited 0 with SIGNOFF OPEN for both configurations and the same figur
 | model against transistors (model_agreement) | 0.1 LSB | | | | | | | not built |
 | stock flow of cal_fsm (flow rows) | | | | | | | | not built |
 
-The first run took 30 minutes on 8 cores and 172 CPU minutes (user plus system, `time`), the
-second 25 minutes and 134 CPU minutes, against the budget of 200. The machine's other load during
-the two runs was not measured. The column bench, nine runs with the drawn bank at about 15 CPU minutes each, is
-the largest part, and the 60 linearity samples take about one CPU minute each.
+The run took 24 minutes on 8 cores and 129.8 CPU minutes (127.2 user plus 2.6 system, `time`),
+against the budget of 200. The column bench, nine runs with the drawn bank at about 15 CPU
+minutes each, is the largest part, and the 60 linearity samples take about one CPU minute each.
 
-The engine testbench lists 25 known misses: drift points that no corner of the drift table shows,
+The engine testbench lists 23 known misses: drift points that no corner of the drift table shows,
 the spans of 1.4 and more that the gain DAC cannot reach with the drawn bank on the line, and the
-measured ff curve for the same reason. Other figures printed by the column bench: rail ripple 103
-mV peak to peak at tt and 133 mV at ss against the 30 mV design goal, offset, gain and bow codes
-93, 5 and 4 at tt.
+measured ff curve for the same reason. Other figures printed by the column bench: rail ripple 102
+mV peak to peak at tt and 135 mV at ss against the 30 mV design goal, offset, gain and bow codes
+93, 6 and 3 at tt.
 
 ## Use
 
