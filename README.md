@@ -34,7 +34,9 @@ netlist adds capacitance only ("schematic"); every other block is a schematic wi
 loads. Corners are those of the locked limits: tt (1.8 V, 27 C), ss (1.71 V, -40 C), ff (1.89 V,
 85 C), sf (1.71 V, -40 C) and fs (1.71 V, 85 C). The comparator bank's configuration ended SIGNOFF
 OPEN, and the column's SIGNOFF FAIL only because memory_readback at sf had no pending row; that row
-was added afterwards and a second run on the commit that added it is named below.
+was added afterwards. A second run of `.ci/run` in a fresh clone with an empty HOME, on commit
+d0cf591 with that row added, exited 0 with SIGNOFF OPEN for both configurations and the same
+figures.
 
 | row | limit | tt | ss | ff | sf | fs | source | status |
 |---|---|---|---|---|---|---|---|---|
@@ -56,8 +58,8 @@ was added afterwards and a second run on the commit that added it is named below
 | model against transistors (model_agreement) | 0.1 LSB | | | | | | | not built |
 | stock flow of cal_fsm (flow rows) | | | | | | | | not built |
 
-The run took 24 minutes on 8 cores and 129.8 CPU minutes (127.2 user plus 2.6 system, `time`),
-against the budget of 200. The column bench, nine runs with the drawn bank at about 15 CPU
+The first run took 24 minutes on 8 cores and 129.8 CPU minutes (127.2 user plus 2.6 system,
+`time`), the second 23 minutes and 130.4 CPU minutes, against the budget of 200. The column bench, nine runs with the drawn bank at about 15 CPU
 minutes each, is the largest part, and the 60 linearity samples take about one CPU minute each.
 
 The engine testbench lists 23 known misses: drift points that no corner of the drift table shows,
