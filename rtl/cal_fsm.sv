@@ -1,11 +1,17 @@
 `timescale 1ns/100ps
 
-module cal_fsm #(
+// line constants, shared with the engine's testbench
+package cal_fsm_line;
     // The level 1.5 sits 6 LSB below mid-scale, which is 40 offset codes, so the anchor word is
     // scaled about the word that puts comparator 2 at mid-supply, 40 above the mid-scale word.
-    parameter logic [8:0]  PIVOT     = 9'd132,
+    localparam int PIVOT = 132;
     // line capacitance at gain code 0 in fortieths of Cu, comparator bank included
-    parameter logic [12:0] LINE_BASE = 13'd2000
+    localparam int LINE_BASE = 2000;
+endpackage
+
+module cal_fsm #(
+    parameter logic [8:0]  PIVOT     = 9'(cal_fsm_line::PIVOT),
+    parameter logic [12:0] LINE_BASE = 13'(cal_fsm_line::LINE_BASE)
 ) (
     input  logic        clk,
     input  logic        rst_n,

@@ -1,8 +1,8 @@
 `timescale 1ns/1ps
 
 module tb_cal_fsm #(
-    parameter real C_BASE  = 50.0,
-    parameter real NEUTRAL = 92.0
+    parameter real C_BASE  = cal_fsm_line::LINE_BASE / 40.0,
+    parameter real NEUTRAL = cal_fsm_line::PIVOT - 40
 );
 
     localparam real VDD         = 1.8;
@@ -134,26 +134,19 @@ module tb_cal_fsm #(
     // reference for the gain-pass offset: the anchor word scaled about the word that would put
     // comparator 2 at mid-supply, rounded to nearest; at an exact half either neighbour is taken,
     // since the engine's integer division and this real product round a tie differently
+    function automatic int clamp_word(int word);
+        return word < 0 ? 0 : word > 127 ? 127 : word;
+    endfunction
+
     function automatic bit rescale_matches(int word, int first, int half_codes);
         real scaled;
-        int  low;
-        int  high;
+        bit  tie;
         scaled = (NEUTRAL + 40.0 - first - 0.5) * (C_BASE + 1.95 * half_codes) / (C_BASE + 3.9 * 16);
-        low = $rtoi(NEUTRAL) + 40 - $rtoi(scaled + 0.5);
-        high = low;
-        if ((scaled - $floor(scaled) > 0.5 - 1e-6) && (scaled - $floor(scaled) < 0.5 + 1e-6)) begin
-            low = $rtoi(NEUTRAL) + 39 - $rtoi($floor(scaled));
-            high = low + 1;
-        end
-        if (low < 0)
-            low = 0;
-        if (high > 127)
-            high = 127;
-        if (low > 127)
-            low = 127;
-        if (high < 0)
-            high = 0;
-        return word >= low && word <= high;
+        tie = scaled - $floor(scaled) > 0.5 - 1e-6 && scaled - $floor(scaled) < 0.5 + 1e-6;
+        if (tie)
+            return word == clamp_word($rtoi(NEUTRAL) + 40 - $rtoi($floor(scaled)))
+                || word == clamp_word($rtoi(NEUTRAL) + 39 - $rtoi($floor(scaled)));
+        return word == clamp_word($rtoi(NEUTRAL) + 40 - $rtoi(scaled + 0.5));
     endfunction
 
     function automatic logic [14:0] rows_expected(int index);
