@@ -205,7 +205,7 @@ dnl_after_calibration at ss. Three sizes of the bank are recorded in the mismatc
 Crossings
 ---------
 
-``make crossings`` runs every logic block's bench at ss, 85 C, ff, -40 C and fs, -40 C, each at
+``make crossings`` runs every block testbench of ``make blocks`` at ss, 85 C, ff, -40 C and fs, -40 C, each at
 1.71 and 1.89 V, and at ss, -40 C, 1.71 V with low and ff, 85 C, 1.89 V with high resistors and
 capacitors. None of these benches holds a kit resistor or capacitor, so the two passive runs equal
 the transistor corners. Times in ns:
@@ -220,7 +220,7 @@ row_driver       a delay                      0.165        0.143        0.134   
 write_drivers    bit-line delay               0.209        0.181        0.151        0.127        0.179        0.152        0.197        0.141
 ================ ============================ ============ ============ ============ ============ ============ ============ ============ ============
 
-All 40 runs pass (36 CPU minutes). The write drivers failed at ff, -40 C and at ff, 85 C, 1.89 V
+All 40 runs pass (42 CPU minutes). The write drivers failed at ff, -40 C and at ff, 85 C, 1.89 V
 (and, in a separate run, at sf, -40 C) before their word lines were gated with wen (failure notes);
 the figures above are after that fix, whose bench also passes at the five locked corners. The phase
 generator's drive-to-reset margin is smallest at ff, 85 C, 1.89 V (0.037 ns). The comparator bank

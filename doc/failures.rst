@@ -318,3 +318,16 @@ right and no read-back error (``signoff sim ... column --corner ff``). Not fixed
 counts still read one low at ff. A Cu of 323 fF (all units, elements and drivers scaled by 1.3)
 reached 13 codes for 0.974 mW at tt and 25% more rail ripple and was not kept; the attempts are
 recorded in the design review.
+
+Count 0 reading 1 at sf
+-----------------------
+
+Seen in the CI run on a562dc1: at sf, -40 C count 0 read 1 and one stored 0 read back wrong through
+it, with 15 codes right. The same design with the bench's 2 Cu step capacitor had every code right
+at sf (``signoff sim ... column --corner sf``).
+
+Cause: at sf the bow code 5 lowers T(1) to within the residual of calibration of level 0, so the
+1% of line capacitance that the smaller step capacitor removed moved the result.
+
+Not fixed: memory_readback and codes_after_calibration at sf are pending. The bow code is set alike
+for both ends; a separate code for each end was not tried.

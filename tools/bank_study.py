@@ -49,13 +49,25 @@ def section(path, name):
             yield line
 
 
-def header(condition, seed):
-    process, vdd, temp, passives = CONDITIONS[condition]
+def models(process, passives, mismatch=False):
+    """The kit's section of a process corner, with its resistor and capacitor files swapped for the
+    low or high ones: the kit pairs its passive corners (ll, hh) with tt transistors only."""
     library = Path(os.environ["PDK_ROOT"], "sky130A/libs.tech/combined/sky130.lib.spice")
-    lines = "\n".join(section(library, process + ("_mm" if seed else "")))
+    lines = "\n".join(section(library, process + ("_mm" if mismatch else "")))
     if passives != "typ":
+        if "res_nom" not in lines or "res_typical__cap_typical" not in lines:
+            raise RuntimeError(f"section {process} names no passive corner to replace")
         lines = lines.replace("res_nom", f"res_{passives}").replace("cap_nom", f"cap_{passives}")
         lines = lines.replace("res_typical__cap_typical", f"res_{passives}__cap_{passives}")
+    for line in lines.split("\n"):
+        if line.startswith(".include ") and not Path(line.split()[1]).is_file():
+            raise RuntimeError(f"missing model file {line.split()[1]}")
+    return lines
+
+
+def header(condition, seed):
+    process, vdd, temp, passives = CONDITIONS[condition]
+    lines = models(process, passives, mismatch=bool(seed))
     return f"{lines}\n.option seed={seed or 1}\n.temp {temp}\n.param vdd={vdd}\n"
 
 

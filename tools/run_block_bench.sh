@@ -1,16 +1,18 @@
 #!/usr/bin/env bash
-# Run one block bench at one corner: tools/run_block_bench.sh NAME CORNER TEMP VDD
-# Exits non-zero on a simulator failure, on no printed results, or on nonzero errors/violations.
+# Run one block bench at one corner: tools/run_block_bench.sh NAME CORNER TEMP VDD [MODELS]
+# MODELS is a file of model lines that replaces the kit's section of CORNER (a passive extreme).
+# Exits non-zero on a simulator failure, on a figure not printed, or on nonzero errors/violations.
 set -euo pipefail
 
-if [ $# -ne 4 ]; then
-    echo "usage: $0 NAME CORNER TEMP VDD" >&2
+if [ $# -ne 4 ] && [ $# -ne 5 ]; then
+    echo "usage: $0 NAME CORNER TEMP VDD [MODELS]" >&2
     exit 2
 fi
 name=$1
 corner=$2
 temp=$3
 vdd=$4
+models=${5:-}
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 bench=$root/benches/blocks/$name.sp
@@ -20,19 +22,19 @@ run=$root/build/blocks
 lib=$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice
 
 command -v ngspice >/dev/null || { echo "FAIL: ngspice not found" >&2; exit 1; }
-for file in "$bench" "$cell" "$lib"; do
+for file in "$bench" "$cell" "$lib" ${models:+"$models"}; do
     [ -f "$file" ] || { echo "FAIL: missing $file" >&2; exit 1; }
 done
 
 # deck: bench title, corner header, rest of the bench
 mkdir -p "$run"
 printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > "$run/.spiceinit"
-stem=${name}_${corner}_${temp}_${vdd}
+stem=${name}_${corner}_${temp}_${vdd}${models:+_$(basename "$models" .lib)}
 deck=$run/$stem.sp
 log=$run/$stem.log
 {
     head -n 1 "$bench"
-    printf '.lib "%s" %s\n' "$lib" "$corner"
+    if [ -n "$models" ]; then cat "$models"; else printf '.lib "%s" %s\n' "$lib" "$corner"; fi
     printf '.temp %s\n' "$temp"
     printf '.param vdd=%s\n' "$vdd"
     printf '.include "%s"\n' "$cell"
@@ -52,6 +54,16 @@ if [ "$status" -ne 0 ]; then
 fi
 if [ -z "$results" ]; then
     echo "FAIL: no results printed, see $log"
+    exit 1
+fi
+for figure in $(sed -n 's/^ *echo "\([a-z][a-z0-9_]*\) = .*/\1/p' "$bench"); do
+    if ! echo "$results" | grep -q "^$figure = "; then
+        echo "FAIL: $figure not printed, see $log"
+        exit 1
+    fi
+done
+if echo "$results" | awk '$3 !~ /^[-+0-9.eE]+$/ { bad = 1 } END { exit !bad }'; then
+    echo "FAIL: unparsed figure, see $log"
     exit 1
 fi
 if echo "$results" | awk '$1 ~ /^(errors|violations)$/ && $3 + 0 != 0 { bad = 1 } END { exit !bad }'; then
