@@ -38,7 +38,8 @@ was added afterwards. A second run of `.ci/run` in a fresh clone with an empty H
 d0cf591 with that row added, exited 0 with SIGNOFF OPEN for both configurations and the same
 figures. A third run in the same way on commit 556f358, after the engine's line constants moved
 into one package and the crossings runner was folded into the block-bench runner, also exited 0
-with SIGNOFF OPEN for both configurations and the same figures.
+with SIGNOFF OPEN for both configurations and the same figures. The last, on commit bc31b76 (two own pending
+rows added), exited 0 with SIGNOFF OPEN for both configurations and the same figures.
 
 | row | limit | tt | ss | ff | sf | fs | source | status |
 |---|---|---|---|---|---|---|---|---|
@@ -63,7 +64,8 @@ with SIGNOFF OPEN for both configurations and the same figures.
 The first run took 24 minutes on 8 cores and 129.8 CPU minutes (127.2 user plus 2.6 system,
 `time`), the second 23 minutes and 130.4 CPU minutes, against the budget of 200. The third took
 40 minutes and 149.7 CPU minutes (146.8 user plus 2.9 system), because a second copy of the same
-run shared the machine for its first 30 minutes. The column bench, nine runs with the drawn bank at about 15 CPU
+run shared the machine for its first 30 minutes. The last took 23 minutes and 128.0 CPU minutes (125.5 user plus
+2.5 system) with the machine to itself. The column bench, nine runs with the drawn bank at about 15 CPU
 minutes each, is the largest part, and the 60 linearity samples take about one CPU minute each.
 
 The engine testbench lists 23 known misses: drift points that no corner of the drift table shows,
