@@ -84,6 +84,40 @@ design review, with the runs that made them. In short: T(8) moves from -6.3 LSB 
 LSB (fs, 85 C) about VDD/2 and the span from 0.49x to 1.55x of nominal (``make drift``, schematic),
 pfets are 0.15 um long, and Cu is 248.6 fF.
 
+Column model
+------------
+
+model/column_model.sv is a real-number SystemVerilog model of the column for records too long for
+transistors. With charges and capacitances in units of one cell (Cu), the line settles in evaluate
+to
+
+    V = VDD (k + Q_hi + Q_half h + Q_off(o) + Q_gain(g)) / (C_line + C_gain(g))
+
+for k products, and comparator j decides V > T(b, j), its static switching point at bow code b.
+The bank's code is valid 20 ns after the falling edge of clk and clears 2 ns after the rising edge,
+the multiplexer encoder follows the thermometer code, and the register takes it on the rising edge.
+
+================================ ============================================================
+parameter                        source
+================================ ============================================================
+vdd                              the corner
+switching_point_B_J              the bank, extracted, one DC sweep at every bow code B
+line_capacitance                 line at gain code 0, bank and wiring included
+gain_capacitance_J, _half, _quarter  one gain code's capacitance times the group's binary weight
+high_charge                      charge driven high at count 0 (bias array, gain groups' halves)
+half_charge                      the calibration half unit
+offset_charge_J, offset_half_charge  one offset code's charge times the element's binary weight
+gain_charge_J, _half, _quarter   one gain code's charge times the group's binary weight
+================================ ============================================================
+
+The model bench (``signoff sim signoff/frost_tally.toml model``) fits the six line constants to 41
+levels of the line with the extracted bank and encoder on it (16 counts at the mid trims, an offset
+staircase and a gain staircase), writes the model file into its run folder, calibrates the model
+with cal_fsm in Icarus, and compares the model's transitions with the transistors' at the trims
+that the model chose. The engine's testbench runs around the same model with the parameter files
+of the five corners and six crossings in model/params, which ``make model-params`` writes from the
+model bench.
+
 Performance
 -----------
 

@@ -183,10 +183,13 @@ past the power row. Attempt 4 also raised the own rail ripple at tt from 101 to 
 code wrong under the aggressor at tt before the step capacitor was cut, so attempt 3 is kept.
 
 codes_after_calibration and codes_under_aggressor at ss. At ss, -40 C counts 4 and 5 read one low
-in every attempt above (14 codes, 13 or 14 with the aggressor). The static points of the same
-corner calibrate with every code right in ``make logic`` (worst 0.20 LSB), so the clocked points
-are higher: comparators 4 and 5 are still deciding at the sampling edge when the level sits within
-about 0.2 LSB of them, which is the decision time of the next row.
+in every attempt above (14 codes, 13 or 14 with the aggressor). The schematic bank's static points
+with the drawn line's constants calibrated with every code right in the engine's testbench (worst
+0.20 LSB), which pointed at the clocked decisions: comparators 4 and 5 are still deciding at the
+sampling edge when the level sits within about 0.2 LSB of them, which is the decision time of the
+next row. The column model of ss, with the extracted bank's points at every bow code and the line
+as measured, also converts 14 codes (worst transition 0.78 LSB off at gain code 25, ``make
+logic``), so a static part is in the miss too; the model's own error at ss is 0.19 LSB.
 
 codes_after_calibration and memory_readback at sf. In the CI run named in the README count 0 reads 1
 at sf, -40 C, and one stored 0 reads back wrong through it, while attempt 2 (2 Cu step capacitor)
@@ -201,6 +204,49 @@ the slowest decision over the conversions and moves with the residual of calibra
 decision at 2 mV of overdrive needs a regenerative stage, which the bank does not have.
 
 dnl_after_calibration at ss. Three sizes of the bank are recorded in the mismatch table above.
+
+Column model
+------------
+
+The model bench (``signoff sim signoff/frost_tally.toml model --corner X``) fits the model's line to
+41 levels of the extracted bank's line, takes the bank's switching points at all 16 bow codes from
+one DC deck, calibrates the model with cal_fsm in Icarus, and compares the model's transitions with
+those of the transistors' levels at the trims that the model chose. The error is in LSB at the
+input (one product).
+
+=== ================================================================= ===== ===== ===== ===== =====
+#   model                                                              tt    ss    ff    sf    fs
+=== ================================================================= ===== ===== ===== ===== =====
+1   DACs at their drawn binary weights (six constants), switching       0.075 0.341 0.652 not   0.084
+    points moved by a straight step per bow code from codes 3 and 15                      run
+2   as 1, switching points measured at every bow code (kept)            0.118 0.187 0.276 0.406 0.148
+3   as 2, line model changed, fitted and tested on the levels of the    0.076 0.074 0.202 0.167 0.144
+    runs of attempt 2 outside the bench (best of each column, level
+    error at the final trims)
+=== ================================================================= ===== ===== ===== ===== =====
+
+Attempt 1 missed by up to 0.55 LSB in the end switching points alone at ff (bow code 0), because
+the fingers' effect is far from straight in the code. A logarithm of the finger width, fitted to
+codes 0, 3 and 15, still missed the measured curves by 0.15 to 0.71 LSB, so the model takes the
+whole table.
+
+In attempt 3 the line models tried were: every element fitted on its own (25 constants), a charge
+for each comparator that has switched, a charge quadratic in the line level, the bank's input charge
+measured as a table (a 10 mV staircase on the bank alone, from the reset state), the fit restricted
+to levels inside the bank's window, and 16-level ramps at gain codes 0, 8, 16 and 31 in place of
+the staircases. Each column above is the best of these at that corner (at sf only the restricted
+fit was tried), and no single model was best at every corner, so none was kept.
+
+The cause is in the line itself. With the bank on it, the line is not additive in its trim
+elements: gain group 0 adds 2.01 Cu of charge alone and 1.82 Cu beside group 2 (tt, four-row
+levels). The bank's incremental input capacitance runs from 5.8 Cu at 0.2 V to 11 Cu inside its
+window (0.8 to 1.0 V) and back to 7.2 Cu at 1.6 V, so the line's capacitance depends on where its
+level sits against the switching points, which a model with charges and capacitances fixed per
+element cannot follow to 0.1 LSB. model_agreement stays pending with the figures of attempt 2.
+
+A line level near a switching point still moves up to 0.028 LSB in the last ns of its 8 ns step
+(sf), because the comparator near it keeps resolving. Holding the final levels for 20 ns instead of
+8 ns moved them by at most 0.012 LSB (tt), so the model's error is not a settling effect.
 
 Crossings
 ---------

@@ -331,3 +331,48 @@ Cause: at sf the bow code 5 lowers T(1) to within the residual of calibration of
 
 Not fixed: memory_readback and codes_after_calibration at sf are pending. The bow code is set alike
 for both ends; a separate code for each end was not tried.
+
+Column model codes one count off after calibration
+--------------------------------------------------
+
+Seen in the first run of the model with cal_fsm in Icarus: count 0 read 2 while every later count
+was right, and an earlier build read codes that were not monotonic in the count.
+
+Cause: Icarus 13 returned a stale value for ``cal ? $countones(a) : $countones(b)`` in a function,
+so the model counted products that were no longer forced. Its string ``case``, associative arrays,
+``$sscanf`` with literal text between fields and method calls on ``substr()`` also fail there, the
+first silently.
+
+Fix: the model selects the row vector first and counts it once, and reads its parameter names with
+plain comparisons. Every count then converted right at tt (``make model``, model bench at tt).
+
+Column model's end switching points
+-----------------------------------
+
+Seen in the model bench at ff: transition error 0.65 LSB, of which up to 0.55 LSB in the end
+switching points at bow code 0 (``signoff sim signoff/frost_tally.toml model --corner ff``).
+
+Cause: the model moved each switching point by a straight step per bow code, taken between codes 3
+and 15, while the fingers' effect on the threshold bends strongly with their width.
+
+Fix: the model bench measures the bank at all 16 bow codes in one DC deck and the model reads the
+table. The error at ff fell to 0.28 LSB, all of it in the line's levels (design review, column
+model).
+
+Engine setup slack at the slow corner
+-------------------------------------
+
+Seen in the stock flow of cal_fsm (``flow/run.sh``) once the code input was constrained as the
+column drives it, valid 20 ns after the falling edge and so 45 ns after the rising edge: setup
+slack -17.9 ns at the slow corner and -2.7 ns at the fast one. An earlier run with the code at 15 ns
+had passed with 1.9 ns.
+
+Cause: the code decided a trial bit, and the new span then went through the rescale divider into
+the offset word, and the new offset word through the bow arithmetic, all in the cycle's last 5 ns.
+Written as a multiplexer of two precomputed results, the two paths were shared back into one by
+synthesis.
+
+Fix: both outcomes of each trial (the rescaled offset word and the bow code) are computed from the
+registered words, and the code selects one through and-or logic. Setup slack 2.2 ns slow and 4.0 ns
+fast, hold 0.70 and 0.16 ns, no route violation. The engine's testbench output is unchanged line
+for line.

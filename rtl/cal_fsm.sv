@@ -67,11 +67,12 @@ module cal_fsm #(
     logic [5:0] span_decided;
     logic [5:0] span_trial;
     logic [6:0] gain_offset;
+    logic [6:0] gain_offset_kept;
+    logic [6:0] gain_offset_dropped;
     logic [6:0] anchor_final;
-    logic signed [8:0] bow_offset;
-    logic signed [9:0] bow_scaled;
-    logic signed [9:0] bow_sum;
     logic [3:0] bow_code;
+    logic [3:0] bow_kept;
+    logic [3:0] bow_dropped;
 
     // anchor word moved to another line capacitance, holding the level of comparator 2 in volts;
     // the word is taken from its centre (word + 0.5), since the search truncates
@@ -92,6 +93,18 @@ module cal_fsm #(
                 rescale = 7'd127;
             else
                 rescale = 7'(PIVOT - shift);
+        end
+    endfunction
+
+    function automatic logic [3:0] bow_from(input logic [6:0] anchor_word, input logic [6:0] midscale_word);
+        logic signed [8:0] distance;
+        logic signed [9:0] scaled;
+        logic signed [9:0] sum;
+        begin
+            distance = $signed({2'b00, anchor_word}) - $signed({2'b00, midscale_word});
+            scaled   = (distance < 0) ? -((-distance * 3 + 2) >>> 2) : (distance * 3 + 2) >>> 2;
+            sum      = scaled + $signed({6'd0, BOW_NEUTRAL});
+            bow_from = (sum < 0) ? 4'd0 : (sum > 15) ? 4'd15 : 4'(sum);
         end
     endfunction
 
@@ -128,15 +141,20 @@ module cal_fsm #(
     assign span_decided   = keep ? span : span & ~trial_mask[5:0];
     assign span_trial     = span_decided | next_mask[5:0];
 
-    assign gain_offset    = rescale(anchor_offset, span_trial, 1'b0);
+    // The code is valid only late in the cycle, so both outcomes of a trial are worked out from
+    // the registered words and the code merely selects one. The selection is written as and-or
+    // because synthesis shares the two arithmetic paths of a multiplexer into one, which puts the
+    // whole rescale after the code again.
+    assign gain_offset_kept    = rescale(anchor_offset, span | next_mask[5:0], 1'b0);
+    assign gain_offset_dropped = rescale(anchor_offset, (span & ~trial_mask[5:0]) | next_mask[5:0], 1'b0);
+    assign gain_offset         = ({7{keep}} & gain_offset_kept) | ({7{!keep}} & gain_offset_dropped);
 
     // bow: where the mid-scale word leaves the anchor line, in offset codes; three quarters of
     // it is applied, because the end comparators' own spread inflates the estimate
-    assign anchor_final   = rescale(anchor_offset, {gain, gain_half}, 1'b1);
-    assign bow_offset     = $signed({2'b00, anchor_final}) - $signed({2'b00, offset_decided});
-    assign bow_scaled     = (bow_offset < 0) ? -((-bow_offset * 3 + 2) >>> 2) : (bow_offset * 3 + 2) >>> 2;
-    assign bow_sum        = bow_scaled + $signed({6'd0, BOW_NEUTRAL});
-    assign bow_code       = (bow_sum < 0) ? 4'd0 : (bow_sum > 15) ? 4'd15 : 4'(bow_sum);
+    assign anchor_final = rescale(anchor_offset, {gain, gain_half}, 1'b1);
+    assign bow_kept     = bow_from(anchor_final, offset);
+    assign bow_dropped  = bow_from(anchor_final, offset & ~trial_mask);
+    assign bow_code     = ({4{keep}} & bow_kept) | ({4{!keep}} & bow_dropped);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

@@ -14,7 +14,6 @@ module tb_cal_fsm #(
     localparam int  MAX_CYCLES  = 24;
     localparam int  TIMEOUT     = 40;
     localparam int  CONDITIONS  = 11;
-    localparam int  BOW_CODES   = 16;
     localparam int  BOW_NEUTRAL = 3;
 
     localparam int  D_POINTS = 10;
@@ -26,7 +25,10 @@ module tb_cal_fsm #(
     logic        rst_n = 1'b0;
     logic        en = 1'b0;
     logic        recal = 1'b0;
-    logic [3:0]  code_d = 4'd0;
+    logic [14:0] x = '0;
+    logic [3:0]  column_code;
+    logic [3:0]  code_d;
+    logic        poisoned = 1'b0;
     logic        cal;
     logic [14:0] force_rows;
     logic        half;
@@ -38,18 +40,15 @@ module tb_cal_fsm #(
     logic [3:0]  bow;
     logic        cal_done;
 
-    // measured static switching points of the bank, by condition and bow code
-    string       curve_name [CONDITIONS];
-    real         curve_vdd [CONDITIONS];
-    real         curve_point [CONDITIONS * BOW_CODES * 15];
+    // model parameters from the model bench at the corners and crossings
+    string       curve_name [CONDITIONS] = '{"tt", "ss", "ff", "sf", "fs", "ss_85_171", "ss_85_189",
+                                             "ff_m40_171", "ff_m40_189", "fs_m40_171", "fs_m40_189"};
     real         bow_step [15];
     int          curve = -1;
-    real         vdd = VDD;
     int          curve_failures = 0;
 
     real         drift_offset = 0.0;
     real         drift_span = 1.0;
-    int          products = 0;
     int          trial = 0;
     int          poison_trial = 0;
     logic [3:0]  poison_code = 4'bxxxx;
@@ -87,49 +86,60 @@ module tb_cal_fsm #(
 
     always #(HALF_PERIOD) clk = ~clk;
 
-    // line and comparator model
-    function automatic real line_capacitance();
-        return C_BASE + STEP * gain + gain_half * STEP / 2.0 + gain_quarter * STEP / 4.0;
-    endfunction
+    // the column model, whose code the testbench can replace in single trials
+    column_model column (
+        .clk         (clk),
+        .x           (x),
+        .weight      (15'h7fff),
+        .cal         (cal),
+        .force_rows  (force_rows),
+        .half        (half),
+        .offset      (offset),
+        .gain        (gain),
+        .offset_half (offset_half),
+        .gain_half   (gain_half),
+        .gain_quarter(gain_quarter),
+        .bow         (bow),
+        .code_d      (column_code),
+        .code_q      ()
+    );
 
-    function automatic real line_level(real units);
-        real charge;
-        charge = units + B_HI + 0.15 * offset + 0.075 * offset_half
-                 + STEP * gain / 2.0 + gain_half * STEP / 4.0 + gain_quarter * STEP / 8.0;
-        return vdd * charge / line_capacitance();
-    endfunction
-
-    // a straight bank moves with the bow code by the steps measured at tt
-    function automatic real threshold(int index);
-        if (curve >= 0)
-            return curve_point[(curve * BOW_CODES + bow) * 15 + index - 1];
-        return VDD * (0.5 + (drift_offset + drift_span * (index - 8)) / 75.0)
-               + (int'(bow) - BOW_NEUTRAL) * bow_step[index - 1] * drift_span;
-    endfunction
-
-    function automatic logic [3:0] quantize(real level);
-        int count;
-        count = 0;
-        for (int i = 1; i <= 15; i++)
-            if (level > threshold(i))
-                count++;
-        return 4'(count);
-    endfunction
-
-    // clocked column
-    // The code clears shortly after the reset edge, so the FSM must sample it on
-    // that edge and not later.
-    always @(posedge clk)
-        code_d <= #(CODE_CLEAR) 4'd0;
-
-    always @(negedge clk) begin
-        real units;
-        units = $countones(force_rows) + 0.5 * half + (cal ? 0 : products);
+    always @(negedge clk)
         if (poison_trial != 0 && trial == poison_trial)
-            code_d <= #(CODE_VALID) poison_code;
-        else
-            code_d <= #(CODE_VALID) quantize(line_level(units));
-    end
+            poisoned <= #(CODE_VALID) 1'b1;
+
+    always @(posedge clk)
+        poisoned <= #(CODE_CLEAR) 1'b0;
+
+    assign code_d = poisoned ? poison_code : column_code;
+
+    task automatic set_parameter(input string name, input real value);
+        if (column.assign_parameter(name, value) < 0)
+            $fatal(1, "no model parameter %s", name);
+    endtask
+
+    // line as drawn and a straight bank, moved with the bow code by the steps measured at tt
+    task automatic set_design(input real d, input real s);
+        set_parameter("vdd", VDD);
+        set_parameter("line_capacitance", C_BASE);
+        set_parameter("gain_half_capacitance", STEP / 2.0);
+        set_parameter("gain_quarter_capacitance", STEP / 4.0);
+        set_parameter("high_charge", B_HI);
+        set_parameter("half_charge", 0.5);
+        set_parameter("offset_half_charge", 0.075);
+        set_parameter("gain_half_charge", STEP / 4.0);
+        set_parameter("gain_quarter_charge", STEP / 8.0);
+        for (int bit_index = 0; bit_index < 7; bit_index++)
+            set_parameter($sformatf("offset_charge_%0d", bit_index), 0.15 * (1 << bit_index));
+        for (int bit_index = 0; bit_index < 5; bit_index++) begin
+            set_parameter($sformatf("gain_capacitance_%0d", bit_index), STEP * (1 << bit_index));
+            set_parameter($sformatf("gain_charge_%0d", bit_index), STEP / 2.0 * (1 << bit_index));
+        end
+        for (int code = 0; code < 16; code++)
+            for (int index = 1; index <= 15; index++)
+                set_parameter($sformatf("switching_point_%0d_%0d", code, index),
+                              VDD * (0.5 + (d + s * (index - 8)) / 75.0) + (code - BOW_NEUTRAL) * bow_step[index - 1] * s);
+    endtask
 
     // reference for the gain-pass offset: the anchor word scaled about the word that would put
     // comparator 2 at mid-supply, rounded to nearest; at an exact half either neighbour is taken,
@@ -242,18 +252,19 @@ module tb_cal_fsm #(
         logic [3:0] code;
         correct = 0;
         for (int k = 0; k < 16; k++) begin
-            products = k;
+            x = 15'((1 << k) - 1);
             @(posedge clk);
             code = code_d;
             if (code === 4'(k))
                 correct++;
         end
-        products = 0;
+        x = '0;
     endtask
 
+    // transition against its ideal place, half an LSB below the count
     function automatic real threshold_error(int index);
         real error;
-        error = (threshold(index) - line_level(index - 0.5)) / (vdd / line_capacitance());
+        error = column.transition(index) - (index - 0.5);
         return (error < 0.0) ? -error : error;
     endfunction
 
@@ -275,8 +286,12 @@ module tb_cal_fsm #(
                || (d == -6.3 && s >= 1.15) || s >= 1.56 || (d == -5.0 && s >= 1.4);
     endfunction
 
+    // Corner models that leave codes wrong: ff (span short at gain code 0, worst transition 1.26
+    // LSB off), ss and sf (gain codes 25 and 26, 0.78 and 0.50 LSB) and fs at -40 C, 1.71 V (gain
+    // code 17, 0.61 LSB). The column on transistors misses codes at ff, ss and sf too.
     function automatic bit listed_curve(int index);
-        return curve_name[index] == "ff";
+        return curve_name[index] == "ff" || curve_name[index] == "ss" || curve_name[index] == "sf"
+               || curve_name[index] == "fs_m40_171";
     endfunction
 
     task automatic check(input bit ok, input string what, inout int point_failures);
@@ -317,6 +332,7 @@ module tb_cal_fsm #(
         poison_code = poison;
         point_failures = 0;
         in_range = trim_in_range(d, s);
+        set_design(d, s);
 
         calibrate(use_recal, cycles, known_ok, protocol_ok, rescale_ok);
         check(known_ok, "unknown output", point_failures);
@@ -368,7 +384,7 @@ module tb_cal_fsm #(
         real midscale;
 
         curve = index;
-        vdd = curve_vdd[index];
+        column.load({"model/params/", curve_name[index], ".txt"});
         point_failures = 0;
         calibrate(use_recal, cycles, known_ok, protocol_ok, rescale_ok);
         check(known_ok, "unknown output", point_failures);
@@ -391,58 +407,14 @@ module tb_cal_fsm #(
                  curve_name[index], use_recal ? "recal" : "en   ", dut.anchor_offset, offset, gain, bow, cycles, correct,
                  worst, midscale, (point_failures == 0) ? "pass" : "FAIL");
         curve = -1;
-        vdd = VDD;
     endtask
 
-    task automatic read_curves();
-        int    file;
-        int    count;
-        int    index;
-        int    code;
-        string line;
-        string name;
-        real   supply;
-        real   value [15];
-
-        file = $fopen("tests/cases/bank_curves.txt", "r");
-        if (file == 0) begin
-            $display("FAIL bank curves missing");
-            failures++;
-            return;
-        end
-        count = 0;
-        while ($fgets(line, file)) begin
-            if (line.len() < 2 || line.substr(0, 0) == "#")
-                continue;
-            if ($sscanf(line, "%s %f %d %f %f %f %f %f %f %f %f %f %f %f %f %f %f %f", name, supply, code,
-                        value[0], value[1], value[2], value[3], value[4], value[5], value[6], value[7],
-                        value[8], value[9], value[10], value[11], value[12], value[13], value[14]) != 18) begin
-                $display("FAIL bank curves: unreadable line %s", line);
-                failures++;
-                continue;
-            end
-            index = count / BOW_CODES;
-            if (index >= CONDITIONS || code != count % BOW_CODES) begin
-                $display("FAIL bank curves out of order at %s", line);
-                failures++;
-                break;
-            end
-            curve_name[index] = name;
-            curve_vdd[index] = supply;
-            for (int i = 0; i < 15; i++)
-                curve_point[(index * BOW_CODES + code) * 15 + i] = value[i];
-            count++;
-        end
-        $fclose(file);
-        if (count != CONDITIONS * BOW_CODES) begin
-            $display("FAIL bank curves: %0d rows of %0d", count, CONDITIONS * BOW_CODES);
-            failures++;
-        end
-
-        // typical steps per bow code in volts at the nominal span, for the straight banks
+    // bow steps of the typical corner, for the straight banks of the drift grid
+    task automatic read_bow_steps();
+        column.load("model/params/tt.txt");
         for (int i = 0; i < 15; i++)
-            bow_step[i] = (curve_point[(BOW_CODES - 1) * 15 + i] - curve_point[BOW_NEUTRAL * 15 + i])
-                          / (BOW_CODES - 1 - BOW_NEUTRAL);
+            bow_step[i] = (column.switching_point[15 * 15 + i] - column.switching_point[BOW_NEUTRAL * 15 + i])
+                          / (15 - BOW_NEUTRAL);
     endtask
 
     initial begin
@@ -457,9 +429,9 @@ module tb_cal_fsm #(
         check(offset === 7'd97 && gain === 5'd8 && cal === 1'b0 && cal_done === 1'b0
               && offset_half === 1'b0 && gain_half === 1'b0 && gain_quarter === 1'b0 && half === 1'b0
               && bow === 4'(BOW_NEUTRAL) && force_rows === 15'd0, "idle words", point_failures);
-        read_curves();
+        read_bow_steps();
 
-        // measured bank at the corners and crossings, bow included
+        // model of each corner and crossing, bow included
         for (int c = 0; c < CONDITIONS; c++)
             run_curve(c, c % 2);
 

@@ -13,7 +13,7 @@ LSB = VDD / 75
 
 # the engine testbench's line, element by element
 NOMINAL = {
-    "base_capacitance": 45.1, "gain_half_capacitance": 1.95, "half_unit": 0.5, "base_charge": 0.5,
+    "line_capacitance": 45.1, "gain_half_capacitance": 1.95, "half_charge": 0.5, "high_charge": 0.5,
     "offset_half_charge": 0.075, "gain_half_charge": 0.975,
     "gain_quarter_capacitance": 0.975, "gain_quarter_charge": 0.4875,
     **{f"gain_capacitance_{bit}": 3.9 * 2 ** bit for bit in range(5)},

@@ -10,7 +10,7 @@ from bank_study import models
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = ROOT / "build" / "crossings"
-BLOCKS = ["code_register", "encoder", "phase_generator", "row_driver", "write_drivers"]
+BLOCKS = ["code_register", "encoder", "offset_dac", "phase_generator", "row_driver", "write_drivers"]
 
 # process, temp, vdd, passives
 CONDITIONS = {

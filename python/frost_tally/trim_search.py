@@ -12,10 +12,10 @@ from frost_tally.transitions import COMPARATORS, TransitionError, find_transitio
 ROOT = Path(__file__).resolve().parents[2]
 BANK_DECK = ROOT / "benches" / "linearity_bank.sp"
 LINE_DECK = ROOT / "benches" / "linearity_line.sp"
-LEAN_LINE = ROOT / "benches" / "lean_line.inc"
+BENCHES = ROOT / "benches"
 BANK = ROOT / "cells" / "comparator_bank.spice"
-ENGINE = ROOT / "build" / "rtl" / "cal_fsm_search.vvp"
-ENGINE_SOURCES = (ROOT / "rtl" / "cal_fsm.sv", ROOT / "rtl" / "cal_fsm_search.sv")
+ENGINE = ROOT / "build" / "model" / "calibrate.vvp"
+ENGINE_SOURCES = (ROOT / "rtl" / "cal_fsm.sv", ROOT / "model" / "column_model.sv", ROOT / "model" / "calibrate.sv")
 
 NOMINAL_OFFSET = 97
 NOMINAL_GAIN = 8
@@ -40,9 +40,9 @@ INPUTS = (["clk"] + [f"x{row}" for row in range(15)] + [f"f{row}" for row in ran
           + [f"o{bit}" for bit in range(6, -1, -1)] + ["ohalf"] + [f"g{bit}" for bit in range(4, -1, -1)]
           + ["ghalf", "gquarter"])
 
-CAPACITANCES = (["base_capacitance"] + [f"gain_capacitance_{bit}" for bit in range(5)]
+CAPACITANCES = (["line_capacitance"] + [f"gain_capacitance_{bit}" for bit in range(5)]
                 + ["gain_half_capacitance", "gain_quarter_capacitance"])
-CHARGES = (["half_unit", "base_charge"] + [f"offset_charge_{bit}" for bit in range(7)] + ["offset_half_charge"]
+CHARGES = (["half_charge", "high_charge"] + [f"offset_charge_{bit}" for bit in range(7)] + ["offset_half_charge"]
            + [f"gain_charge_{bit}" for bit in range(5)] + ["gain_half_charge", "gain_quarter_charge"])
 
 
@@ -111,7 +111,7 @@ def final_phases(trims):
     return [[replace(base, rows=count) for count in range(LEVELS)]]
 
 
-def schedule(phases):
+def schedule(phases, step_ns=STEP_NS):
     """Stimulus rows (time in ns, bits), the sample time of every setting, and the stop time."""
     rows = []
     samples = []
@@ -123,9 +123,9 @@ def schedule(phases):
         fall = start + RESET_NS
         rows.append((fall, dict(phase[0].states(), clk=0)))
         for index, setting in enumerate(phase):
-            sample = fall + FIRST_NS + STEP_NS * index
+            sample = fall + FIRST_NS + step_ns * index
             if index:
-                rows.append((sample - STEP_NS + 0.1, dict(setting.states(), clk=0)))
+                rows.append((sample - step_ns + 0.1, dict(setting.states(), clk=0)))
             samples.append((sample, setting))
         start = samples[-1][0] + 0.5
     return rows, samples, start + CHANGE_NS
@@ -140,14 +140,20 @@ def stimulus_text(rows):
 
 # decks
 
-def write_deck(template, folder, header, netlist, params):
-    """Copy a bench deck into a run folder with the run's models and cells, and set its parameters."""
+def write_deck(template, folder, header, netlist, params, bank_schematic=True, extra=()):
+    """Copy a bench deck into a run folder with the run's models and cells, and set its parameters.
+
+    Without bank_schematic the bank comes from the run's cells, extracted where it is drawn; each
+    of extra is a bench include added ahead of the deck's own parameters.
+    """
     try:
         title, body = template.read_text().split("\n", 1)
     except (OSError, ValueError) as error:
         raise SearchError(f"{template}: cannot read the deck ({error})") from None
-    body = body.replace(".include lean_line.inc", f'.include "{LEAN_LINE}"')
-    body = body.replace(".include comparator_bank.spice", f'.include "{BANK}"')
+    for include in extra:
+        body = body.replace("\n.param ", f"\n.include {include}\n.param ", 1)
+    body = re.sub(r"^\.include (\w+\.inc)$", lambda match: f'.include "{BENCHES / match.group(1)}"', body, flags=re.M)
+    body = body.replace(".include comparator_bank.spice", f'.include "{BANK}"' if bank_schematic else "")
     for name, value in params.items():
         body, count = re.subn(rf"^\.param {name} = \S+$", f".param {name} = {value}", body, flags=re.M)
         if count != 1:
@@ -195,9 +201,10 @@ def check_coarse(path, points, vdd):
             raise SearchError(f"{path}: comparator {index} at {coarse:.4f} V coarse and {fine:.4f} V fine")
 
 
-def bank_points(folder, header, netlist, vdd, final=None):
+def bank_points(folder, header, netlist, vdd, final=None, bank_schematic=True):
     """Switching points at the neutral code, or at the final code when one is given."""
-    deck = write_deck(BANK_DECK, folder, header, netlist, {"bow_final": -1 if final is None else final})
+    deck = write_deck(BANK_DECK, folder, header, netlist, {"bow_final": -1 if final is None else final},
+                      bank_schematic=bank_schematic)
     output = simulate(deck)
     tag = "neutral" if final is None else "final"
     points = read_points(output, tag, deck)
@@ -216,16 +223,18 @@ def same_mismatch(first, second):
 
 # line
 
-def line_levels(folder, header, netlist, vdd, phases):
-    rows, samples, stop = schedule(phases)
-    deck = write_deck(LINE_DECK, folder, header, netlist, {"stop": f"{stop:.1f}n"})
+def line_levels(folder, header, netlist, vdd, phases, template=LINE_DECK, params=None, bank_schematic=True,
+                step_ns=STEP_NS, settle_limit=SETTLE_LIMIT):
+    rows, samples, stop = schedule(phases, step_ns)
+    deck = write_deck(template, folder, header, netlist, {"stop": f"{stop:.1f}n", **(params or {})},
+                      bank_schematic=bank_schematic)
     (folder / "stimulus.txt").write_text(stimulus_text(rows))
     simulate(deck)
-    levels, settling = levels_at(folder / "line.txt", [time for time, _ in samples], vdd)
+    levels, settling = levels_at(folder / "line.txt", [time for time, _ in samples], vdd, settle_limit)
     return [setting for _, setting in samples], levels, settling
 
 
-def levels_at(path, times, vdd):
+def levels_at(path, times, vdd, settle_limit=SETTLE_LIMIT):
     """Line levels at the sample times (ns), and the most that any of them moved in the ns before."""
     wave = read_wrdata(path)
     time = wave.column("time")
@@ -236,7 +245,7 @@ def levels_at(path, times, vdd):
     levels = np.interp(times, time, line)
     earlier = np.interp(times - SETTLE_LOOK_NS * 1e-9, time, line)
     settling = float(np.max(np.abs(levels - earlier))) / (vdd / LSBS_PER_SUPPLY)
-    if settling > SETTLE_LIMIT:
+    if settling > settle_limit:
         raise SearchError(f"{path}: a level still moves {settling:.4f} LSB in its last ns")
     if not np.all((levels > 0) & (levels < vdd)):
         raise SearchError(f"{path}: a level lies outside the supply")
@@ -271,17 +280,30 @@ def model_levels(constants, settings, vdd):
 
 # engine
 
-def run_engine(folder, neutral, constants, vdd):
+def write_model(path, vdd, table, constants):
+    """Model file: the supply, the bank's switching points at each bow code, the line's constants."""
+    lines = [f"vdd {vdd:.9g}"]
+    for code, points in enumerate(table):
+        lines += [f"switching_point_{code}_{index} {point:.9g}" for index, point in enumerate(points, start=1)]
+    lines += [f"{name} {value:.9g}" for name, value in constants.items()]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def run_engine(folder, neutral, constants, vdd, table=None):
+    """cal_fsm on the column model; the trims it chose.
+
+    The engine holds the neutral bow code while it searches and the trim search measures the bank
+    at the final code itself, so without a table every code gets the neutral points.
+    """
     if not ENGINE.exists() or any(ENGINE.stat().st_mtime < source.stat().st_mtime for source in ENGINE_SOURCES):
-        raise SearchError(f"{ENGINE.relative_to(ROOT)} is missing or older than its sources (make trim-search)")
+        raise SearchError(f"{ENGINE.relative_to(ROOT)} is missing or older than its sources (make model)")
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "thresholds.txt").write_text("".join(f"{point:.9g}\n" for point in neutral))
-    lines = [f"vdd {vdd:.9g}"] + [f"{name} {value:.9g}" for name, value in constants.items()]
-    (folder / "line_model.txt").write_text("\n".join(lines) + "\n")
-    result = subprocess.run(["vvp", "-n", str(ENGINE), "+thresholds=thresholds.txt", "+line=line_model.txt",
-                             "+trims=trims.txt"], cwd=folder, capture_output=True, text=True)
-    (folder / "vvp.log").write_text(result.stdout + result.stderr)
-    if result.returncode:
+    write_model(folder / "model.txt", vdd, [neutral] * 16 if table is None else table, constants)
+    result = subprocess.run(["vvp", "-n", str(ENGINE), "+model=model.txt", "+trims=trims.txt",
+                             "+transitions=transitions.txt"], cwd=folder, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (folder / "vvp.log").write_text(output)
+    if result.returncode or re.search(r"^(FATAL|ERROR|VVP ERROR)", output, re.M):
         raise SearchError(f"{folder}: the engine run failed (exit {result.returncode})")
     return read_trims(folder / "trims.txt")
 
@@ -352,21 +374,26 @@ def search(folder, header, netlist, vdd):
     return values
 
 
-def main():
+def run_bench(name, bench):
+    """A command bench's entry: the run's folder, models, cells and supply from signoff, one figure a line."""
     names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
+    missing = [variable for variable in names if not os.environ.get(variable)]
     if missing:
-        print(f"frost_tally.trim_search: {', '.join(missing)} not set", file=sys.stderr)
+        print(f"{name}: {', '.join(missing)} not set", file=sys.stderr)
         return 2
     try:
-        values = search(Path(os.environ["SIGNOFF_DIR"]).resolve(), Path(os.environ["SIGNOFF_HEADER"]).resolve(),
-                        Path(os.environ["SIGNOFF_NETLIST"]).resolve(), float(os.environ["SIGNOFF_VDD"]))
+        values = bench(Path(os.environ["SIGNOFF_DIR"]).resolve(), Path(os.environ["SIGNOFF_HEADER"]).resolve(),
+                       Path(os.environ["SIGNOFF_NETLIST"]).resolve(), float(os.environ["SIGNOFF_VDD"]))
     except (SearchError, TransitionError, ValueError, OSError) as error:
-        print(f"frost_tally.trim_search: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
+    for figure, value in values.items():
+        print(f"{figure} = {value:.6g}")
     return 0
+
+
+def main():
+    return run_bench("frost_tally.trim_search", search)
 
 
 if __name__ == "__main__":
