@@ -14,6 +14,18 @@ the same line trim the mid-scale level and the span to the comparators' switchin
 drift with process, supply and temperature. The calibration engine (cal_fsm) sets both words on
 enable or on request.
 
+::
+
+   x[14:0], force, half -> row drivers -> 16 cells (6T + 2 TG + MIM unit) --+
+   wl[15:0], wdata, wen -> write drivers -> bit lines                      |
+   offset[6:0] -> offset DAC (0.15 LSB step) ------------------------------+
+   gain[4:0] -> gain DAC (split groups, floating when off, half, quarter) -+ column line
+   bias array, reset switch -----------------------------------------------+
+   column line -> 15 stacked TIQ comparators (precharge, footers, bow fingers)
+               -> multiplexer encoder -> register -> q[3:0]
+                                     +-> cal_fsm: offset, gain, bow
+   clk, en -> phase generator -> rst, drive, foot, pre
+
 Ports
 -----
 
@@ -38,9 +50,21 @@ q[3:0]         output    registered code, valid after the rising edge
 line           analog    the column line, for test access only
 ============== ========= =====================================================================
 
-cal_fsm (rtl/cal_fsm.sv) has the ports clk, rst_n, en, recal and code_d[3:0] in, and cal,
-force_rows[14:0], half, offset[6:0], gain[4:0], offset_half, gain_half, gain_quarter, bow[3:0] and
-cal_done out.
+The calibration engine cal_fsm (rtl/cal_fsm.sv) drives the column's trim and calibration inputs.
+
+============================= ========= ==========================================================
+port                          direction description
+============================= ========= ==========================================================
+clk                           input     the column's clock; the code is sampled on its rising edge
+rst_n                         input     asynchronous reset, active low
+en, recal                     input     a rising en, or recal high for one cycle, starts a calibration
+code_d[3:0]                   input     the encoder's code, valid 20 ns after the falling edge
+cal, force_rows[14:0], half   output    to cal, force[14:0] and half of the column
+offset[6:0], offset_half      output    offset word and its half-step element
+gain[4:0], gain_half          output    gain word and its half-step group
+gain_quarter, bow[3:0]        output    quarter-step group and bow code
+cal_done                      output    high from the end of a calibration until the next starts
+============================= ========= ==========================================================
 
 Trims
 -----
@@ -62,19 +86,29 @@ Calibration
 -----------
 
 On a rising en, or on recal, cal_fsm runs 20 conversions and raises cal_done 21 cycles after en.
+Each pass is a binary search of one word, one trial a cycle, with forced products and the half
+unit on the line.
 
-1. Anchor, 7 offset trials at gain code 16: 1 forced product plus the half unit, a trial bit kept
-   when the code is below 2, so that level 1.5 is placed at T(2).
-2. Span, 6 trials of the five gain bits and the half-step group: 13 forced products plus the half
-   unit, a trial bit kept when the code is 14 or more. For every trial the offset word is the anchor
-   word scaled about word 132 to the trial's line capacitance, which keeps level 1.5 at T(2) in
-   volts, and saturates at 0 and 127.
-3. Mid-scale, 7 offset trials at the final gain with the quarter-step group on: 7 forced products
-   plus the half unit, a trial bit kept when the code is below 8.
+=========== ====== ========================== ================= ======================================
+pass        trials line                       bit kept when     word
+=========== ====== ========================== ================= ======================================
+anchor      7      1 product + half unit      code below 2      offset, at gain code 16, so that level
+                                                                1.5 sits at T(2)
+span        6      13 products + half unit    code 14 or more   gain and its half-step group; each
+                                                                trial's offset word is the anchor word
+                                                                scaled about word 132 to the trial's
+                                                                line capacitance, held within 0 to 127
+mid-scale   7      7 products + half unit     code below 8      offset, at the final gain with the
+                                                                quarter-step group on
+=========== ====== ========================== ================= ======================================
 
 With cal_done the offset half-step element turns on and the bow code is set: three quarters of the
 difference between the anchor word scaled to the final gain and the mid-scale word, rounded, added
 to the neutral code 3 and held within 0 to 15. An unknown code never reaches a stored bit.
+
+The code is sampled on the rising edge of clk and is valid only 20 ns after the falling edge. Both
+outcomes of every trial (the next offset word, the rescaled word and the bow code) are therefore
+worked out from the registered words during the cycle, and the code only selects one of them.
 
 Comparator drift and design notes
 ---------------------------------
