@@ -1,5 +1,6 @@
 frost-tally linearity: line levels of the trim search, stepped within evaluate
 
+.options klu
 .include lean_line.inc
 .include line_stimulus.inc
 

@@ -1,5 +1,6 @@
 frost-tally model: line levels stepped within evaluate, with the bank and encoder on the line
 
+.options klu
 .include lean_line.inc
 .include line_stimulus.inc
 

@@ -131,18 +131,18 @@ for k products, and comparator j decides V > T(b, j), its static switching point
 The bank's code is valid 20 ns after the falling edge of clk and clears 2 ns after the rising edge,
 the multiplexer encoder follows the thermometer code, and the register takes it on the rising edge.
 
-================================ ============================================================
-parameter                        source
-================================ ============================================================
-vdd                              the corner
-switching_point_B_J              the bank, extracted, one DC sweep at every bow code B
-line_capacitance                 line at gain code 0, bank and wiring included
-gain_capacitance_J, _half, _quarter  one gain code's capacitance times the group's binary weight
-high_charge                      charge driven high at count 0 (bias array, gain groups' halves)
-half_charge                      the calibration half unit
-offset_charge_J, offset_half_charge  one offset code's charge times the element's binary weight
-gain_charge_J, _half, _quarter   one gain code's charge times the group's binary weight
-================================ ============================================================
+==================================== ========================================================
+parameter                            source
+==================================== ========================================================
+vdd                                  the corner
+switching_point_B_J                  the bank, one DC sweep at every bow code B
+line_capacitance                     line at gain code 0, bank and wiring included
+gain_capacitance_J, _half, _quarter  one gain code's capacitance times the group's weight
+high_charge                          charge driven high at count 0 (bias array, gain groups)
+half_charge                          the calibration half unit
+offset_charge_J, offset_half_charge  one offset code's charge times the element's weight
+gain_charge_J, _half, _quarter       one gain code's charge times the group's weight
+==================================== ========================================================
 
 The model bench (``signoff sim signoff/frost_tally.toml model``) fits the six line constants to 41
 levels of the line with the extracted bank and encoder on it (16 counts at the mid trims, an offset
@@ -152,9 +152,111 @@ that the model chose. The engine's testbench runs around the same model with the
 of the five corners and six crossings in model/params, which ``make model-params`` writes from the
 model bench.
 
-Performance
------------
+Results
+-------
 
-The figures, with the runs that made them, are in the results table of the README. The comparator
-bank is drawn (layout/comparator_bank.py, about 182 x 69 um) and every bench that names it simulates
-its extracted netlist; the other blocks are schematics with estimated wire loads.
+Every figure below comes from one run of ``.ci/run`` (``make test``: pytest, then ``signoff run`` on
+both configurations) in a fresh clone with an empty HOME, on commit 1de7a1b, unless the row names
+another run. The source says what was simulated: "extracted" for benches with the drawn bank's
+extracted netlist (every other block a schematic with estimated wire loads), "schematic" for the
+linearity bench, whose DC sweeps take the bank's schematic because the drawn netlist adds only
+capacitance, "model" for the column model and "flow" for the stock OpenROAD flow. Corners are tt
+(1.8 V, 27 C), ss (1.71 V, -40 C), ff (1.89 V, 85 C), sf (1.71 V, -40 C) and fs (1.71 V, 85 C).
+
+================================= ======== ====== ====== ===== ===== ===== ========= =======
+row                               limit    tt     ss     ff    sf    fs    source    status
+================================= ======== ====== ====== ===== ===== ===== ========= =======
+codes right, typical              16       16                              extracted met
+(function_typical)
+codes right after calibration     16       16     14     12    15    16    extracted pending
+(codes_after_calibration)
+weights read back wrong           0        0      0      0     1     0     extracted pending
+(memory_readback)
+mid-scale threshold error,        0.25 LSB 0.042  0.042  0.042 0.042 0.042 extracted met
+clocked (midscale_error)
+cycles from enable                24       21     21     21    21    21    extracted met
+(calibration_cycles)
+codes right with the rail         16       16     13                       extracted pending
+aggressor (codes_under_aggressor)
+code valid after the evaluate     20 ns           23.3 /                   extracted pending
+edge, ss at -40 / 85 C                            11.8
+(code_valid_time)
+bank alone at 0.15 LSB, ss at     20 ns           22.4 /                   extracted pending
+-40 / 85 C (bank_code_valid_time)                 3.7
+worst DNL after calibration, 30   0.5 LSB  0.41   0.82                     schematic pending
+samples (dnl_after_calibration)
+worst DNL before calibration,     0.5 LSB  0.35   0.98                     schematic printed
+stretch
+worst INL after calibration,      0.2 LSB  0.67   0.93                     schematic printed
+stretch
+supply power, random patterns     1.1 mW   0.839                           extracted met
+(supply_power)
+disabled bank current, stretch    1 uA                   0.069             extracted printed
+(ff at 85 C)
+model against transistors         0.1 LSB  0.118  0.187  0.276 0.406 0.148 model,    pending
+(model_agreement)                                                          extracted
+engine testbench failures         0        0                               Icarus,   met
+(logic_bench)                                                              model
+engine outputs unknown after      0        0                               Icarus    met
+reset (logic_reset)
+route violations (flow_route)     0        0                               flow      met
+setup / hold slack, slow corner   0 ns     2.22 /                          flow      met
+(flow_setup_slow, flow_hold_slow)          0.70
+setup / hold slack, fast corner   0 ns     4.00 /                          flow      met
+(flow_setup_fast, flow_hold_fast)          0.16
+bank DRC errors, LVS              0, match 0,                              drawn     met
+                                           match
+================================= ======== ====== ====== ===== ===== ===== ========= =======
+
+The flow rows run once, with the slow (ss, 100 C, 1.60 V) and the fast (ff, -40 C, 1.95 V) Liberty
+of sky130hd and a 5% derate, one corner a timing session; they stand in the tt column. Each of the
+four planted faults (a missing contact in the bank's layout, swapped encoder inputs, the engine's
+mid-scale decision on the wrong side and an undersized offset DAC element) is caught. Every
+pending row is listed with its reason in signoff/pending and its attempts in the design review.
+The engine testbench lists 26 known misses: drift points beyond the trims' reach and the corner
+models of ss, ff, sf and fs at -40 C, 1.71 V, whose calibration leaves codes wrong.
+
+Records on the model
+--------------------
+
+These records are too long for CI and run on the column model, with the parameters that the model
+bench measured. Their misses are listed with the rest.
+
+=================== ======================================= =======================================
+record              what runs                               result (model, ``make`` on 1de7a1b)
+=================== ======================================= =======================================
+temperature sweep   tt, calibrated at -40 C, then steps to  before each recal 1 to 12 of 16 codes
+(make model-drift)  -15, 10, 27, 35, 60 and 85 C and back   right; after it 16 of 16 at all 12
+                    down to -40 C, a recal at each step     steps, 21 cycles, worst transition 0.12
+                                                            to 0.43 LSB from its ideal place
+random patterns     1,000,000 cycles of random products and wrong codes: tt 0, ss 390,275, ff 14,
+(make model-random) weights after calibration, at each      sf 164,586, fs 0; at ss, ff and sf the
+                    corner                                  model's calibration leaves 14, 12 and
+                                                            15 codes right, as the column does
+=================== ======================================= =======================================
+
+Plots
+-----
+
+``make plots`` draws these from the printed values of the CI run named above and of the drift
+record (tools/plots.py).
+
+.. image:: plots/levels_thresholds.png
+
+The 16 levels of the line against the 15 switching points at the trims that calibration chose, at
+tt, ss and ff (model bench, transistor levels and the extracted bank's points).
+
+.. image:: plots/dnl_distribution.png
+
+Worst DNL after calibration of each of the 30 mismatch samples at tt and ss (linearity bench).
+
+.. image:: plots/drift.png
+
+Switching points at the neutral bow code from -40 to 85 C at tt (model bench at each temperature,
+``make model-drift``).
+
+.. image:: plots/bank_layout.png
+
+The drawn comparator bank (layout/comparator_bank.py, about 182 x 69 um). Every bench that names
+the bank simulates its extracted netlist; the other blocks are schematics with estimated wire
+loads.

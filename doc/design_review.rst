@@ -214,16 +214,16 @@ one DC deck, calibrates the model with cal_fsm in Icarus, and compares the model
 those of the transistors' levels at the trims that the model chose. The error is in LSB at the
 input (one product).
 
-=== ================================================================= ===== ===== ===== ===== =====
-#   model                                                              tt    ss    ff    sf    fs
-=== ================================================================= ===== ===== ===== ===== =====
-1   DACs at their drawn binary weights (six constants), switching       0.075 0.341 0.652 not   0.084
-    points moved by a straight step per bow code from codes 3 and 15                      run
-2   as 1, switching points measured at every bow code (kept)            0.118 0.187 0.276 0.406 0.148
-3   as 2, line model changed, fitted and tested on the levels of the    0.076 0.074 0.202 0.167 0.144
-    runs of attempt 2 outside the bench (best of each column, level
-    error at the final trims)
-=== ================================================================= ===== ===== ===== ===== =====
+= ================================================================ ===== ===== ===== ===== =====
+# model                                                            tt    ss    ff    sf    fs
+= ================================================================ ===== ===== ===== ===== =====
+1 DACs at their drawn binary weights (six constants), switching    0.075 0.341 0.652 not   0.084
+  points moved by a straight step per bow code from codes 3 and 15                   run
+2 as 1, switching points measured at every bow code (kept)         0.118 0.187 0.276 0.406 0.148
+3 as 2, line model changed, fitted and tested on the levels of the 0.076 0.074 0.202 0.167 0.144
+  runs of attempt 2 outside the bench (best of each column, level
+  error at the final trims)
+= ================================================================ ===== ===== ===== ===== =====
 
 Attempt 1 missed by up to 0.55 LSB in the end switching points alone at ff (bow code 0), because
 the fingers' effect is far from straight in the code. A logarithm of the finger width, fitted to
@@ -247,6 +247,30 @@ element cannot follow to 0.1 LSB. model_agreement stays pending with the figures
 A line level near a switching point still moves up to 0.028 LSB in the last ns of its 8 ns step
 (sf), because the comparator near it keeps resolving. Holding the final levels for 20 ns instead of
 8 ns moved them by at most 0.012 LSB (tt), so the model's error is not a settling effect.
+
+Planted faults
+--------------
+
+Each fault is a patch under tests/faults that ``signoff run`` applies to a copy of the project.
+
+========================= ============================================ ==============================
+fault                     slip                                         caught by
+========================= ============================================ ==============================
+bank_missing_contact      one licon fewer in each contacted row of the LVS of the drawn bank
+                          bank's layout script
+encoder_swapped_mux       the b2 multiplexer's inputs swapped          encoder block testbench
+cal_fsm_midscale_side     mid-scale trial bit kept while the code      engine testbench (86 failures)
+                          reads 8
+offset_element_undersized offset DAC element 3 drawn with element 2's  offset DAC block testbench
+                          side                                         (worst DNL 4.2 codes)
+========================= ============================================ ==============================
+
+The undersized offset element also moves the model's figures. With it, the model bench at tt
+(``signoff sim signoff/frost_tally.toml model --corner tt`` on a patched copy) fitted 0.1485 Cu for
+one offset code instead of 0.1532 Cu, its line fit missed by 0.256 LSB instead of 0.239 LSB, its
+transition error rose from 0.118 to 0.128 LSB, and the model's own calibration left 4 codes right
+instead of 16. model_agreement misses at every corner without the fault, so the fault is aimed at
+the shorter block testbench.
 
 Crossings
 ---------
