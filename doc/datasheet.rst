@@ -150,13 +150,15 @@ staircase and a gain staircase), writes the model file into its run folder, cali
 with cal_fsm in Icarus, and compares the model's transitions with the transistors' at the trims
 that the model chose. The engine's testbench runs around the same model with the parameter files
 of the five corners and six crossings in model/params, which ``make model-params`` writes from the
-model bench.
+model bench. The committed files were written on commit 7365d27, before the model bench's line
+deck moved to the KLU solver. That move changed the model bench's transition error by at most 0.015
+LSB (0.118 to 0.105 LSB at tt), and the records below use the same parameters.
 
 Results
 -------
 
 Every figure below comes from one run of ``.ci/run`` (``make test``: pytest, then ``signoff run`` on
-both configurations) in a fresh clone with an empty HOME, on commit 1de7a1b, unless the row names
+both configurations) in a fresh clone with an empty HOME, on commit 85db0a0, unless the row names
 another run. The source says what was simulated: "extracted" for benches with the drawn bank's
 extracted netlist (every other block a schematic with estimated wire loads), "schematic" for the
 linearity bench, whose DC sweeps take the bank's schematic because the drawn netlist adds only
@@ -193,17 +195,17 @@ supply power, random patterns     1.1 mW   0.839                           extra
 (supply_power)
 disabled bank current, stretch    1 uA                   0.069             extracted printed
 (ff at 85 C)
-model against transistors         0.1 LSB  0.118  0.187  0.276 0.406 0.148 model,    pending
+model against transistors         0.1 LSB  0.105  0.172  0.273 0.405 0.148 model,    pending
 (model_agreement)                                                          extracted
 engine testbench failures         0        0                               Icarus,   met
 (logic_bench)                                                              model
 engine outputs unknown after      0        0                               Icarus    met
 reset (logic_reset)
 route violations (flow_route)     0        0                               flow      met
-setup / hold slack, slow corner   0 ns     2.22 /                          flow      met
-(flow_setup_slow, flow_hold_slow)          0.70
-setup / hold slack, fast corner   0 ns     4.00 /                          flow      met
-(flow_setup_fast, flow_hold_fast)          0.16
+setup / hold slack, slow corner   0 ns     2.05 /                          flow      met
+(flow_setup_slow, flow_hold_slow)          0.44
+setup / hold slack, fast corner   0 ns     3.91 /                          flow      met
+(flow_setup_fast, flow_hold_fast)          0.11
 bank DRC errors, LVS              0, match 0,                              drawn     met
                                            match
 ================================= ======== ====== ====== ===== ===== ===== ========= =======

@@ -189,7 +189,7 @@ with the drawn line's constants calibrated with every code right in the engine's
 sampling edge when the level sits within about 0.2 LSB of them, which is the decision time of the
 next row. The column model of ss, with the extracted bank's points at every bow code and the line
 as measured, also converts 14 codes (worst transition 0.78 LSB off at gain code 25, ``make
-logic``), so a static part is in the miss too; the model's own error at ss is 0.19 LSB.
+logic``), so a static part is in the miss too; the model's own error at ss is 0.17 LSB.
 
 codes_after_calibration and memory_readback at sf. In the CI run named in the README count 0 reads 1
 at sf, -40 C, and one stored 0 reads back wrong through it, while attempt 2 (2 Cu step capacitor)
@@ -235,7 +235,9 @@ for each comparator that has switched, a charge quadratic in the line level, the
 measured as a table (a 10 mV staircase on the bank alone, from the reset state), the fit restricted
 to levels inside the bank's window, and 16-level ramps at gain codes 0, 8, 16 and 31 in place of
 the staircases. Each column above is the best of these at that corner (at sf only the restricted
-fit was tried), and no single model was best at every corner, so none was kept.
+fit was tried), and no single model was best at every corner, so none was kept. With the line
+deck on the KLU solver the kept model reads 0.105, 0.172, 0.273, 0.405 and 0.148 LSB (CI run on
+85db0a0); the table gives the runs before that change.
 
 The cause is in the line itself. With the bank on it, the line is not additive in its trim
 elements: gain group 0 adds 2.01 Cu of charge alone and 1.82 Cu beside group 2 (tt, four-row
@@ -268,9 +270,9 @@ offset_element_undersized offset DAC element 3 drawn with element 2's  offset DA
 The undersized offset element also moves the model's figures. With it, the model bench at tt
 (``signoff sim signoff/frost_tally.toml model --corner tt`` on a patched copy) fitted 0.1485 Cu for
 one offset code instead of 0.1532 Cu, its line fit missed by 0.256 LSB instead of 0.239 LSB, its
-transition error rose from 0.118 to 0.128 LSB, and the model's own calibration left 4 codes right
-instead of 16. model_agreement misses at every corner without the fault, so the fault is aimed at
-the shorter block testbench.
+transition error rose from 0.118 to 0.128 LSB (both before the line deck moved to the KLU solver),
+and the model's own calibration left 4 codes right instead of 16. model_agreement misses at every
+corner without the fault, so the fault is aimed at the shorter block testbench.
 
 Crossings
 ---------

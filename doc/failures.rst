@@ -374,5 +374,6 @@ synthesis.
 
 Fix: both outcomes of each trial (the rescaled offset word and the bow code) are computed from the
 registered words, and the code selects one through and-or logic. Setup slack 2.2 ns slow and 4.0 ns
-fast, hold 0.70 and 0.16 ns, no route violation. The engine's testbench output is unchanged line
+fast, hold 0.70 and 0.16 ns, no route violation (2.05, 3.91, 0.44 and 0.11 ns after the placement
+density was lowered, CI run on 85db0a0). The engine's testbench output is unchanged line
 for line.

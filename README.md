@@ -14,7 +14,7 @@ calibrates the quantizer's offset and span on enable. The column runs from 1.71 
  offset[6:0] ─► offset DAC (0.15 LSB step) ────────────────────────────────┤
  gain[4:0] ───► gain DAC (split groups, floating when off, half and quarter) ┤ column line
  bias array, reset switch ─────────────────────────────────────────────────┘
- column line ─► 15 stacked TIQ comparators, precharged, with footers and bow fingers ─► encoder ─► register ─► code[3:0]
+ column line ─► 15 stacked TIQ comparators, precharged, with footers and bow fingers ─► encoder ─► register ─► q[3:0]
                                                                └─► cal_fsm (rtl/): offset, gain, bow
  clk, en ─► phase generator ─► rst, drive, foot, pre
 ```
@@ -27,52 +27,51 @@ review of the plan, the comparator drift table and the trim choices are in
 ## Results
 
 Every figure below is from one run of `.ci/run` (`make test`: pytest, then `signoff run` on both
-configurations) in a fresh clone with an empty HOME on 2026-12-25, on commit a562dc1. The comparator
-bank is drawn, and every bench that names it simulates its extracted netlist ("drawn"); the
-linearity bench takes the bank's switching points from DC sweeps of its schematic, since the drawn
-netlist adds capacitance only ("schematic"); every other block is a schematic with estimated wire
-loads. Corners are those of the locked limits: tt (1.8 V, 27 C), ss (1.71 V, -40 C), ff (1.89 V,
-85 C), sf (1.71 V, -40 C) and fs (1.71 V, 85 C). The comparator bank's configuration ended SIGNOFF
-OPEN, and the column's SIGNOFF FAIL only because memory_readback at sf had no pending row; that row
-was added afterwards. A second run of `.ci/run` in a fresh clone with an empty HOME, on commit
-d0cf591 with that row added, exited 0 with SIGNOFF OPEN for both configurations and the same
-figures. A third run in the same way on commit 556f358, after the engine's line constants moved
-into one package and the crossings runner was folded into the block-bench runner, also exited 0
-with SIGNOFF OPEN for both configurations and the same figures. The last, on commit bc31b76 (two own pending
-rows added), exited 0 with SIGNOFF OPEN for both configurations and the same figures.
+configurations) in a fresh clone with an empty HOME on 2026-12-26, on commit 85db0a0. It exited 0
+with SIGNOFF OPEN for both configurations: every row that misses stands in `signoff/pending`. The
+comparator bank is drawn, and every bench that names it simulates its extracted netlist
+("extracted"); the linearity bench takes the bank's switching points from DC sweeps of its
+schematic, since the drawn netlist adds capacitance only ("schematic"); every other block is a
+schematic with estimated wire loads. "Model" is the column model of model/, "flow" the stock
+OpenROAD flow of cal_fsm on sky130hd. Corners are those of the locked limits: tt (1.8 V, 27 C), ss
+(1.71 V, -40 C), ff (1.89 V, 85 C), sf (1.71 V, -40 C) and fs (1.71 V, 85 C). The datasheet holds
+the same table with the records on the model and the plots.
 
 | row | limit | tt | ss | ff | sf | fs | source | status |
 |---|---|---|---|---|---|---|---|---|
-| codes right after calibration (function_typical, codes_after_calibration) | 16 | 16 | 14 | 12 | 15 | 16 | drawn | met at tt and fs; pending |
-| weights read back wrong (memory_readback) | 0 | 0 | 0 | 0 | 1 | 0 | drawn | pending (sf) |
-| mid-scale threshold error, clocked (midscale_error) | 0.25 LSB | 0.042 | 0.042 | 0.042 | 0.042 | 0.042 | drawn | met |
-| calibration cycles from enable (calibration_cycles) | 24 | 21 | 21 | 21 | 21 | 21 | drawn | met |
-| codes right with the rail aggressor (codes_under_aggressor) | 16 | 16 | 13 | | | | drawn | met at tt; pending |
-| code valid after the evaluate edge (code_valid_time, ss at -40 / 85 C) | 20 ns | | 23.3 / 11.8 | | | | drawn | pending |
-| bank alone, decision at 0.15 LSB (bank_code_valid_time, ss at -40 / 85 C) | 20 ns | | 22.4 / 3.7 | | | | drawn | pending |
+| codes right after calibration (function_typical, codes_after_calibration) | 16 | 16 | 14 | 12 | 15 | 16 | extracted | met at tt and fs; pending |
+| weights read back wrong (memory_readback) | 0 | 0 | 0 | 0 | 1 | 0 | extracted | pending (sf) |
+| mid-scale threshold error, clocked (midscale_error) | 0.25 LSB | 0.042 | 0.042 | 0.042 | 0.042 | 0.042 | extracted | met |
+| calibration cycles from enable (calibration_cycles) | 24 | 21 | 21 | 21 | 21 | 21 | extracted | met |
+| codes right with the rail aggressor (codes_under_aggressor) | 16 | 16 | 13 | | | | extracted | met at tt; pending |
+| code valid after the evaluate edge (code_valid_time, ss at -40 / 85 C) | 20 ns | | 23.3 / 11.8 | | | | extracted | pending |
+| bank alone, decision at 0.15 LSB (bank_code_valid_time, ss at -40 / 85 C) | 20 ns | | 22.4 / 3.7 | | | | extracted | pending |
 | worst DNL after calibration, 30 samples (dnl_after_calibration) | 0.5 LSB | 0.41 | 0.82 | | | | schematic | met at tt; pending |
 | worst DNL before calibration, same samples (stretch) | 0.5 LSB | 0.35 | 0.98 | | | | schematic | printed |
 | worst INL after calibration, same samples (stretch) | 0.2 LSB | 0.67 | 0.93 | | | | schematic | printed |
-| supply power, random patterns (supply_power) | 1.1 mW | 0.839 | | | | | drawn | met |
-| disabled bank current (stretch, ff at 85 C) | 1 uA | | | 0.069 | | | drawn | printed |
-| engine testbench failures (logic_bench) | 0 | 0 | | | | | Icarus | met |
+| supply power, random patterns (supply_power) | 1.1 mW | 0.839 | | | | | extracted | met |
+| disabled bank current (stretch, ff at 85 C) | 1 uA | | | 0.069 | | | extracted | printed |
+| model against transistors (model_agreement) | 0.1 LSB | 0.105 | 0.172 | 0.273 | 0.405 | 0.148 | model, extracted | pending |
+| engine testbench failures (logic_bench) | 0 | 0 | | | | | Icarus, model | met |
 | engine outputs unknown after reset (logic_reset) | 0 | 0 | | | | | Icarus | met |
+| route violations (flow_route) | 0 | 0 | | | | | flow | met |
+| setup / hold slack at the slow corner (flow_setup_slow, flow_hold_slow) | 0 ns | 2.05 / 0.44 | | | | | flow | met |
+| setup / hold slack at the fast corner (flow_setup_fast, flow_hold_fast) | 0 ns | 3.91 / 0.11 | | | | | flow | met |
 | bank DRC errors and LVS | 0, match | 0, match | | | | | drawn | met |
-| model against transistors (model_agreement) | 0.1 LSB | | | | | | | not built |
-| stock flow of cal_fsm (flow rows) | | | | | | | | not built |
 
-The first run took 24 minutes on 8 cores and 129.8 CPU minutes (127.2 user plus 2.6 system,
-`time`), the second 23 minutes and 130.4 CPU minutes, against the budget of 200. The third took
-40 minutes and 149.7 CPU minutes (146.8 user plus 2.9 system), because a second copy of the same
-run shared the machine for its first 30 minutes. The last took 23 minutes and 128.0 CPU minutes (125.5 user plus
-2.5 system) with the machine to itself. The column bench, nine runs with the drawn bank at about 15 CPU
-minutes each, is the largest part, and the 60 linearity samples take about one CPU minute each.
+The run took 27 minutes on 8 cores and 156.2 CPU minutes (152.4 user plus 3.8 system, `time`),
+against the budget of 200. The column bench, nine runs with the drawn bank, is the largest part,
+then the 60 linearity samples, the flow (about 17 CPU minutes) and the model bench (about 4.5 CPU
+minutes a corner). The run before it, on 1de7a1b, took 208.5 CPU minutes; the flow's placement
+density and the solver of two line decks were changed to bring it under the budget.
 
-The engine testbench lists 23 known misses: drift points that no corner of the drift table shows,
+The engine testbench lists 26 known misses: drift points that no corner of the drift table shows,
 the spans of 1.4 and more that the gain DAC cannot reach with the drawn bank on the line, and the
-measured ff curve for the same reason. Other figures printed by the column bench: rail ripple 102
-mV peak to peak at tt and 135 mV at ss against the 30 mV design goal, offset, gain and bow codes
-93, 6 and 3 at tt.
+corner models of ss, ff, sf and fs at -40 C, 1.71 V, whose calibration leaves codes wrong. The four
+planted faults (the bank's layout, the encoder, the engine's mid-scale decision and an undersized
+offset DAC element) are each caught. Other figures printed by the column bench: rail ripple 102 mV
+peak to peak at tt and 135 mV at ss against the 30 mV design goal, offset, gain and bow codes 93, 6
+and 3 at tt.
 
 ## Use
 
