@@ -296,8 +296,9 @@ All 40 runs pass (42 CPU minutes). The write drivers failed at ff, -40 C and at 
 (and, in a separate run, at sf, -40 C) before their word lines were gated with wen (failure notes);
 the figures above are after that fix, whose bench also passes at the five locked corners. The phase
 generator's drive-to-reset margin is smallest at ff, 85 C, 1.89 V (0.037 ns). The comparator bank
-at the crossings is covered by ``make bank-corners`` and by the engine's testbench on the measured
-curves of every crossing. The line bench was not run at the crossings. Its passives move with the
+at the crossings is covered by ``make bank-corners`` and by the engine's testbench on the column
+model of every crossing. The offset DAC's block testbench was added after this table, and ``make
+crossings`` has not been run with it. The line bench was not run at the crossings. Its passives move with the
 MIM corner, which scales every unit alike, and the worst case for the span (ff with low
 capacitance) is the locked ff corner.
 
