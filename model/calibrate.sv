@@ -157,18 +157,12 @@ module calibrate;
         $finish(0);
     end
 
-    // worst transition against its ideal place, half an LSB below its count
     function automatic real worst_error();
         real worst;
-        real error;
         worst = 0.0;
-        for (int index = 1; index <= 15; index++) begin
-            error = column.transition(index) - (index - 0.5);
-            if (error < 0.0)
-                error = -error;
-            if (error > worst)
-                worst = error;
-        end
+        for (int index = 1; index <= 15; index++)
+            if (column.placement_error(index) > worst)
+                worst = column.placement_error(index);
         return worst;
     endfunction
 

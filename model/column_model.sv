@@ -94,6 +94,13 @@ module column_model #(
         return threshold(index) * total_capacitance() / vdd - trim_charge();
     endfunction
 
+    // transition k against its ideal place, half an LSB below count k
+    function automatic real placement_error(int index);
+        real error;
+        error = transition(index) - (index - 0.5);
+        return (error < 0.0) ? -error : error;
+    endfunction
+
     // bank: decided in evaluate, cleared by the precharge after the reset edge
     always @(negedge clk) begin
         logic [COMPARATORS:1] decided;

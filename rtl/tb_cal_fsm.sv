@@ -261,11 +261,8 @@ module tb_cal_fsm #(
         x = '0;
     endtask
 
-    // transition against its ideal place, half an LSB below the count
     function automatic real threshold_error(int index);
-        real error;
-        error = column.transition(index) - (index - 0.5);
-        return (error < 0.0) ? -error : error;
+        return column.placement_error(index);
     endfunction
 
     function automatic bit trim_in_range(real d, real s);

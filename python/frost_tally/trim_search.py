@@ -140,18 +140,15 @@ def stimulus_text(rows):
 
 # decks
 
-def write_deck(template, folder, header, netlist, params, bank_schematic=True, extra=()):
+def write_deck(template, folder, header, netlist, params, bank_schematic=True):
     """Copy a bench deck into a run folder with the run's models and cells, and set its parameters.
 
-    Without bank_schematic the bank comes from the run's cells, extracted where it is drawn; each
-    of extra is a bench include added ahead of the deck's own parameters.
+    Without bank_schematic the bank comes from the run's cells, extracted where it is drawn.
     """
     try:
         title, body = template.read_text().split("\n", 1)
     except (OSError, ValueError) as error:
         raise SearchError(f"{template}: cannot read the deck ({error})") from None
-    for include in extra:
-        body = body.replace("\n.param ", f"\n.include {include}\n.param ", 1)
     body = re.sub(r"^\.include (\w+\.inc)$", lambda match: f'.include "{BENCHES / match.group(1)}"', body, flags=re.M)
     body = body.replace(".include comparator_bank.spice", f'.include "{BANK}"' if bank_schematic else "")
     for name, value in params.items():
