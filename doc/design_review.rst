@@ -248,7 +248,10 @@ element cannot follow to 0.1 LSB. model_agreement stays pending with the figures
 
 A line level near a switching point still moves up to 0.028 LSB in the last ns of its 8 ns step
 (sf), because the comparator near it keeps resolving. Holding the final levels for 20 ns instead of
-8 ns moved them by at most 0.012 LSB (tt), so the model's error is not a settling effect.
+8 ns moved them by at most 0.012 LSB (tt), so the model's error is not a settling effect. The
+bench's line deck runs with the time-step control relaxed (xtrtol 7). Without that, its levels
+moved by at most 0.027 LSB and the transition error by at most 0.01 LSB (tt and ff, before the
+KLU change).
 
 Planted faults
 --------------

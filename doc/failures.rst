@@ -377,3 +377,19 @@ registered words, and the code selects one through and-or logic. Setup slack 2.2
 fast, hold 0.70 and 0.16 ns, no route violation (2.05, 3.91, 0.44 and 0.11 ns after the placement
 density was lowered, CI run on 85db0a0). The engine's testbench output is unchanged line
 for line.
+
+CI over its CPU budget
+----------------------
+
+Seen in ``.ci/run`` on 1de7a1b: exit 0, but 208.5 CPU minutes (204.1 user plus 4.4 system) against
+the budget of 200.
+
+Cause: the stock flow took 26 CPU minutes, 21 of them in the detailed router, which started from
+about 2,500 shorts on met1, and the model bench took about 4.5 CPU minutes a corner on top of the
+earlier 128.
+
+Fix: the flow places at 25% utilisation and 0.35 density (detailed routing 12 CPU minutes, every
+slack still met), and the line decks of the trim search and the model bench use the KLU solver
+(18% faster, linearity levels within 0.0004 LSB). The run on 85db0a0 took 156.2 CPU minutes.
+Relaxing the time-step control (xtrtol 7) as well was tried on the linearity deck and moved a
+level by 0.10 LSB, so it was not used there.

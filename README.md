@@ -63,7 +63,11 @@ The run took 27 minutes on 8 cores and 156.2 CPU minutes (152.4 user plus 3.8 sy
 against the budget of 200. The column bench, nine runs with the drawn bank, is the largest part,
 then the 60 linearity samples, the flow (about 17 CPU minutes) and the model bench (about 4.5 CPU
 minutes a corner). The run before it, on 1de7a1b, took 208.5 CPU minutes; the flow's placement
-density and the solver of two line decks were changed to bring it under the budget.
+density and the solver of two line decks were changed to bring it under the budget. A last run
+in the same way on commit 6439c88, after the review mends (the model's placement error in one
+place, an unused option of the deck writer removed), exited 0 with SIGNOFF OPEN for both
+configurations and the same figures, in 27 minutes and 156.7 CPU minutes (152.8 user plus 3.9
+system).
 
 The engine testbench lists 26 known misses: drift points that no corner of the drift table shows,
 the spans of 1.4 and more that the gain DAC cannot reach with the drawn bank on the line, and the
