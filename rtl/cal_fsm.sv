@@ -55,24 +55,34 @@ module cal_fsm #(
 
     pass_t      pass;
     logic [2:0] position;
-    logic [6:0] anchor_offset;
     logic       en_last;
+    logic       decision;
 
     logic       start;
     logic       keep;
     logic [6:0] trial_mask;
     logic [6:0] next_mask;
-    logic [6:0] offset_decided;
     logic [5:0] span;
-    logic [5:0] span_decided;
-    logic [5:0] span_trial;
-    logic [6:0] gain_offset;
+    logic [6:0] anchor_offset;
     logic [6:0] gain_offset_kept;
     logic [6:0] gain_offset_dropped;
     logic [6:0] anchor_final;
-    logic [3:0] bow_code;
+
+    // words after the trial under decision, with its bit kept and dropped
+    logic [6:0] offset_kept;
+    logic [6:0] offset_dropped;
+    logic [5:0] span_kept;
+    logic [5:0] span_dropped;
+    logic [6:0] anchor_kept;
+    logic [6:0] anchor_dropped;
     logic [3:0] bow_kept;
     logic [3:0] bow_dropped;
+
+    // the same pairs as registered, kept outcome at index 1
+    logic [1:0][6:0] offset_outcome;
+    logic [1:0][5:0] span_outcome;
+    logic [1:0][6:0] anchor_outcome;
+    logic [1:0][3:0] bow_outcome;
 
     // anchor word moved to another line capacitance, holding the level of comparator 2 in volts;
     // the word is taken from its centre (word + 0.5), since the search truncates
@@ -132,96 +142,145 @@ module cal_fsm #(
         endcase
     end
 
-    // trial bit resolved
-    assign trial_mask     = 7'd1 << position;
-    assign next_mask      = trial_mask >> 1;
-    assign offset_decided = keep ? offset : offset & ~trial_mask;
-    // the span word is the gain word and the half-step group, in half codes
-    assign span           = {gain, gain_half};
-    assign span_decided   = keep ? span : span & ~trial_mask[5:0];
-    assign span_trial     = span_decided | next_mask[5:0];
+    // A slow comparator can leave code_d moving into the setup window of the deciding edge, so
+    // the code reaches the single decision flop and nothing else. Both outcomes of every word are
+    // registered on the same edge, and the decision picks one while clk is still high.
+    assign offset        = offset_outcome[decision];
+    assign span          = span_outcome[decision];
+    assign gain          = span[5:1];
+    assign gain_half     = span[0];
+    assign anchor_offset = anchor_outcome[decision];
+    assign bow           = bow_outcome[decision];
 
-    // The code is valid only late in the cycle, so both outcomes of a trial are worked out from
-    // the registered words and the code merely selects one. The selection is written as and-or
-    // because synthesis shares the two arithmetic paths of a multiplexer into one, which puts the
-    // whole rescale after the code again.
+    // trial bits
+    assign trial_mask = 7'd1 << position;
+    assign next_mask  = trial_mask >> 1;
+
+    // rescaled word of both outcomes
     assign gain_offset_kept    = rescale(anchor_offset, span | next_mask[5:0], 1'b0);
     assign gain_offset_dropped = rescale(anchor_offset, (span & ~trial_mask[5:0]) | next_mask[5:0], 1'b0);
-    assign gain_offset         = ({7{keep}} & gain_offset_kept) | ({7{!keep}} & gain_offset_dropped);
 
     // bow: where the mid-scale word leaves the anchor line, in offset codes; three quarters of
     // it is applied, because the end comparators' own spread inflates the estimate
-    assign anchor_final = rescale(anchor_offset, {gain, gain_half}, 1'b1);
-    assign bow_kept     = bow_from(anchor_final, offset);
-    assign bow_dropped  = bow_from(anchor_final, offset & ~trial_mask);
-    assign bow_code     = ({4{keep}} & bow_kept) | ({4{!keep}} & bow_dropped);
+    assign anchor_final = rescale(anchor_offset, span, 1'b1);
+
+    // Every pair is written on every edge. A word that the trial leaves alone gets the same value
+    // in both halves, since the decision flop moves on with the next trial.
+    always_comb begin
+        offset_kept    = offset;
+        offset_dropped = offset;
+        span_kept      = span;
+        span_dropped   = span;
+        anchor_kept    = anchor_offset;
+        anchor_dropped = anchor_offset;
+        bow_kept       = bow;
+        bow_dropped    = bow;
+
+        case (pass)
+            IDLE:
+                if (start) begin
+                    offset_kept    = OFFSET_MSB;
+                    offset_dropped = OFFSET_MSB;
+                    span_kept      = SPAN_MSB;
+                    span_dropped   = SPAN_MSB;
+                    bow_kept       = BOW_NEUTRAL;
+                    bow_dropped    = BOW_NEUTRAL;
+                end
+
+            OFFSET_ANCHOR: begin
+                offset_kept    = offset | next_mask;
+                offset_dropped = (offset & ~trial_mask) | next_mask;
+                if (position == 3'd0) begin
+                    anchor_kept    = offset_kept;
+                    anchor_dropped = offset_dropped;
+                end
+            end
+
+            GAIN_SEARCH: begin
+                span_kept    = span | 6'(next_mask);
+                span_dropped = (span & 6'(~trial_mask)) | 6'(next_mask);
+                if (position != 3'd0) begin
+                    offset_kept    = gain_offset_kept;
+                    offset_dropped = gain_offset_dropped;
+                end else begin
+                    offset_kept    = OFFSET_MSB;
+                    offset_dropped = OFFSET_MSB;
+                end
+            end
+
+            OFFSET_MIDSCALE: begin
+                offset_kept    = offset | next_mask;
+                offset_dropped = (offset & ~trial_mask) | next_mask;
+                if (position == 3'd0) begin
+                    bow_kept    = bow_from(anchor_final, offset_kept);
+                    bow_dropped = bow_from(anchor_final, offset_dropped);
+                end
+            end
+        endcase
+    end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            pass          <= IDLE;
-            position      <= 3'd0;
-            anchor_offset <= OFFSET_MID;
-            en_last       <= 1'b0;
-            cal           <= 1'b0;
-            force_rows    <= '0;
-            half          <= 1'b0;
-            offset        <= OFFSET_MID;
-            gain          <= GAIN_MID;
-            offset_half   <= 1'b0;
-            gain_half     <= 1'b0;
-            gain_quarter  <= 1'b0;
-            bow           <= BOW_NEUTRAL;
-            cal_done      <= 1'b0;
+            pass           <= IDLE;
+            position       <= 3'd0;
+            en_last        <= 1'b0;
+            decision       <= 1'b1;
+            cal            <= 1'b0;
+            force_rows     <= '0;
+            half           <= 1'b0;
+            offset_outcome <= {2{OFFSET_MID}};
+            span_outcome   <= {2{GAIN_MID, 1'b0}};
+            anchor_outcome <= {2{OFFSET_MID}};
+            bow_outcome    <= {2{BOW_NEUTRAL}};
+            offset_half    <= 1'b0;
+            gain_quarter   <= 1'b0;
+            cal_done       <= 1'b0;
         end else begin
-            en_last <= en;
+            en_last        <= en;
+            offset_outcome <= {offset_kept, offset_dropped};
+            span_outcome   <= {span_kept, span_dropped};
+            anchor_outcome <= {anchor_kept, anchor_dropped};
+            bow_outcome    <= {bow_kept, bow_dropped};
+
+            // The decision flop holds while idle, so that a late code in compute mode cannot
+            // disturb the trims.
+            if (pass != IDLE)
+                decision <= keep;
 
             // a request while a calibration runs is ignored
             case (pass)
                 IDLE: begin
                     if (start) begin
-                        pass        <= OFFSET_ANCHOR;
-                        position    <= 3'd6;
-                        cal         <= 1'b1;
-                        force_rows  <= ROWS_BOTTOM;
-                        half        <= 1'b1;
-                        offset       <= OFFSET_MSB;
-                        gain         <= SPAN_MSB[5:1];
+                        pass         <= OFFSET_ANCHOR;
+                        position     <= 3'd6;
+                        cal          <= 1'b1;
+                        force_rows   <= ROWS_BOTTOM;
+                        half         <= 1'b1;
                         offset_half  <= 1'b0;
-                        gain_half    <= 1'b0;
                         gain_quarter <= 1'b0;
-                        bow          <= BOW_NEUTRAL;
-                        cal_done    <= 1'b0;
+                        cal_done     <= 1'b0;
                     end
                 end
 
                 OFFSET_ANCHOR: begin
                     if (position != 3'd0) begin
                         position <= position - 3'd1;
-                        offset   <= offset_decided | next_mask;
                     end else begin
-                        pass          <= GAIN_SEARCH;
-                        position      <= 3'd5;
-                        anchor_offset <= offset_decided;
-                        offset        <= offset_decided;
-                        force_rows    <= ROWS_TOP;
+                        pass       <= GAIN_SEARCH;
+                        position   <= 3'd5;
+                        force_rows <= ROWS_TOP;
                     end
                 end
 
                 GAIN_SEARCH: begin
                     if (position != 3'd0) begin
-                        position  <= position - 3'd1;
-                        gain      <= span_trial[5:1];
-                        gain_half <= span_trial[0];
-                        offset    <= gain_offset;
+                        position <= position - 3'd1;
                     end else begin
                         // the quarter group goes on here, so that the last offset pass sees
                         // every capacitance that the line will have
                         pass         <= OFFSET_MIDSCALE;
                         position     <= 3'd6;
-                        gain         <= span_decided[5:1];
-                        gain_half    <= span_decided[0];
                         gain_quarter <= 1'b1;
-                        offset       <= OFFSET_MSB;
                         force_rows   <= ROWS_MID;
                     end
                 end
@@ -229,15 +288,12 @@ module cal_fsm #(
                 OFFSET_MIDSCALE: begin
                     if (position != 3'd0) begin
                         position <= position - 3'd1;
-                        offset   <= offset_decided | next_mask;
                     end else begin
                         pass        <= IDLE;
                         cal         <= 1'b0;
                         force_rows  <= '0;
                         half        <= 1'b0;
-                        offset      <= offset_decided;
                         offset_half <= 1'b1;
-                        bow         <= bow_code;
                         cal_done    <= 1'b1;
                     end
                 end

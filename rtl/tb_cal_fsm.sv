@@ -29,6 +29,8 @@ module tb_cal_fsm #(
     logic [3:0]  column_code;
     logic [3:0]  code_d;
     logic        poisoned = 1'b0;
+    logic        late = 1'b0;
+    logic [3:0]  late_code = 4'd0;
     logic        cal;
     logic [14:0] force_rows;
     logic        half;
@@ -52,6 +54,26 @@ module tb_cal_fsm #(
     int          trial = 0;
     int          poison_trial = 0;
     logic [3:0]  poison_code = 4'bxxxx;
+
+    // late code: both outcomes as the engine had them before the code moved
+    int          late_seed = 37;
+    logic [6:0]  offset_kept;
+    logic [6:0]  offset_dropped;
+    logic [5:0]  span_kept;
+    logic [5:0]  span_dropped;
+    logic [6:0]  anchor_kept;
+    logic [6:0]  anchor_dropped;
+    logic [3:0]  bow_kept;
+    logic [3:0]  bow_dropped;
+    logic [14:0] late_rows;
+    bit          late_first_keeps;
+    bit          late_at_edge;
+    int          late_trials = 0;
+    int          late_at_edge_trials = 0;
+    int          late_kept = 0;
+    int          late_dropped = 0;
+    int          late_took_second = 0;
+    int          late_mixed = 0;
 
     int          failures = 0;
     int          listed_misses = 0;
@@ -111,7 +133,7 @@ module tb_cal_fsm #(
     always @(posedge clk)
         poisoned <= #(CODE_CLEAR) 1'b0;
 
-    assign code_d = poisoned ? poison_code : column_code;
+    assign code_d = poisoned ? poison_code : late ? late_code : column_code;
 
     task automatic set_parameter(input string name, input real value);
         if (column.assign_parameter(name, value) < 0)
@@ -414,6 +436,108 @@ module tb_cal_fsm #(
                           / (15 - BOW_NEUTRAL);
     endtask
 
+    // codes either side of the pass's threshold
+    function automatic logic [3:0] threshold_code(logic [14:0] rows, bit keeps);
+        if (rows == 15'h0001)
+            return keeps ? 4'd1 : 4'd2;
+        if (rows == 15'h1fff)
+            return keeps ? 4'd14 : 4'd13;
+        return keeps ? 4'd7 : 4'd8;
+    endfunction
+
+    // A slow comparator near its threshold: the first code is valid at the usual time, and the
+    // opposite one replaces it 0.05 ns before the deciding edge or at the edge itself. The rows
+    // are held from the first code, because at the edge the engine may already show the next pass.
+    always @(negedge clk)
+        if (late) begin
+            #(CODE_VALID);
+            offset_kept      = dut.offset_kept;
+            offset_dropped   = dut.offset_dropped;
+            span_kept        = dut.span_kept;
+            span_dropped     = dut.span_dropped;
+            anchor_kept      = dut.anchor_kept;
+            anchor_dropped   = dut.anchor_dropped;
+            bow_kept         = dut.bow_kept;
+            bow_dropped      = dut.bow_dropped;
+            late_rows        = force_rows;
+            late_first_keeps = $unsigned($random(late_seed)) % 2;
+            late_at_edge     = $unsigned($random(late_seed)) % 2;
+            late_code        = threshold_code(late_rows, late_first_keeps);
+            #(HALF_PERIOD - CODE_VALID - (late_at_edge ? 0.0 : 0.05));
+            late_code        = threshold_code(late_rows, !late_first_keeps);
+        end
+
+    function automatic bit words_are(logic [6:0] offset_word, logic [5:0] span_word,
+                                     logic [6:0] anchor_word, logic [3:0] bow_word);
+        return offset === offset_word && {gain, gain_half} === span_word
+               && dut.anchor_offset === anchor_word && bow === bow_word;
+    endfunction
+
+    // one calibration on codes that move inside the setup window; after every edge the words must
+    // all be the kept or all the dropped outcome, and the half and quarter bits follow the pass
+    task automatic run_late_codes(input bit use_recal);
+        bit deciding;
+        bit kept_side;
+        bit dropped_side;
+        bit bits_ok;
+        bit done;
+        int cycles;
+        int mixed;
+        int point_failures;
+
+        drift_offset = 0.0;
+        drift_span = 1.0;
+        point_failures = 0;
+        cycles = 0;
+        mixed = 0;
+        done = 0;
+        set_design(0.0, 1.0);
+
+        @(negedge clk) en = 1'b0;
+        @(posedge clk);
+        late = 1'b1;
+        @(negedge clk);
+        if (use_recal)
+            recal = 1'b1;
+        else
+            en = 1'b1;
+
+        for (int edge_count = 1; edge_count <= TIMEOUT && !done; edge_count++) begin
+            deciding = cal === 1'b1;
+            @(posedge clk);
+            #1;
+            recal = 1'b0;
+            if (cal_done === 1'b1) begin
+                done = 1;
+                cycles = edge_count;
+            end
+
+            kept_side = words_are(offset_kept, span_kept, anchor_kept, bow_kept);
+            dropped_side = words_are(offset_dropped, span_dropped, anchor_dropped, bow_dropped);
+            bits_ok = offset_half === done && gain_quarter === (done || edge_count >= 14);
+            if (!bits_ok || !(kept_side || dropped_side))
+                mixed++;
+
+            if (deciding) begin
+                late_trials++;
+                if (late_at_edge)
+                    late_at_edge_trials++;
+                if (kept_side)
+                    late_kept++;
+                if (dropped_side)
+                    late_dropped++;
+                if (late_first_keeps ? dropped_side : kept_side)
+                    late_took_second++;
+            end
+            @(negedge clk);
+        end
+        late = 1'b0;
+        late_mixed += mixed;
+
+        check(done && cycles <= MAX_CYCLES, "cal_cycles with late codes", point_failures);
+        check(mixed == 0, "words mixed by a late code", point_failures);
+    endtask
+
     initial begin
         int run;
         int point_failures;
@@ -445,6 +569,12 @@ module tb_cal_fsm #(
         run_point(0.0, 1.0, 1, 10, 4'bzzzz);
         run_point(4.5, 1.56, 0, 9, 4'b1x1z);
         run_point(-6.3, 0.56, 1, 16, 4'bx0x1);
+
+        // codes moving inside the setup window
+        for (int i = 0; i < 10; i++)
+            run_late_codes(i % 2);
+        $display("late codes: trials = %0d, moved at the edge = %0d, kept = %0d, dropped = %0d, second code taken = %0d, mixed edges = %0d",
+                 late_trials, late_at_edge_trials, late_kept, late_dropped, late_took_second, late_mixed);
 
         $display("grid points = %0d, outside DAC range = %0d", points, points_outside);
         $display("failed points = %0d, of which outside DAC range = %0d", failed_points, failed_outside);
