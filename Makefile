@@ -9,7 +9,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all rtl sim test pytest signoff logic reset stimulus length-study drift bank-corners bank-mismatch line blocks crossings layout model model-params model-drift model-random plots clean
+.PHONY: all rtl sim test pytest signoff logic reset stimulus length-study drift bank-corners bank-mismatch bank-clocked line blocks crossings layout model model-params model-drift model-random plots clean
 
 all: rtl
 
@@ -88,6 +88,12 @@ bank-corners:
 
 bank-mismatch:
 	python3 tools/bank_study.py mismatch --seeds 30 --corners tt,ss
+
+# the same seeds clocked: each switching point found by bisection on the decision read 19 ns after
+# the footer, printed beside the static one (about 2 CPU minutes a seed and corner)
+SEEDS ?= 30
+bank-clocked:
+	python3 tools/bank_study.py clocked --seeds $(SEEDS) --corners tt,ss --jobs 5 | tee $(BUILD)/bank_clocked.log
 
 # 16 line levels at gain codes 0, 8 and 31, outside CI
 line:

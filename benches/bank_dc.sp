@@ -4,7 +4,7 @@ vsupply vsrc 0 {vdd}
 rsupply vsrc vdd 5
 vfoot foot 0 {vdd}
 vline line 0 {vdd/2}
-xdut line foot 0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 vdd vdd 0 0 vdd 0 comparator_bank
+xdut line foot 0 0 0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 vdd vdd 0 0 vdd 0 comparator_bank
 
 * encoder input load, two transmission-gate channels per output
 ctb1 tb1 0 4f

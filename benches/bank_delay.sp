@@ -10,16 +10,21 @@ vstep linesrc sweep pulse(0 0.9 1n 200p 200p 1 2)
 rline linesrc line 100
 cline line 0 4p
 
-* precharge until 3 ns after the evaluate edge, then the footer on, as the phase generator
-* drives them; both held in evaluate through vfoothold and vprehold for the dc sweep
+* phases as the phase generator drives them at ss, -40 C: keepers while the line settles,
+* precharge until 3 ns after the evaluate edge, then the footer, and the latch 7.3 ns after it;
+* footer and precharge held in evaluate through vfoothold and vprehold for the dc sweep
 vfoothold foothold 0 0
 vfoot footsrc foothold pulse(0 {vdd} 4n 200p 200p 1 2)
 rfoot footsrc foot 100
 vprehold prehold 0 0
 vpre presrc prehold pulse({vdd} 0 4n 200p 200p 1 2)
 rpre presrc pre 100
+vsettle settlesrc 0 pulse(0 {vdd} 1n 200p 200p 2.8n 100n)
+rsettle settlesrc settle 100
+vlatch latchsrc 0 pulse(0 {vdd} 11.3n 200p 200p 1 2)
+rlatch latchsrc latch 100
 
-xdut line foot pre tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 bow0 bow1 bow2 bow3 vdd 0 comparator_bank
+xdut line foot pre settle latch tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 bow0 bow1 bow2 bow3 vdd 0 comparator_bank
 
 * bow code 3, the neutral one
 rbow0 bow0 vdd 100
@@ -50,15 +55,21 @@ set num_threads=1
 save v(tb1) v(tb2) v(tb3) v(tb4) v(tb5) v(tb6) v(tb7) v(tb8) v(tb9) v(tb10) v(tb11) v(tb12) v(tb13) v(tb14) v(tb15)
 let half = vddc/2
 
-* switching points, kept in the const plot across the runs: a coarse sweep brackets each one and a
-* fine sweep across the bracket places it, because in HSPICE compatibility every dc point is a full
-* operating point
+* static switching points, kept in the const plot across the runs: a coarse sweep brackets each
+* one and a fine sweep across the bracket places it, because in HSPICE compatibility every dc
+* point is a full operating point
 setplot const
-let threshold = vector(16)*0
+let static = vector(16)*0
+let clocked = vector(16)*0
 let lsb = 0
+let low = 0
+let high = 0
+let middle = 0
+let final = 0
+let last = 0
 alter vfoothold dc = $&vddc
 alter vprehold dc = -$&vddc
-dc vsweep 0.5 1.3 0.002
+dc vsweep 0.3 1.6 0.002
 let i = 1
 while i le 15
   let point = -1
@@ -67,14 +78,14 @@ while i le 15
     echo "error: comparator $&i does not switch in the coarse dc sweep"
     quit 1
   end
-  let threshold[i] = point
+  let static[i] = point
   let i = i + 1
 end
 destroy
 let i = 1
 while i le 15
-  let from = threshold[i] - 0.0015
-  let to = threshold[i] + 0.0015
+  let from = static[i] - 0.0015
+  let to = static[i] + 0.0015
   dc vsweep $&from $&to 0.0001
   let point = -1
   meas dc point when v(tb$&i)=$&half fall=1
@@ -82,40 +93,81 @@ while i le 15
     echo "error: comparator $&i does not switch in its fine dc sweep"
     quit 1
   end
-  let threshold[i] = point
+  let static[i] = point
   destroy
   let i = i + 1
 end
 alter vfoothold dc = 0
 alter vprehold dc = 0
-let lsb[0] = (threshold[14] - threshold[2])/12
+let lsb[0] = (static[14] - static[2])/12
 let lsb_mv = lsb*1000
 echo "calibrated_lsb_mv = $&lsb_mv"
 
-* decisions: each run stops once tb(i) is near ground, and the delay is from the footer's edge at
-* 4 ns to its last crossing of mid-supply
+* clocked switching points: calibration places the levels against the decision that the register
+* takes 19 ns after the footer, so the overdrives below count from it; bisection to 60 uV within
+* 4 mV of the static point, which the clocked one stays inside
+let i = 1
+let clocked_static_max_mv = 0
+while i le 15
+  let low = static[i] - 0.004
+  let high = static[i] + 0.004
+  let step = 0
+  while step lt 7
+    let middle = (low + high)/2
+    alter @vstep[pulse] = [ 0 $&middle 1n 200p 200p 1 2 ]
+    tran 0.1n 23n
+    let final = v(tb$&i)[length(time) - 1]
+    destroy
+    if final lt half
+      let high = middle
+    else
+      let low = middle
+    end
+    let step = step + 1
+  end
+  if high - static[i] gt 0.00399 or static[i] - low gt 0.00399
+    echo "error: comparator $&i has no clocked switching point within 4 mV of its static one"
+    quit 1
+  end
+  let clocked[i] = (low + high)/2
+  let difference = 1000*abs(clocked[i] - static[i])
+  let clocked_static_max_mv = max(clocked_static_max_mv, difference)
+  let i = i + 1
+end
+echo "clocked_static_max_mv = $&clocked_static_max_mv"
+
+* decisions on both sides of each clocked point at 0.1 and 0.15 LSB, above it at 0.25 and 0.5: the
+* delay is from the footer's edge at 4 ns to the output's last crossing of mid-supply, and an
+* output that ends on the wrong side fails
 compose overdrive values 0.1 0.15 0.25 0.5
 let worst = vector(4)*0
-let low = 0.05*vddc
+let near = 0.05*vddc
+let far = 0.95*vddc
 let k = 0
 while k lt 4
-  let i = 1
-  while i le 15
-    let target = threshold[i] + overdrive[k]*lsb
-    alter @vstep[pulse] = [ 0 $&target 1n 200p 200p 1 2 ]
-    stop when v(tb$&i) < $&low
-    tran 0.5n 1u
-    delete all
-    let last = -1
-    meas tran last when v(tb$&i)=$&half cross=last
-    let final = v(tb$&i)[length(time) - 1]
-    if last lt 0 or final gt low
-      echo "error: comparator $&i not settled low within 1 us at overdrive index $&k"
-      quit 1
+  let side = 0
+  let sides = 2 - (k gt 1)
+  while side lt sides
+    let sign = 1 - 2*side
+    let i = 1
+    while i le 15
+      let target = clocked[i] + sign*overdrive[k]*lsb
+      alter @vstep[pulse] = [ 0 $&target 1n 200p 200p 1 2 ]
+      tran 0.1n 25n
+      let last = 4n
+      if vecmin(v(tb$&i)) lt half and vecmax(v(tb$&i)) gt half
+        meas tran last when v(tb$&i)=$&half cross=last
+      end
+      let final = v(tb$&i)[length(time) - 1]
+      if (sign gt 0 and final gt near) or (sign lt 0 and final lt far)
+        echo "error: comparator $&i not settled on its side at overdrive index $&k"
+        quit 1
+      end
+      let worst[k] = max(worst[k], (last - 4n)/1n)
+      destroy
+      let i = i + 1
     end
-    let worst[k] = max(worst[k], (last - 4n)/1n)
-    destroy
-    let i = i + 1
+    let side = side + 1
   end
   let k = k + 1
 end
@@ -128,5 +180,60 @@ echo "delay_015_ns = $&delay_015_ns"
 echo "delay_025_ns = $&delay_025_ns"
 echo "delay_050_ns = $&delay_050_ns"
 echo "code_valid_ns = $&delay_015_ns"
+
+* latch time constant: comparator 8's clocked point found to 5 nV, then the output's resolution
+* below it at 1 mV to 1 uV. While the latch hangs near its trip point tb sits low, and it rises once
+* the latch has resolved; from 1 mV out2 is already clear at the latch's edge. The time constant
+* is the slope against ln(1/dv) from 100 uV to 1 uV.
+let low = clocked[8] - 0.00004
+let high = clocked[8] + 0.00004
+let step = 0
+while step lt 14
+  let middle = (low + high)/2
+  alter @vstep[pulse] = [ 0 $&middle 1n 200p 200p 1 2 ]
+  tran 0.05n 23n
+  let final = v(tb8)[length(time) - 1]
+  destroy
+  if final lt half
+    let high = middle
+  else
+    let low = middle
+  end
+  let step = step + 1
+end
+compose small values 1e-3 1e-4 1e-5 1e-6
+let resolved = vector(4)*0
+let k = 0
+while k lt 4
+  let target = low - small[k]
+  alter @vstep[pulse] = [ 0 $&target 1n 200p 200p 1 2 ]
+  tran 0.02n 25n
+  let last = 11.3n
+  if vecmin(v(tb8)) lt half
+    meas tran last when v(tb8)=$&half cross=last
+  end
+  let final = v(tb8)[length(time) - 1]
+  if final lt far
+    echo "error: comparator 8 not resolved below its clocked point at overdrive index $&k"
+    quit 1
+  end
+  if k gt 0 and last lt 11.3n
+    echo "error: comparator 8 decided before the latch closed at overdrive index $&k"
+    quit 1
+  end
+  let resolved[k] = last/1n - 11.3
+  destroy
+  let k = k + 1
+end
+let resolve_1mv_ns = resolved[0]
+let resolve_100uv_ns = resolved[1]
+let resolve_10uv_ns = resolved[2]
+let resolve_1uv_ns = resolved[3]
+let latch_tau_ns = (resolved[3] - resolved[1])/ln(100)
+echo "resolve_1mv_ns = $&resolve_1mv_ns"
+echo "resolve_100uv_ns = $&resolve_100uv_ns"
+echo "resolve_10uv_ns = $&resolve_10uv_ns"
+echo "resolve_1uv_ns = $&resolve_1uv_ns"
+echo "latch_tau_ns = $&latch_tau_ns"
 .endc
 .end

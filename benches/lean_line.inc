@@ -1,6 +1,6 @@
 * column line of the column top without the storage array, the bank and the register. Each row's
 * unit sits directly on its line a, so a product follows x outside calibration and force in it.
-xphase clk en rst drive foot pre vdd 0 phase_generator
+xphase clk en rst drive foot pre settle latch vdd 0 phase_generator
 xreset rst line 0 reset_switch
 
 xrow0 x0 f0 cal drive ra0 rb0 vdd 0 row_driver

@@ -63,7 +63,7 @@ rf11 f11 0 100
 rf12 f12 0 100
 rf13 f13 0 100
 rf14 f14 0 100
-xbank line foot pre tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 vdd vdd 0 0 vdd 0 comparator_bank
+xbank line foot pre settle latch tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 vdd vdd 0 0 vdd 0 comparator_bank
 xencoder tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 b3 b2 b1 b0 vdd 0 encoder
 cb3 b3 0 10f
 cb2 b2 0 10f
@@ -75,13 +75,15 @@ cb0 b0 0 10f
 set num_threads=1
 * the A devices lower trtol to 1; the default of 7 is restored
 set xtrtol=7
-save v(line)
+save v(line) v(pre)
 tran 0.1n 2.56u
 
 * slot n (from 1) evaluates from 50n+25 ns: gains 0, 8 and 31 with counts 0 to 15 at offset 97,
 * then count 7 at gain 8 with offset 0 and 127
 let early = vector(50)*0
+let before = vector(50)*0
 let final = vector(50)*0
+let midrail = vddc/2
 let slot = 0
 while slot lt 50
   let te = 50n*(slot + 1) + 28n
@@ -92,8 +94,26 @@ while slot lt 50
   let value = -100
   meas tran value find v(line) at=$&tf
   let final[slot] = value
-  if final[slot] lt -50
+  if early[slot] lt -50 or final[slot] lt -50
     echo "error: line sample missing"
+    quit 1
+  end
+
+  * line before pre falls
+  let tedge = 50n*(slot + 1) + 25n
+  let tend = 50n*(slot + 1) + 50n
+  let tpre = -1
+  meas tran tpre when v(pre)=$&midrail fall=1 from=$&tedge to=$&tend
+  if tpre lt 0
+    echo "error: pre fall missing"
+    quit 1
+  end
+  let tb = tpre - 0.5n
+  let value = -100
+  meas tran value find v(line) at=$&tb
+  let before[slot] = value
+  if before[slot] lt -50
+    echo "error: line sample before pre missing"
     quit 1
   end
   let slot = slot + 1
@@ -113,6 +133,38 @@ while group lt 3
   end
   let group = group + 1
 end
+
+* jump at pre's fall
+let line_kick_max_lsb = 0
+let group = 0
+while group lt 3
+  let lsb = (final[16*group + 15] - final[16*group])/15
+  let count = 0
+  while count lt 16
+    let kick = abs(before[16*group + count] - final[16*group + count])/lsb
+    if kick gt line_kick_max_lsb
+      let line_kick_max_lsb = kick
+    end
+    let count = count + 1
+  end
+  let group = group + 1
+end
+
+* bank load in unit capacitors
+* the swing is the parameter vddc, not v(vdd), which droops through the 5 ohm feed
+let bank_load = vector(3)*0
+let group = 0
+while group lt 3
+  let lsb_before = (before[16*group + 15] - before[16*group])/15
+  let lsb_after = (final[16*group + 15] - final[16*group])/15
+  let bank_load[group] = vddc/lsb_after - vddc/lsb_before
+  let group = group + 1
+end
+let bank_load_gain0_cu = bank_load[0]
+let bank_load_gain8_cu = bank_load[1]
+let bank_load_gain31_cu = bank_load[2]
+let bank_load_cu = mean(bank_load)
+
 let lsb_gain0_mv = 1000*(final[15] - final[0])/15
 let lsb_gain8_mv = 1000*(final[31] - final[16])/15
 let lsb_gain31_mv = 1000*(final[47] - final[32])/15
@@ -121,6 +173,7 @@ let mid_gain8_v = (final[23] + final[24])/2
 let mid_gain31_v = (final[39] + final[40])/2
 let offset_span_mv = 1000*(final[49] - final[48])
 echo "line_settle_max_lsb = $&line_settle_max_lsb"
+echo "line_kick_max_lsb = $&line_kick_max_lsb"
 echo "lsb_gain0_mv = $&lsb_gain0_mv"
 echo "lsb_gain8_mv = $&lsb_gain8_mv"
 echo "lsb_gain31_mv = $&lsb_gain31_mv"
@@ -128,6 +181,10 @@ echo "mid_gain0_v = $&mid_gain0_v"
 echo "mid_gain8_v = $&mid_gain8_v"
 echo "mid_gain31_v = $&mid_gain31_v"
 echo "offset_span_mv = $&offset_span_mv"
+echo "bank_load_gain0_cu = $&bank_load_gain0_cu"
+echo "bank_load_gain8_cu = $&bank_load_gain8_cu"
+echo "bank_load_gain31_cu = $&bank_load_gain31_cu"
+echo "bank_load_cu = $&bank_load_cu"
 echo "levels: $&final"
 .endc
 .end

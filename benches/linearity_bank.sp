@@ -18,7 +18,7 @@ vbow0 bow0 0 {vdd}
 vbow1 bow1 0 {vdd}
 vbow2 bow2 0 0
 vbow3 bow3 0 0
-xbank line foot pre tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 bow0 bow1 bow2 bow3 vdd 0 comparator_bank
+xbank line foot pre 0 0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 bow0 bow1 bow2 bow3 vdd 0 comparator_bank
 
 * encoder input load
 ctb1 tb1 0 4f

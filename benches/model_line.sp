@@ -5,7 +5,7 @@ frost-tally model: line levels stepped within evaluate, with the bank and encode
 .include line_stimulus.inc
 
 * bank and encoder as in the column, extracted where drawn
-xbank line foot pre tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 bow0 bow1 bow2 bow3 vdd 0 comparator_bank
+xbank line foot pre settle latch tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 bow0 bow1 bow2 bow3 vdd 0 comparator_bank
 xencoder tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 b3 b2 b1 b0 vdd 0 encoder
 cb3 b3 0 10f
 cb2 b2 0 10f

@@ -9,7 +9,7 @@ rreset rstsrc rst 100
 
 xreset rst line 0 reset_switch
 cwire line 0 200f
-xdut line foot 0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 vdd vdd 0 0 vdd 0 comparator_bank
+xdut line foot 0 0 0 tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 vdd vdd 0 0 vdd 0 comparator_bank
 
 * encoder input load
 ctb1 tb1 0 4f

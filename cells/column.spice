@@ -1,6 +1,6 @@
 .subckt column clk en x0 x1 x2 x3 x4 x5 x6 x7 x8 x9 x10 x11 x12 x13 x14 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wdata wen cal force0 force1 force2 force3 force4 force5 force6 force7 force8 force9 force10 force11 force12 force13 force14 half o6 o5 o4 o3 o2 o1 o0 ohalf g4 g3 g2 g1 g0 ghalf gquarter bow0 bow1 bow2 bow3 b3 b2 b1 b0 q3 q2 q1 q0 line vdd vss
 * phases and line reset
-xphase clk en rst drive foot pre vdd vss phase_generator
+xphase clk en rst drive foot pre settle latch vdd vss phase_generator
 xreset rst line vss reset_switch
 
 * storage access
@@ -48,7 +48,7 @@ xoffset o6 o5 o4 o3 o2 o1 o0 ohalf drive line vdd vss offset_dac
 xgain g4 g3 g2 g1 g0 ghalf gquarter drive rst line vdd vss gain_dac
 
 * quantizer
-xbank line foot pre tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 bow0 bow1 bow2 bow3 vdd vss comparator_bank
+xbank line foot pre settle latch tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 bow0 bow1 bow2 bow3 vdd vss comparator_bank
 xencoder tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 b3 b2 b1 b0 vdd vss encoder
 xregister clk b3 b2 b1 b0 q3 q2 q1 q0 vdd vss code_register
 
@@ -57,6 +57,8 @@ xregister clk b3 b2 b1 b0 q3 q2 q1 q0 vdd vss code_register
 cw_line line vss 200f
 cw_drive drive vss 200f
 cw_foot foot vss 60f
+cw_settle settle vss 60f
+cw_latch latch vss 60f
 cw_rst rst vss 20f
 cw_bl bl vss 50f
 cw_blb blb vss 50f

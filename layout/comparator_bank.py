@@ -16,7 +16,7 @@ LAYERS = {
 LABELS = {"met1": (68, 5), "met2": (69, 5)}
 
 # slot geometry in um; fingers up to 6 um keep the extracted netlist that the column benches
-# simulate to 544 devices, against 763 with 3 um fingers
+# simulate to 813 devices, against 1049 with 3 um fingers
 WMAX = 6.0
 ROW = 0.29
 GAP = 0.5
@@ -24,10 +24,11 @@ TAP = 0.41
 X0 = 3.37
 PITCH = 10.04
 # s runs between the rail and the line gates, away from out2 and f, because their coupling to s
-# cost 3 ns of decision time at ss, -40 C
+# cost 3 ns of decision time at ss, -40 C. The settle gates, low in the slot, and the out3 gates
+# of the feedback inverter, around the middle, share one column.
 TRACK = {
-    "ctl": -2.8, "foot": -2.34, "pre": -1.88, "og": -1.42, "sg": -0.96, "line": -0.5,
-    "s": 0.3, "rail": 0.76, "out2": 1.22, "mid": 1.68, "f": 2.14, "tb": 2.6,
+    "ctl": -2.8, "foot": -2.34, "settle": -1.88, "lg": -1.88, "og": -1.42, "sg": -0.96, "line": -0.5,
+    "s": 0.3, "rail": 0.76, "out2": 1.22, "mid": 1.68, "f": 2.14, "tb": 2.6, "out3": 3.06,
 }
 
 # topology that the drawing assumes, checked against the schematic
@@ -35,12 +36,25 @@ TIQ = {
     "xh": "h pre vdd vdd", "xp1": "p1 line h vdd", "xp2": "s line p1 p1",
     "xn2": "s line n1 vss", "xn1": "n1 line f vss", "xf": "f foot vss vss",
     "xq1": "q1 s vdd vdd", "xq2": "out2 s q1 vdd", "xm2": "out2 s m1 vss", "xm1": "m1 s vss vss",
-    "xeq_n": "s pre out2 vss", "xeq_p": "s pre_n out2 vdd",
+    "xkp": "p1 settle_n vdd vdd", "xkn": "n1 settle vss vss",
+    "xeq_n": "s eq out2 vss", "xeq_p": "s eq_n out2 vdd",
+    "xa_p1": "a1 out2 vdd vdd", "xa_p2": "out3 out2 a1 vdd", "xa_n2": "out3 out2 a2 vss",
+    "xa_n1": "a2 out2 af vss", "xa_f": "af foot vss vss",
+    "xb_h": "bh latch_n vdd vdd", "xb_p1": "b1 out3 bh vdd", "xb_p2": "out2 out3 b1 vdd",
+    "xb_n2": "out2 out3 b2 vss", "xb_n1": "b2 out3 bf vss", "xb_f": "bf latch vss vss",
     "xo1": "tb out2 vdd vdd", "xo2": "tb foot vdd vdd", "xo3": "tb out2 o1 vss", "xo4": "o1 foot vss vss",
 }
-TIQ_PORTS = "line foot pre pre_n tb s f vdd vss"
-BOW = {"xsw": "s on t2 vss", "xt2": "t2 line t1 vss", "xt1": "t1 line f vss"}
-DRIVER = {"xpre_n": "pre_n pre vss vss", "xpre_p": "pre_n pre vdd vdd"}
+TIQ_PORTS = "line foot pre settle settle_n eq eq_n latch latch_n tb s f vdd vss"
+CONTROL = ["foot", "pre", "settle", "settle_n", "eq", "eq_n", "latch", "latch_n"]
+BOW = {"xsw": "s on t2 vss", "xt2": "t2 line t1 vss", "xkt": "t1 settle vss vss", "xt1": "t1 line f vss"}
+BOW_PORTS = "s line on f settle vss"
+DRIVER = {
+    "xeq_delay1_n": "eq_delay1 pre vss vss", "xeq_delay1_p": "eq_delay1 pre vdd vdd",
+    "xeq_delay2_n": "eq eq_delay1 vss vss", "xeq_delay2_p": "eq eq_delay1 vdd vdd",
+    "xeq_n": "eq_n eq vss vss", "xeq_p": "eq_n eq vdd vdd",
+    "xsettle_n": "settle_n settle vss vss", "xsettle_p": "settle_n settle vdd vdd",
+    "xlatch_n": "latch_n latch vss vss", "xlatch_p": "latch_n latch vdd vdd",
+}
 
 
 def snap(value):
@@ -80,26 +94,27 @@ def sizes(devices, defaults, params, expected):
     return {name: (evaluate(p["w"], scope), evaluate(p["l"], scope)) for name, _, _, p in devices}
 
 
-def fold(devices, nodes, roles):
+def fold(devices, nodes, roles, contacted):
     # devices[k] = (w, l, gate role, gate net) joins nodes[k] and nodes[k + 1]
     fingers = math.ceil(devices[0][0] / WMAX - 1e-9)
     order = [0]
     for finger in range(fingers):
         order += list(range(1, len(nodes))) if finger % 2 == 0 else list(range(len(nodes) - 2, -1, -1))
-    # stack nodes on the mid track need contacts only where fingers meet
+    # stack nodes on the mid track need contacts only where fingers meet or a keeper holds them
     last = len(nodes) - 1
-    rows = [(roles[i], nodes[i]) if fingers > 1 or i in (0, last) or roles[i] != "mid" else None
+    rows = [(roles[i], nodes[i])
+            if fingers > 1 or i in (0, last) or roles[i] != "mid" or nodes[i] in contacted else None
             for i in order]
     gates = [devices[min(a, b)][1:] for a, b in zip(order, order[1:])]
     return {"w": snap(devices[0][0] / fingers), "rows": rows, "gates": gates}
 
 
-def chain(devices, nodes, roles):
+def chain(devices, nodes, roles, contacted=()):
     # a width change splits the stack, and the shared node is contacted in both strips
     strips, start = [], 0
     for k in range(1, len(devices) + 1):
         if k == len(devices) or devices[k][0] != devices[start][0]:
-            strips.append(fold(devices[start:k], nodes[start:k + 1], roles[start:k + 1]))
+            strips.append(fold(devices[start:k], nodes[start:k + 1], roles[start:k + 1], contacted))
             start = k
     return strips
 
@@ -110,37 +125,61 @@ def comparator_blocks(tiq, bows):
 
     blocks = {
         "foot": chain([dev(tiq["xf"], "foot", "foot")], ["vss", "f"], ["rail", "f"]),
+        "nkeep": chain([dev(tiq["xkn"], "settle", "settle")], ["vss", "n1"], ["rail", "mid"]),
         "nstack": chain([dev(tiq["xn1"], "line", "line"), dev(tiq["xn2"], "line", "line")],
-                        ["f", "n1", "s"], ["f", "mid", "s"]),
+                        ["f", "n1", "s"], ["f", "mid", "s"], contacted=["n1"]),
         "nsecond": chain([dev(tiq["xm1"], "sg", "s"), dev(tiq["xm2"], "sg", "s")],
                          ["vss", "m1", "out2"], ["rail", "mid", "out2"]),
-        "neq": chain([dev(tiq["xeq_n"], "pre", "pre")], ["s", "out2"], ["s", "out2"]),
+        "neq": chain([dev(tiq["xeq_n"], "ctl", "eq")], ["s", "out2"], ["s", "out2"]),
         "nout": chain([dev(tiq["xo4"], "foot", "foot"), dev(tiq["xo3"], "og", "out2")],
                       ["vss", "o1", "tb"], ["rail", "mid", "tb"]),
-        "peq": chain([dev(tiq["xeq_p"], "ctl", "pre_n")], ["s", "out2"], ["s", "out2"]),
+        "ncopy": chain([dev(tiq["xa_f"], "foot", "foot"), dev(tiq["xa_n1"], "og", "out2"),
+                        dev(tiq["xa_n2"], "og", "out2")],
+                       ["vss", "af", "a2", "out3"], ["rail", "f", "mid", "out3"]),
+        "nfeedback": chain([dev(tiq["xb_f"], "ctl", "latch"), dev(tiq["xb_n1"], "lg", "out3"),
+                            dev(tiq["xb_n2"], "lg", "out3")],
+                           ["vss", "bf", "b2", "out2"], ["rail", "f", "mid", "out2"]),
+        "pfeedback": chain([dev(tiq["xb_h"], "ctl", "latch_n"), dev(tiq["xb_p1"], "lg", "out3"),
+                            dev(tiq["xb_p2"], "lg", "out3")],
+                           ["vdd", "bh", "b1", "out2"], ["rail", "f", "mid", "out2"]),
+        "pcopy": chain([dev(tiq["xa_p1"], "og", "out2"), dev(tiq["xa_p2"], "og", "out2")],
+                       ["vdd", "a1", "out3"], ["rail", "mid", "out3"]),
+        "peq": chain([dev(tiq["xeq_p"], "ctl", "eq_n")], ["s", "out2"], ["s", "out2"]),
         "psecond": chain([dev(tiq["xq1"], "sg", "s"), dev(tiq["xq2"], "sg", "s")],
                          ["vdd", "q1", "out2"], ["rail", "mid", "out2"]),
         "pout": chain([dev(tiq["xo2"], "foot", "foot"), dev(tiq["xo1"], "og", "out2")],
                       ["vdd", "tb", "vdd"], ["rail", "tb", "rail"]),
+        "pkeep": chain([dev(tiq["xkp"], "ctl", "settle_n")], ["vdd", "p1"], ["rail", "mid"]),
         # the header node takes the f track, which is free above the island
-        "pupper": chain([dev(tiq["xh"], "pre", "pre"), dev(tiq["xp1"], "line", "line")],
+        "pupper": chain([dev(tiq["xh"], "ctl", "pre"), dev(tiq["xp1"], "line", "line")],
                         ["vdd", "h", "p1"], ["rail", "f", "mid"]),
         "plower": chain([dev(tiq["xp2"], "line", "line")], ["p1", "s"], ["mid", "s"]),
     }
     # bow fingers below the second stage, where the tb column is still free for the switch node
     for bus, bow in bows.items():
+        t2, t1 = bus + "_t2", bus + "_t1"
         blocks[bus] = chain([dev(bow["xsw"], "ctl", bus), dev(bow["xt2"], "line", "line"),
                              dev(bow["xt1"], "line", "line")],
-                            ["s", bus + "_t2", bus + "_t1", "f"], ["s", "tb", "mid", "f"])
+                            ["s", t2, t1, "f"], ["s", "tb", "mid", "f"], contacted=[t1])
+        blocks[bus] += chain([dev(bow["xkt"], "settle", "settle")], [t1, "vss"], ["mid", "rail"])
     return blocks
 
 
-def driver_blocks(driver):
-    # the precharge inverter shares the equalizer rows, in a slot of its own
-    return {
-        "neq": chain([(*driver["xpre_n"], "pre", "pre")], ["vss", "pre_n"], ["rail", "s"]),
-        "peq": chain([(*driver["xpre_p"], "pre", "pre")], ["vdd", "pre_n"], ["rail", "s"]),
-    }
+def driver_strips(driver):
+    # every inverter crosses from the substrate to the wells, so each of its nets takes a column
+    # of its own in the driver slot
+    gate_roles = iter(["ctl", "foot", "settle", "og", "sg", "line"])
+    drain_roles = iter(["s", "out2", "mid", "f", "tb", "out3"])
+    inputs, outputs, strips = {}, {}, {"vss": [], "vdd": []}
+    for name, nodes in DRIVER.items():
+        output, source, rail, _ = nodes.split()
+        if source not in inputs:
+            inputs[source] = next(gate_roles)
+        if output not in outputs:
+            outputs[output] = next(drain_roles)
+        strips[rail] += chain([(*driver[name], inputs[source], source)], [rail, output],
+                              ["rail", outputs[output]])
+    return strips, inputs, outputs
 
 
 def tie_off(strip, rail):
@@ -233,14 +272,15 @@ class Bank:
             points.append((role, net, yc))
             y += length
 
-    def tracks(self, sx, points, rails):
+    def tracks(self, sx, points, reach):
         spans = {}
         for role, net, y in points:
             low, high = spans.get((role, net), (y, y))
             spans[(role, net)] = (min(low, y), max(high, y))
             self.square("mcon", sx + X0 + TRACK[role], y, 0.17)
         for (role, net), (low, high) in spans.items():
-            low, high = min(low, rails.get(net, low)), max(high, rails.get(net, high))
+            end = reach.get((role, net))
+            low, high = (low, high) if end is None else (min(low, end), max(high, end))
             if high - low < 0.3:
                 low, high = (low + high) / 2 - 0.15, (low + high) / 2 + 0.15
             tx = sx + X0 + TRACK[role]
@@ -259,6 +299,7 @@ def main(output):
     instances = cells["comparator_bank"]["devices"]
     tiq_cell, bow_cell = cells["tiq_comparator"], cells["bow_finger"]
     assert tiq_cell["ports"] == TIQ_PORTS.split()
+    assert bow_cell["ports"] == BOW_PORTS.split()
 
     # comparators in schematic order, each with the trim fingers on its s node
     slots = []
@@ -266,21 +307,20 @@ def main(output):
         if model != "tiq_comparator":
             continue
         port = dict(zip(tiq_cell["ports"], nodes))
-        assert all(port[name] == name for name in ("line", "foot", "pre", "pre_n", "vdd", "vss"))
+        assert all(port[name] == name for name in ["line", *CONTROL, "vdd", "vss"])
         bows = {}
         for _, bow, bow_model, bow_params in instances:
             if bow_model == "bow_finger" and bow[0] == port["s"]:
-                assert bow == [port["s"], "line", bow[2], port["f"], "vss"]
+                assert bow == [port["s"], "line", bow[2], port["f"], "settle", "vss"]
                 bows[bow[2]] = sizes(bow_cell["devices"], bow_cell["params"], bow_params, BOW)
         tiq = sizes(tiq_cell["devices"], tiq_cell["params"], params, TIQ)
         slots.append({"kind": "comparator", "tb": port["tb"], "blocks": comparator_blocks(tiq, bows)})
     driver = sizes([d for d in instances if d[2].startswith("sky130_fd_pr__")], {}, {}, DRIVER)
-    slots = ([dict(slots[0], kind="dummy")] + slots + [dict(slots[-1], kind="dummy")]
-             + [{"kind": "driver", "blocks": driver_blocks(driver)}])
+    slots = [dict(slots[0], kind="dummy")] + slots + [dict(slots[-1], kind="dummy")]
 
     buses = sorted({b for s in slots for b in s["blocks"] if b.startswith("bow")})
-    n_order = ["foot", "nstack"] + buses + ["nsecond", "neq", "nout"]
-    p_order = ["peq", "psecond", "pout", "pupper"]
+    n_order = ["foot", "nkeep", "nstack"] + buses + ["nsecond", "neq", "nout", "ncopy", "nfeedback"]
+    p_order = ["pfeedback", "pcopy", "peq", "psecond", "pout", "pkeep", "pupper"]
 
     # shared rows: every block sits at one height in every slot
     base, height = {}, {}
@@ -292,7 +332,8 @@ def main(output):
             y += height[name] + GAP
         return y - GAP
 
-    ptap_low = place(n_order, TAP + 0.45) + 0.45
+    n_top = place(n_order, TAP + 0.45)
+    ptap_low = n_top + 0.45
     island_bottom = ptap_low + TAP + 0.4
     island_tap = island_bottom + 0.3
     island_top = place(["plower"], island_tap + TAP + 0.45) + 0.3
@@ -300,8 +341,9 @@ def main(output):
     nwell_bottom = ptap_high + TAP + 0.5
     ntap_low = nwell_bottom + 0.3
     spine = (ptap_high + TAP + ntap_low) / 2
-    top = place(p_order, ntap_low + TAP + 0.45) + 0.45
-    width = len(slots) * PITCH
+    p_top = place(p_order, ntap_low + TAP + 0.45)
+    top = p_top + 0.45
+    width = (len(slots) + 1) * PITCH
 
     bank = Bank()
     bus_y = {}
@@ -313,42 +355,66 @@ def main(output):
         for name in n_order + ["plower"] + p_order:
             rail = "vss" if name in n_order else "vdd"
             y = base[name]
-            for number, strip in enumerate(slot["blocks"].get(name, [])):
-                before = len(points)
+            for strip in slot["blocks"].get(name, []):
                 bank.strip(sx, y, tie_off(strip, rail) if kind == "dummy" else strip, points)
-                # control buses meet the first gate of their rows
-                if kind == "comparator" and number == 0 and name in ["foot", "neq", "peq"] + buses:
-                    role, net, gate = points[before + 1]
-                    bank.via(x[role], gate)
-                    assert bus_y.setdefault(net, gate) == gate
                 y += strip_height(strip) + GAP
 
+        # the lower first-stage pfet sits in a well of its own, tied to its source p1
+        bank.tap("n", sx + X0, island_tap, sx + X0 + WMAX, island_tap + TAP, False)
+        tie = ("rail", "vdd") if kind == "dummy" else ("mid", "p1")
+        points.append((*tie, island_tap + TAP / 2))
+        bank.box("nwell", sx + X0 - 0.3, island_bottom, sx + X0 + WMAX + 0.2, island_top)
         rails = {"vss": TAP / 2, "vdd": top + TAP / 2}
-        if kind == "driver":
-            rails["pre_n"] = bus_y["pre_n"]
-            bank.via(x["pre"], bus_y["pre"])
-            bank.via(x["s"], bus_y["pre_n"])
-        else:
-            # the lower first-stage pfet sits in a well of its own, tied to its source p1
-            bank.tap("n", sx + X0, island_tap, sx + X0 + WMAX, island_tap + TAP, False)
-            tie = ("rail", "vdd") if kind == "dummy" else ("mid", "p1")
-            points.append((*tie, island_tap + TAP / 2))
-            bank.box("nwell", sx + X0 - 0.3, island_bottom, sx + X0 + WMAX + 0.2, island_top)
-        bank.tracks(sx, points, rails)
+        bank.tracks(sx, points, {(role, net): rails[net] for role, net, _ in points if net in rails})
 
         for section in (n_order, ["plower"], p_order):
             bank.box("npc", x["ctl"] - 0.185, base[section[0]], x["line"] + 0.185,
                      base[section[-1]] + height[section[-1]])
         if kind != "comparator":
             continue
+
+        # control buses meet the lowest gate of their net
+        for net in CONTROL + [bus for bus in buses if bus in slot["blocks"]]:
+            gate, role = min((level, role) for role, name, level in points if name == net)
+            bank.via(x[role], gate)
+            assert bus_y.setdefault(net, gate) == gate
         bank.via(x["line"], spine)
-        for gate, drain in (("sg", "s"), ("og", "out2")):
+        for gate, drain in (("sg", "s"), ("og", "out2"), ("lg", "out3")):
             y = min(p[2] for p in points if p[0] == gate)
             bank.via(x[gate], y)
             bank.via(x[drain], y)
             bank.box("met2", x[gate], y - 0.15, x[drain], y + 0.15)
         tb = [p[2] for p in points if p[:2] == ("tb", "tb")]
         bank.label("met1", slot["tb"], x["tb"], (min(tb) + max(tb)) / 2)
+
+    # phase drivers in a slot of their own beyond the last dummy
+    sx = len(slots) * PITCH
+    x = {role: sx + X0 + offset for role, offset in TRACK.items()}
+    strips, inputs, outputs = driver_strips(driver)
+    points = []
+    for rail, y, limit in (("vss", base[n_order[0]], n_top), ("vdd", base[p_order[0]], p_top)):
+        for strip in strips[rail]:
+            bank.strip(sx, y, strip, points)
+            y += strip_height(strip) + GAP
+        assert y - GAP <= limit
+    reach = {("rail", "vss"): TAP / 2, ("rail", "vdd"): top + TAP / 2}
+    for net, y in bus_y.items():
+        role = outputs.get(net) or inputs.get(net)
+        if role:
+            reach[role, net] = y
+            bank.via(x[role], y)
+    # inverters in series meet on straps across the island row, which no bus crosses
+    y = island_tap
+    for net in sorted(set(inputs) & set(outputs)):
+        bank.via(x[inputs[net]], y)
+        bank.via(x[outputs[net]], y)
+        bank.box("met2", x[inputs[net]], y - 0.15, x[outputs[net]], y + 0.15)
+        y += 0.6
+    assert y < island_top
+    bank.tracks(sx, points, reach)
+    for section in (n_order, p_order):
+        bank.box("npc", x["ctl"] - 0.185, base[section[0]], x["line"] + 0.185,
+                 base[section[-1]] + height[section[-1]])
 
     # guard rings: tap rows along the bank and a tap stripe at every slot boundary
     edge = TAP / 2
@@ -357,7 +423,7 @@ def main(output):
     bank.tap("p", -edge, ptap_high, width + edge, ptap_high + TAP, False)
     bank.tap("n", -edge, ntap_low, width + edge, ntap_low + TAP, False)
     bank.tap("n", -edge, top, width + edge, top + TAP, True)
-    for index in range(len(slots) + 1):
+    for index in range(len(slots) + 2):
         bank.tap("p", index * PITCH - edge, TAP, index * PITCH + edge, ptap_low, True)
         bank.tap("p", index * PITCH - edge, ptap_low + TAP, index * PITCH + edge, ptap_high, True)
         bank.tap("n", index * PITCH - edge, ntap_low + TAP, index * PITCH + edge, top, True)

@@ -3,6 +3,7 @@ engine's calibration, and the spread of the switching points over fixed mismatch
 
     python3 tools/bank_study.py corners            nominal devices, corners and crossings
     python3 tools/bank_study.py mismatch [--seeds 30] [--corners tt,ss]
+    python3 tools/bank_study.py clocked [--seeds 30] [--corners tt,ss]
 """
 
 import argparse
@@ -86,7 +87,7 @@ vfoot foot 0 {{vdd}}
 vpre pre 0 0
 vline line 0 {{vdd/2}}
 {bow_levels(code)}
-xdut line foot pre {tb} bow0 bow1 bow2 bow3 vdd 0 comparator_bank
+xdut line foot pre 0 0 {tb} bow0 bow1 bow2 bow3 vdd 0 comparator_bank
 {loads}
 .control
 set num_threads=1
@@ -101,6 +102,125 @@ meas dc supply find i(vsupply) at=0.9
 .endc
 .end
 """
+
+
+# footer at 4 ns as in the bank delay bench; the decision is read 19 ns later, where the register
+# takes it in the column (25 ns of evaluate less the precharge's 5.9 ns at ss, -40 C)
+CLOCKED_READ_NS = 23
+
+
+def clocked_deck(condition, seed):
+    tb = " ".join(f"tb{i}" for i in range(1, 16))
+    loads = "\n".join(f"ctb{i} tb{i} 0 4f" for i in range(1, 16))
+    return f"""* bank clocked {condition} seed {seed}
+{header(condition, seed)}
+.include {ROOT}/cells/comparator_bank.spice
+vsupply vsrc 0 {{vdd}}
+rsupply vsrc vdd 5
+vsweep sweep 0 0
+vstep linesrc sweep pulse(0 0.9 1n 200p 200p 1 2)
+rline linesrc line 100
+cline line 0 4p
+vfoothold foothold 0 0
+vfoot footsrc foothold pulse(0 {{vdd}} 4n 200p 200p 1 2)
+rfoot footsrc foot 100
+vprehold prehold 0 0
+vpre presrc prehold pulse({{vdd}} 0 4n 200p 200p 1 2)
+rpre presrc pre 100
+
+* keepers while the line settles, latch 7.3 ns after the footer as the phase generator drives them
+* at ss, -40 C; both held low in the dc sweep
+vsettle settlesrc 0 pulse(0 {{vdd}} 1n 200p 200p 2.8n 100n)
+rsettle settlesrc settle 100
+vlatch latchsrc 0 pulse(0 {{vdd}} 11.3n 200p 200p 1 2)
+rlatch latchsrc latch 100
+{bow_levels(BOW_NEUTRAL)}
+xdut line foot pre settle latch {tb} bow0 bow1 bow2 bow3 vdd 0 comparator_bank
+{loads}
+.csparam vddc={{vdd}}
+.control
+set num_threads=1
+let half = vddc/2
+setplot const
+let static = vector(16)*0
+let low = 0
+let high = 0
+let middle = 0
+let final = 0
+let point = 0
+alter vfoothold dc = $&vddc
+alter vprehold dc = -$&vddc
+dc vsweep 0.3 1.6 0.0005
+let i = 1
+while i le 15
+  let point = -1
+  meas dc point when v(tb$&i)=$&half fall=1
+  if point lt 0
+    echo "error: comparator $&i does not switch in the dc sweep"
+    quit 1
+  end
+  let static[i] = point
+  let i = i + 1
+end
+destroy
+let i = 1
+while i le 15
+  let from = static[i] - 0.001
+  let to = static[i] + 0.001
+  dc vsweep $&from $&to 0.00001
+  let point = -1
+  meas dc point when v(tb$&i)=$&half fall=1
+  if point lt 0
+    echo "error: comparator $&i does not switch in its fine dc sweep"
+    quit 1
+  end
+  let static[i] = point
+  destroy
+  let i = i + 1
+end
+alter vfoothold dc = 0
+alter vprehold dc = 0
+
+* clocked points by bisection over +-20 mV about the static ones, to 20 uV
+let i = 1
+while i le 15
+  let low = static[i] - 0.02
+  let high = static[i] + 0.02
+  let step = 0
+  while step lt 11
+    let middle = (low + high)/2
+    alter @vstep[pulse] = [ 0 $&middle 1n 200p 200p 1 2 ]
+    tran 0.1n {CLOCKED_READ_NS}n
+    let final = v(tb$&i)[length(time) - 1]
+    destroy
+    if final lt half
+      let high = middle
+    else
+      let low = middle
+    end
+    let step = step + 1
+  end
+  let middle = (low + high)/2
+  let point = static[i]
+  echo "comparator $&i static $&point clocked $&middle"
+  let i = i + 1
+end
+.endc
+.end
+"""
+
+
+def simulate_clocked(job):
+    condition, seed = job
+    folder = RUNS / f"clocked_{condition}"
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"seed{seed}.sp"
+    path.write_text(clocked_deck(condition, seed))
+    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=folder, timeout=1800)
+    rows = re.findall(r"^comparator (\d+) static (\S+) clocked (\S+)", result.stdout, re.M)
+    if result.returncode or len(rows) != 15 or "error:" in result.stdout:
+        raise RuntimeError(f"{path}: simulation failed\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    return [(float(static), float(clocked)) for _, static, clocked in rows]
 
 
 def simulate(job):
@@ -175,14 +295,44 @@ def mismatch(arguments):
               f"bank current at mid-supply {current:.1f} uA")
 
 
+def clocked(arguments):
+    for name in arguments.corners.split(","):
+        seeds = list(range(1, arguments.seeds + 1))
+        with ThreadPoolExecutor(arguments.jobs) as pool:
+            samples = list(pool.map(simulate_clocked, [(name, seed) for seed in seeds]))
+        print(f"{name}: comparator, static and clocked switching points (V), clocked minus static (mV), each seed")
+        for seed, points in zip(seeds, samples):
+            for index, (static, clocked) in enumerate(points):
+                edge = " at the search's edge" if abs(clocked - static) > 0.0199 else ""
+                print(f"{name} seed {seed:2d} comparator {index + 1:2d} {static:.5f} {clocked:.5f} "
+                      f"{(clocked - static) * 1e3:+7.3f}{edge}")
+        count = len(samples)
+        print(f"{name}: per comparator over {count} seeds, mean and sigma of clocked minus static (mV), "
+              f"sigma of static and clocked (mV)")
+        worst = 0.0
+        for index in range(15):
+            differences = [(points[index][1] - points[index][0]) * 1e3 for points in samples]
+            mean = sum(differences) / count
+            spread = (sum((value - mean) ** 2 for value in differences) / max(1, count - 1)) ** 0.5
+            sigmas = []
+            for column in (0, 1):
+                values = [points[index][column] * 1e3 for points in samples]
+                average = sum(values) / count
+                sigmas.append((sum((value - average) ** 2 for value in values) / max(1, count - 1)) ** 0.5)
+            worst = max(worst, max(abs(value) for value in differences))
+            print(f"{name} comparator {index + 1:2d} mean {mean:+7.3f} sigma {spread:6.3f} "
+                  f"static sigma {sigmas[0]:6.3f} clocked sigma {sigmas[1]:6.3f}")
+        print(f"{name}: largest clocked minus static = {worst:.3f} mV over {count} seeds")
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("study", choices=["corners", "mismatch"])
+    parser.add_argument("study", choices=["corners", "mismatch", "clocked"])
     parser.add_argument("--seeds", type=int, default=30)
     parser.add_argument("--corners", default="tt,ss")
     parser.add_argument("--jobs", type=int, default=3)
     arguments = parser.parse_args()
-    {"corners": corners, "mismatch": mismatch}[arguments.study](arguments)
+    {"corners": corners, "mismatch": mismatch, "clocked": clocked}[arguments.study](arguments)
 
 
 if __name__ == "__main__":
