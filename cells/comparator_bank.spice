@@ -7,13 +7,17 @@
 
 * equalizer phase: pre held about 3 ns longer, so that the second stage, still shorted to s,
 * takes up the first stage's kick when header and footer turn on. Released with them, s ran
-* 0.2 V the wrong way at ss, -40 C and comparator 1 took 19 ns rather than 6 to decide.
-xeq_delay1_n eq_delay1 pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xeq_delay1_p eq_delay1 pre vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xeq_delay2_n eq eq_delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xeq_delay2_p eq eq_delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xeq_n eq_n eq vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xeq_p eq_n eq vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 0.2 V the wrong way at ss, -40 C and comparator 1 took 19 ns rather than 6 to decide. Two
+* long-channel inverters set the delay on local nodes and two plain ones drive the buses; drawn,
+* the buses hold about 50 fF each, and driven by the slow pair they released eq after the latch.
+xeq_delay1_n eq_delay1 pre vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xeq_delay1_p eq_delay1 pre vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xeq_delay2_n eq_slow eq_delay1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xeq_delay2_p eq_slow eq_delay1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.8 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xeq_n_n eq_n eq_slow vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xeq_n_p eq_n eq_slow vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xeq_n eq eq_n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xeq_p eq eq_n vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * settling phase, from the evaluate edge until the footer turns on; inverted once for the keepers
 xsettle_n settle_n settle vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -113,7 +117,7 @@ xm1 m1 s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 p
 * on. They are held at the rails while the line settles, so that they start a little past their
 * working level, from where the weak-inversion current returns them within a nanosecond. Outside
 * that window the line sits at ground and the pfet keeper would feed the second stage.
-xkp p1 settle_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xkp p1 settle_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.17 as=0.17 pd=1.78 ps=1.78
 xkn n1 settle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * precharge: s is shorted to out2 and settles at the second stage's switching point, so that a

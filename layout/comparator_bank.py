@@ -16,7 +16,7 @@ LAYERS = {
 LABELS = {"met1": (68, 5), "met2": (69, 5)}
 
 # slot geometry in um; fingers up to 6 um keep the extracted netlist that the column benches
-# simulate to 813 devices, against 1049 with 3 um fingers
+# simulate to 815 devices, against 1051 with 3 um fingers
 WMAX = 6.0
 ROW = 0.29
 GAP = 0.5
@@ -50,11 +50,17 @@ BOW = {"xsw": "s on t2 vss", "xt2": "t2 line t1 vss", "xkt": "t1 settle vss vss"
 BOW_PORTS = "s line on f settle vss"
 DRIVER = {
     "xeq_delay1_n": "eq_delay1 pre vss vss", "xeq_delay1_p": "eq_delay1 pre vdd vdd",
-    "xeq_delay2_n": "eq eq_delay1 vss vss", "xeq_delay2_p": "eq eq_delay1 vdd vdd",
-    "xeq_n": "eq_n eq vss vss", "xeq_p": "eq_n eq vdd vdd",
+    "xeq_delay2_n": "eq_slow eq_delay1 vss vss", "xeq_delay2_p": "eq_slow eq_delay1 vdd vdd",
+    "xeq_n_n": "eq_n eq_slow vss vss", "xeq_n_p": "eq_n eq_slow vdd vdd",
+    "xeq_n": "eq eq_n vss vss", "xeq_p": "eq eq_n vdd vdd",
     "xsettle_n": "settle_n settle vss vss", "xsettle_p": "settle_n settle vdd vdd",
     "xlatch_n": "latch_n latch vss vss", "xlatch_p": "latch_n latch vdd vdd",
 }
+# the equalizer chain in pairs of inverters, each pair on one strip with the first output next to
+# the lower tap row: nfets below it, pfets in an island well of the driver slot. That keeps
+# eq_delay1 and eq_slow, which the long-channel pair drives, to a few microns of wire.
+CHAIN = [("xeq_delay1_n", "xeq_delay2_n"), ("xeq_n_n", "xeq_n"),
+         ("xeq_delay1_p", "xeq_delay2_p"), ("xeq_n_p", "xeq_p")]
 
 
 def snap(value):
@@ -167,18 +173,34 @@ def comparator_blocks(tiq, bows):
 
 def driver_strips(driver):
     # every inverter crosses from the substrate to the wells, so each of its nets takes a column
-    # of its own in the driver slot
-    gate_roles = iter(["ctl", "foot", "settle", "og", "sg", "line"])
-    drain_roles = iter(["s", "out2", "mid", "f", "tb", "out3"])
-    inputs, outputs, strips = {}, {}, {"vss": [], "vdd": []}
-    for name, nodes in DRIVER.items():
-        output, source, rail, _ = nodes.split()
+    # of its own in the driver slot; the delay nodes take the columns next to the diffusion
+    gate_roles = iter(["og", "sg", "line", "settle", "foot", "ctl"])
+    drain_roles = iter(["out2", "s", "mid", "f", "tb", "out3"])
+    inputs, outputs = {}, {}
+    for nodes in DRIVER.values():
+        output, source, _, _ = nodes.split()
         if source not in inputs:
             inputs[source] = next(gate_roles)
         if output not in outputs:
             outputs[output] = next(drain_roles)
-        strips[rail] += chain([(*driver[name], inputs[source], source)], [rail, output],
-                              ["rail", outputs[output]])
+
+    def inverter(name):
+        output, source, rail, _ = DRIVER[name].split()
+        return (*driver[name], inputs[source], source), output, rail
+
+    # strips listed from the lower tap row outwards, and from the bottom of each row
+    strips = {"below": [], "island": [], "vss": [], "vdd": []}
+    for near, far in CHAIN:
+        (near, near_out, rail), (far, far_out, _) = inverter(near), inverter(far)
+        devices, nodes = [near, far], [near_out, rail, far_out]
+        if rail == "vss":
+            devices, nodes = devices[::-1], nodes[::-1]
+        roles = [outputs.get(node, "rail") for node in nodes]
+        strips["below" if rail == "vss" else "island"] += chain(devices, nodes, roles)
+    for name in DRIVER:
+        if not any(name in pair for pair in CHAIN):
+            device, output, rail = inverter(name)
+            strips[rail] += chain([device], [rail, output], ["rail", outputs[output]])
     return strips, inputs, outputs
 
 
@@ -279,8 +301,8 @@ class Bank:
             spans[(role, net)] = (min(low, y), max(high, y))
             self.square("mcon", sx + X0 + TRACK[role], y, 0.17)
         for (role, net), (low, high) in spans.items():
-            end = reach.get((role, net))
-            low, high = (low, high) if end is None else (min(low, end), max(high, end))
+            ends = reach.get((role, net), [])
+            low, high = min([low, *ends]), max([high, *ends])
             if high - low < 0.3:
                 low, high = (low + high) / 2 - 0.15, (low + high) / 2 + 0.15
             tx = sx + X0 + TRACK[role]
@@ -365,7 +387,7 @@ def main(output):
         points.append((*tie, island_tap + TAP / 2))
         bank.box("nwell", sx + X0 - 0.3, island_bottom, sx + X0 + WMAX + 0.2, island_top)
         rails = {"vss": TAP / 2, "vdd": top + TAP / 2}
-        bank.tracks(sx, points, {(role, net): rails[net] for role, net, _ in points if net in rails})
+        bank.tracks(sx, points, {(role, net): [rails[net]] for role, net, _ in points if net in rails})
 
         for section in (n_order, ["plower"], p_order):
             bank.box("npc", x["ctl"] - 0.185, base[section[0]], x["line"] + 0.185,
@@ -392,27 +414,49 @@ def main(output):
     x = {role: sx + X0 + offset for role, offset in TRACK.items()}
     strips, inputs, outputs = driver_strips(driver)
     points = []
-    for rail, y, limit in (("vss", base[n_order[0]], n_top), ("vdd", base[p_order[0]], p_top)):
+
+    # equalizer chain around the lower tap row
+    y = n_top
+    for strip in strips["below"]:
+        y -= strip_height(strip)
+        bank.strip(sx, y, strip, points)
+        y -= GAP
+    below = y + GAP
+    y = base["plower"]
+    for strip in strips["island"]:
+        bank.strip(sx, y, strip, points)
+        y += strip_height(strip) + GAP
+    assert y - GAP <= island_top - 0.3
+    bank.tap("n", sx + X0, island_tap, sx + X0 + WMAX, island_tap + TAP, False)
+    points.append(("rail", "vdd", island_tap + TAP / 2))
+    bank.box("nwell", sx + X0 - 0.3, island_bottom, sx + X0 + WMAX + 0.2, island_top)
+
+    # settle and latch inverters from the bottom of each row
+    for rail, y, limit in (("vss", base[n_order[0]], below - GAP), ("vdd", base[p_order[0]], p_top)):
         for strip in strips[rail]:
             bank.strip(sx, y, strip, points)
             y += strip_height(strip) + GAP
         assert y - GAP <= limit
-    reach = {("rail", "vss"): TAP / 2, ("rail", "vdd"): top + TAP / 2}
+
+    reach = {("rail", "vss"): [TAP / 2], ("rail", "vdd"): [top + TAP / 2]}
     for net, y in bus_y.items():
         role = outputs.get(net) or inputs.get(net)
         if role:
-            reach[role, net] = y
+            reach[role, net] = [y]
             bank.via(x[role], y)
-    # inverters in series meet on straps across the island row, which no bus crosses
-    y = island_tap
-    for net in sorted(set(inputs) & set(outputs)):
-        bank.via(x[inputs[net]], y)
-        bank.via(x[outputs[net]], y)
+    # inverters in series meet on straps across the lower tap row, which no bus crosses
+    nets = sorted(set(inputs) & set(outputs))
+    y = (n_top + base["plower"]) / 2 - 0.3 * (len(nets) - 1)
+    assert y - 0.2 >= n_top
+    for net in nets:
+        for role in (inputs[net], outputs[net]):
+            bank.via(x[role], y)
+            reach.setdefault((role, net), []).append(y)
         bank.box("met2", x[inputs[net]], y - 0.15, x[outputs[net]], y + 0.15)
         y += 0.6
-    assert y < island_top
+    assert y - 0.4 <= base["plower"]
     bank.tracks(sx, points, reach)
-    for section in (n_order, p_order):
+    for section in (n_order, ["plower"], p_order):
         bank.box("npc", x["ctl"] - 0.185, base[section[0]], x["line"] + 0.185,
                  base[section[-1]] + height[section[-1]])
 
