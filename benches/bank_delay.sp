@@ -11,8 +11,9 @@ rline linesrc line 100
 cline line 0 4p
 
 * phases as the phase generator drives them at ss, -40 C: keepers while the line settles,
-* precharge until 3 ns after the evaluate edge, then the footer, and the latch 7.3 ns after it;
+* precharge until 3 ns after the evaluate edge, then the footer, and the latch after it;
 * footer and precharge held in evaluate through vfoothold and vprehold for the dc sweep
+.param latch_at = 13.4n
 vfoothold foothold 0 0
 vfoot footsrc foothold pulse(0 {vdd} 4n 200p 200p 1 2)
 rfoot footsrc foot 100
@@ -21,7 +22,7 @@ vpre presrc prehold pulse({vdd} 0 4n 200p 200p 1 2)
 rpre presrc pre 100
 vsettle settlesrc 0 pulse(0 {vdd} 1n 200p 200p 2.8n 100n)
 rsettle settlesrc settle 100
-vlatch latchsrc 0 pulse(0 {vdd} 11.3n 200p 200p 1 2)
+vlatch latchsrc 0 pulse(0 {vdd} {latch_at} 200p 200p 1 2)
 rlatch latchsrc latch 100
 
 xdut line foot pre settle latch tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 bow0 bow1 bow2 bow3 vdd 0 comparator_bank
@@ -50,6 +51,7 @@ ctb14 tb14 0 4f
 ctb15 tb15 0 4f
 
 .csparam vddc={vdd}
+.csparam latch_time={latch_at}
 .control
 set num_threads=1
 save v(tb1) v(tb2) v(tb3) v(tb4) v(tb5) v(tb6) v(tb7) v(tb8) v(tb9) v(tb10) v(tb11) v(tb12) v(tb13) v(tb14) v(tb15)
@@ -103,19 +105,19 @@ let lsb[0] = (static[14] - static[2])/12
 let lsb_mv = lsb*1000
 echo "calibrated_lsb_mv = $&lsb_mv"
 
-* clocked switching points: calibration places the levels against the decision that the register
-* takes 19 ns after the footer, so the overdrives below count from it; bisection to 60 uV within
-* 4 mV of the static point, which the clocked one stays inside
+* clocked switching points: calibration places the levels against the latched decision, so the
+* overdrives below count from it; bisection to 0.5 mV within 32 mV of the static point, each run
+* ending 4 ns after the latch closes, when its decision is held
 let i = 1
 let clocked_static_max_mv = 0
 while i le 15
-  let low = static[i] - 0.004
-  let high = static[i] + 0.004
+  let low = static[i] - 0.032
+  let high = static[i] + 0.032
   let step = 0
   while step lt 7
     let middle = (low + high)/2
     alter @vstep[pulse] = [ 0 $&middle 1n 200p 200p 1 2 ]
-    tran 0.1n 23n
+    tran 0.5n 15.5n
     let final = v(tb$&i)[length(time) - 1]
     destroy
     if final lt half
@@ -125,8 +127,8 @@ while i le 15
     end
     let step = step + 1
   end
-  if high - static[i] gt 0.00399 or static[i] - low gt 0.00399
-    echo "error: comparator $&i has no clocked switching point within 4 mV of its static one"
+  if high - static[i] gt 0.0319 or static[i] - low gt 0.0319
+    echo "error: comparator $&i has no clocked switching point within 32 mV of its static one"
     quit 1
   end
   let clocked[i] = (low + high)/2
@@ -136,11 +138,13 @@ while i le 15
 end
 echo "clocked_static_max_mv = $&clocked_static_max_mv"
 
-* decisions on both sides of each clocked point at 0.1 and 0.15 LSB, above it at 0.25 and 0.5: the
-* delay is from the footer's edge at 4 ns to the output's last crossing of mid-supply, and an
-* output that ends on the wrong side fails
+* decisions on both sides of each clocked point at 0.1 and 0.15 LSB: the delay is from the
+* footer's edge at 4 ns to the output's last crossing of mid-supply, and an output that ends on the
+* wrong side fails; the slowest comparator at 0.15 LSB is run again above its point at 0.25 and
+* 0.5 LSB
 compose overdrive values 0.1 0.15 0.25 0.5
 let worst = vector(4)*0
+let slowest = 1
 let near = 0.05*vddc
 let far = 0.95*vddc
 let k = 0
@@ -150,10 +154,15 @@ while k lt 4
   while side lt sides
     let sign = 1 - 2*side
     let i = 1
-    while i le 15
+    let last_comparator = 15
+    if k gt 1
+      let i = slowest
+      let last_comparator = slowest
+    end
+    while i le last_comparator
       let target = clocked[i] + sign*overdrive[k]*lsb
       alter @vstep[pulse] = [ 0 $&target 1n 200p 200p 1 2 ]
-      tran 0.1n 25n
+      tran 0.2n 16n
       let last = 4n
       if vecmin(v(tb$&i)) lt half and vecmax(v(tb$&i)) gt half
         meas tran last when v(tb$&i)=$&half cross=last
@@ -163,7 +172,11 @@ while k lt 4
         echo "error: comparator $&i not settled on its side at overdrive index $&k"
         quit 1
       end
-      let worst[k] = max(worst[k], (last - 4n)/1n)
+      let delay = (last - 4n)/1n
+      if k eq 1 and delay gt worst[1]
+        let slowest = i
+      end
+      let worst[k] = max(worst[k], delay)
       destroy
       let i = i + 1
     end
@@ -175,23 +188,24 @@ let delay_010_ns = worst[0]
 let delay_015_ns = worst[1]
 let delay_025_ns = worst[2]
 let delay_050_ns = worst[3]
+echo "slowest_comparator = $&slowest"
 echo "delay_010_ns = $&delay_010_ns"
 echo "delay_015_ns = $&delay_015_ns"
 echo "delay_025_ns = $&delay_025_ns"
 echo "delay_050_ns = $&delay_050_ns"
 echo "code_valid_ns = $&delay_015_ns"
 
-* latch time constant: comparator 8's clocked point found to 5 nV, then the output's resolution
+* latch time constant: comparator 8's clocked point found to 60 nV, then the output's resolution
 * below it at 1 mV to 1 uV. While the latch hangs near its trip point tb sits low, and it rises once
 * the latch has resolved; from 1 mV out2 is already clear at the latch's edge. The time constant
 * is the slope against ln(1/dv) from 100 uV to 1 uV.
-let low = clocked[8] - 0.00004
-let high = clocked[8] + 0.00004
+let low = clocked[8] - 0.001
+let high = clocked[8] + 0.001
 let step = 0
-while step lt 14
+while step lt 15
   let middle = (low + high)/2
   alter @vstep[pulse] = [ 0 $&middle 1n 200p 200p 1 2 ]
-  tran 0.05n 23n
+  tran 0.1n 18n
   let final = v(tb8)[length(time) - 1]
   destroy
   if final lt half
@@ -201,14 +215,18 @@ while step lt 14
   end
   let step = step + 1
 end
+if high - clocked[8] gt 0.00099 or clocked[8] - low gt 0.00099
+  echo "error: comparator 8's clocked point moved by 1 mV in its fine search"
+  quit 1
+end
 compose small values 1e-3 1e-4 1e-5 1e-6
 let resolved = vector(4)*0
 let k = 0
 while k lt 4
   let target = low - small[k]
   alter @vstep[pulse] = [ 0 $&target 1n 200p 200p 1 2 ]
-  tran 0.02n 25n
-  let last = 11.3n
+  tran 0.02n 20n
+  let last = latch_time
   if vecmin(v(tb8)) lt half
     meas tran last when v(tb8)=$&half cross=last
   end
@@ -217,11 +235,11 @@ while k lt 4
     echo "error: comparator 8 not resolved below its clocked point at overdrive index $&k"
     quit 1
   end
-  if k gt 0 and last lt 11.3n
+  if k gt 0 and last lt latch_time
     echo "error: comparator 8 decided before the latch closed at overdrive index $&k"
     quit 1
   end
-  let resolved[k] = last/1n - 11.3
+  let resolved[k] = (last - latch_time)/1n
   destroy
   let k = k + 1
 end

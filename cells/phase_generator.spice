@@ -97,15 +97,15 @@ xsettle_n settle settle_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=
 xsettle_p settle settle_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * latch waits for the comparators' first stages: a long-channel chain delays its rise after foot's
-* by 7.3 ns at ss, -40 C (6.4 at tt, 5.7 at ff), and it falls with foot
-xlatch1_n latch1 foot vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlatch1_p latch1 foot vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xlatch2_n latch2 latch1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlatch2_p latch2 latch1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xlatch3_n latch3 latch2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlatch3_p latch3 latch2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xlatch4_n foot_late latch3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xlatch4_p foot_late latch3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* by 9.4 ns at ss, -40 C (8.2 at tt, 7.4 at ff), and it falls with foot
+xlatch1_n latch1 foot vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlatch1_p latch1 foot vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=2.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xlatch2_n latch2 latch1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlatch2_p latch2 latch1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=2.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xlatch3_n latch3 latch2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlatch3_p latch3 latch2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=2.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xlatch4_n foot_late latch3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlatch4_p foot_late latch3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=2.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xlatch_na latch_b foot latch_mid vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xlatch_nb latch_mid foot_late vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xlatch_pa latch_b foot vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

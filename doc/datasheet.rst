@@ -21,10 +21,36 @@ enable or on request.
    offset[6:0] -> offset DAC (0.15 LSB step) ------------------------------+
    gain[4:0] -> gain DAC (split groups, floating when off, half, quarter) -+ column line
    bias array, reset switch -----------------------------------------------+
-   column line -> 15 stacked TIQ comparators (precharge, footers, bow fingers)
+   column line -> 15 stacked TIQ comparators (precharge, footers, keepers, latches, bow fingers)
                -> multiplexer encoder -> register -> q[3:0]
                                      +-> cal_fsm: offset, gain, bow
-   clk, en -> phase generator -> rst, drive, foot, pre
+   clk, en -> phase generator -> rst, drive, settle, foot, pre, latch
+
+Comparator
+----------
+
+Each comparator keeps the specification's technique: two inverter stages of stacked transistor
+pairs, the first one's switching point set by its pfet-to-nfet width ratio. Behind the second stage
+a latch (a forward copy of the second stage at three times its width and a feedback copy switched
+by its own header and footer) turns the second stage's output into a decision a fixed time after
+the first stage is powered. A cycle runs in these phases, all from the phase generator:
+
+========== ===================================== ===========================================
+phase      when (ss, 1.71 V, -40 C)              what it does
+========== ===================================== ===========================================
+rst        clk high                              line at ground, every stage unpowered
+settle     evaluate edge to 5.8 ns               keepers hold the first stage's inner nodes
+                                                 at the rails while the line settles
+foot, pre  from 5.8 ns to the rising edge        header and footer power the first stage
+eq         until 2.8 ns after pre falls          s held at the second stage's switching point
+latch      9.4 ns after foot to the rising edge  the feedback copy closes the latch
+========== ===================================== ===========================================
+
+The latch's delay after foot is 8.2 ns at tt and 7.4 ns at ff, from a long-channel chain in the
+phase generator. The equalizer's release (eq) is made inside the bank from pre. The latch's
+switching point is the second stage's, and its own offset is divided by the gain of both stages
+ahead of it, so the latched switching points stay within a few millivolts of the static ones (see
+the design review for the figures).
 
 Ports
 -----

@@ -305,6 +305,124 @@ crossings`` has not been run with it. The line bench was not run at the crossing
 MIM corner, which scales every unit alike, and the worst case for the span (ff with low
 capacitance) is the locked ff corner.
 
+Quantizer revision
+------------------
+
+The review of the drawn bank (cases R28 to R39 below) found that the bank loads the line when its
+header and footer turn on and that nothing in it regenerates. The revision adds a latch behind the
+second stage, keepers on the first stage's inner nodes, a delayed release of the equalizer and two
+phases (settle and latch) from the phase generator. The first stage is unchanged.
+
+Line load. Line bench (``signoff sim signoff/frost_tally.toml line --corner C``, drawn bank
+extracted). The bank's load is the capacitance that appears when pre falls, from the LSBs just
+before pre's fall and at the end of evaluate at gain codes 0, 8 and 31. The kept bank was read 0.2
+ns before pre's midpoint, by which time the jump has begun (read 0.5 ns before, the same runs give
+7.52, 6.73 and 8.67 Cu); the revised bank is read 0.5 ns before, as the bench now does.
+
+=========================== ============ ============ ============ ============ ============
+figure                      kept, tt     kept, ss     kept, ff     revised, tt  revised, ff
+=========================== ============ ============ ============ ============ ============
+lsb_gain0_mv                36.81        36.36        36.92        36.25        36.40
+lsb_gain8_mv                21.97        21.45        22.52        21.75        22.35
+lsb_gain31_mv               10.46        10.07        10.77        10.42        10.74
+bank_load_cu                7.29         6.52         8.45         4.20         5.00
+line_kick_max_lsb           1.29         1.19         1.54         0.67         1.07
+=========================== ============ ============ ============ ============ ============
+
+The keepers turn the stacks' channels on while the line settles, so part of the bank's load is in
+place before pre falls: the jump at pre's fall is about half as large, but the LSB at gain code 0
+fell by 0.5 mV at both corners, so the bank's whole load did not shrink. The line at ss was not
+run on the revised bank. lsb_gain0_mv at ff stays 36.4 mV against the 42 mV that the span at ff
+needs (R30): the bow fingers are still on the line.
+
+Comparator attempts. Each row is the clocked minus the static switching point at ss, 1.71 V, -40
+C, nominal devices, the decision read 19 ns after the footer as the register takes it: runs of the
+clocked deck of ``tools/bank_study.py`` on variants of the bank's schematic, comparators 1, 8, 14
+and 15, in mV. The calibrated LSB at ss is 11.6 mV.
+
+==== ======================================================== ====== ====== ====== ====== ==========
+#    bank                                                      1      8      14     15     bank at tt
+                                                                                           (uA, mean)
+==== ======================================================== ====== ====== ====== ====== ==========
+0    kept bank, no latch                                       +1.98  -0.99  -5.54  -8.39  163
+1    equalizer released 3 ns after pre, latch 8 ns after the   +4.27  -3.72  -11.04 -9.87  183
+     footer
+2    as 1 without the latch                                    +1.59  -1.51  -7.20  -10.15
+3    as 2, keepers on p1 and n1 on the precharge phase         +1.75  -0.05  -0.05  -2.04  317
+4    as 1, keepers on the settle phase                         +2.24  -0.07  -6.79  -12.31 214
+5    as 4, 1 um pfet keeper, the latch's forward inverter on   -1.94  -0.85  +0.11  +1.49  245
+     a footer of its own, keepers on the bow fingers
+6    as 5 with the drawn buses' loads and the equalizer        +0.13  -0.01  +4.64  +7.10
+     buffered, latch 7.3 ns after the footer
+7    as 6 with a 0.6 um pfet keeper (kept)                     -0.46  -0.07  +0.07  -0.44
+==== ======================================================== ====== ====== ====== ====== ==========
+
+The bank current is the mean over a 50 ns cycle with the line at 0.9 V in evaluate (bank alone,
+tt). Attempt 3 drew 307 uA in reset alone (see the failure notes). With attempt 7 the clocked points
+lie from -1.0 to +1.5 mV of the static ones at ss, -2.2 to +0.2 mV at tt and -2.0 to +1.2 mV at ff
+(latch 6.4 and 5.7 ns after the footer), a difference that grows nearly in step with the
+comparator's index, so calibration's span takes most of it. With a 1 um keeper comparator 15 sat at
++7.1 mV, with a 0.42 um one at -6.2 mV. The latch's time constant at ss, -40 C, comparator 8, from
+the resolution time below the clocked point against ln(1/dv): 0.52 ns (above the point) and 0.25 ns
+(below) with the latch at the second stage's width, 0.41 and 0.34 ns at twice it, 0.36 and 0.37 ns
+at three times (kept). The bank delay bench on the kept schematic reads 0.29 ns from 100 uV to 1 uV
+and decides at 0.1 LSB in 7.6 ns after the footer.
+
+Drawn and extracted, the clocked points move further than in the schematic: at ss, -40 C
+comparators 1, 8 and 15 sit +9.7, +8.5 and +22.1 mV above their static points with the latch 7.3 ns
+after the footer, +6.4, +5.8 and +15.6 mV at 9.3 ns and +4.5, +4.3 and +11.7 mV at 11.3 ns (bisections
+on the bank delay bench's extracted deck, static points from a 1 mV sweep). The first stage's
+nodes hold 20 to 25 fF of wiring each once drawn, so at ss, -40 C it is still moving when the latch
+closes. At ss, 85 C the extracted bank decides at 0.15 LSB in 5.5 ns after the footer and its
+clocked points lie within 4.8 mV of the static ones (latch 7.3 ns after the footer).
+
+The latch's delay was then set from the column at ss, -40 C (``signoff sim
+signoff/frost_tally.toml column --corner ss --at temp=-40``, drawn bank extracted):
+
+=============================================== ========== ========== =========== ==========
+latch after the footer (ss, -40 C)              codes      read-back  code valid  gain code
+                                                right      errors     (ns)
+=============================================== ========== ========== =========== ==========
+none (kept bank, CI run on bbc1ad7)             14         0          23.3        
+7.3 ns (chain of 2 um devices)                  13         6          15.2        25
+9.4 ns (chain of 2.3 um devices, kept)          15         0          15.8        25
+=============================================== ========== ========== =========== ==========
+
+With the latch at 7.3 ns counts 0, 1 and 5 read one off and count 15 read 14. At 9.4 ns only count
+5 reads 4. The latch closes 9.4 ns after the footer at ss, -40 C, 11.1 ns at ss, 85 C, 8.2 ns at tt
+and 7.4 ns at ff (phase generator block bench), and the code is valid 15.8 ns after the evaluate edge
+at ss, -40 C. The other corners were run with the 7.3 ns latch: 16 codes at tt (16 at 85 C, 15 at -40 C,
+16 with the aggressor), 16 at ss, 85 C, 11 at ff, 15 at sf and 16 at fs, every weight read back right
+but at ss, -40 C.
+
+Mismatch. ``make bank-mismatch`` (30 seeds, schematic, ideal two-point calibration on comparators 2
+and 14), the kept bank (run with the tool and the bank of commit 1489e5e) and the revised bank:
+
+=========== ============================================================================ =========
+bank        sigma of switching points 1 to 15 at tt (mV)                                 ideal DNL
+                                                                                         tt / ss
+=========== ============================================================================ =========
+kept        1.51 1.63 1.78 2.06 2.16 1.82 1.62 2.01 2.00 2.06 2.12 2.58 1.90 1.84 1.36   0.337 /
+                                                                                         0.957
+revised     1.92 1.54 2.01 1.68 1.89 1.84 1.76 2.08 1.90 1.98 2.04 2.30 1.74 1.97 1.81   0.289 /
+                                                                                         0.902
+=========== ============================================================================ =========
+
+The revision adds devices ahead of the first stage in the netlist, so the same seeds draw other
+numbers for every device and the two columns are two samples of the same spread, not a pairing.
+The sigma of an estimate from 30 samples is itself uncertain by about 13%. Three switching points
+rose by more than 10% (comparators 1, 3 and 15, by 27%, 13% and 33%) and six fell by more than
+10%; the largest sigma fell from 2.58 to 2.30 mV and the worst ideal DNL from 0.337 to 0.289 LSB at
+tt. A paired comparison would need the latch added without moving the draws, which was not run.
+
+Clocked against static over mismatch. ``make bank-clocked SEEDS=8`` on the kept bank (before the
+revision; 30 seeds take about 2 CPU hours) printed each comparator's clocked and static points for
+8 seeds: at ss the mean difference ran from +1.9 mV (comparator 1) to -8.2 mV (comparator 15), with
+a sigma over the seeds of 0.2 to 0.5 mV, and the largest difference was 8.7 mV. The specification's
+linearity bench sweeps the bank in DC; the clocked and static points do not agree within 0.2 mV
+at ss, on either bank, and the linearity bench was not made clocked. The revised bank was not run
+with ``make bank-clocked``.
+
 Review cases
 ------------
 
@@ -511,6 +629,104 @@ the corners and crossings. These cases changed the calibration, the bank and the
        does not see), the line's constants from a short transient, the engine in Icarus, and the
        16 levels at the chosen trims from another short transient.
      - dnl_after_calibration and its stretch rows; CPU minutes in the run times below.
+
+Review of the drawn bank
+------------------------
+
+The column with the drawn bank was read from one CI run and from the line bench with pre, foot and
+drive saved beside the line. These cases led to the quantizer revision above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R28
+     - The line jumps toward mid-scale when pre falls, by up to 1.5 LSB at gain code 0, as the
+       bank's gates load it with about 8 Cu once header and footer conduct.
+     - serious
+     - Measured as a figure of its own. Keepers now set the first stage's inner nodes while the line
+       settles, which halves the jump at pre's fall; the bank's whole load is unchanged, since the
+       bow fingers are still on the line.
+     - Line bench: bank_load_cu and line_kick_max_lsb at tt and ff, before and after (quantizer
+       revision above). Not run on the revised bank at ss.
+   * - R29
+     - Nothing regenerates: comparators at 0.15 LSB decide in 22.4 ns at ss, -40 C, alone, and 23.3
+       ns in the column.
+     - serious
+     - A latch behind the second stage (a forward copy at three times its width on its own footer,
+       a feedback copy switched by latch), closed by a phase 9.4 ns after the footer at ss, -40 C.
+     - bank_code_valid_time and code_valid_time in CI; the attempt table above.
+   * - R30
+     - The line at gain code 0 holds about 51 Cu at ff where the span needs about 45.
+     - serious
+     - Not fixed: the bow trim was not moved off the line and the gain groups' junctions were not
+       changed. lsb_gain0_mv at ff reads 36.4 mV against 42.
+     - Line bench at ff; codes_after_calibration at ff, pending.
+   * - R31
+     - The DNL row at ss is out of reach for this bank.
+     - serious
+     - The row stays pending with the records of its three attempts (doc/attempts).
+     - dnl_after_calibration at tt and ss in CI; ``make bank-mismatch`` before and after the
+       revision (above).
+   * - R32
+     - The model's line is not additive, because the bank's gate charge depends on the level and
+       appears when header and footer conduct.
+     - serious
+     - Not done in this revision: the model keeps its six line constants and the table of switching
+       points, now of the latched bank's static points.
+     - model_agreement at the five corners in CI, pending.
+   * - R33
+     - The mid-scale figure is read on a staircase of twelfths of an LSB, so 0.042 LSB is its
+       floor.
+     - minor
+     - Stated in the datasheet.
+     - midscale_error in CI.
+   * - R34
+     - The column's own rail ripple is three to four times the specified aggressor.
+     - minor
+     - Stated in the datasheet with the decoupling it assumes (20 pF of nfet gate); the design
+       goal of 30 mV stays open.
+     - rail_ripple_mv in the column bench.
+   * - R35
+     - Header and footer on from the evaluate edge with the equalizer closed draw about 1 mA for 4
+       ns and bias the decision at ss.
+     - serious
+     - Not adopted: header and footer still switch when pre falls. The keepers run only while the
+       line settles, after it has left ground, and the equalizer opens 2.8 ns after pre at ss.
+     - Bank current per variant in the attempt table; supply_power in CI.
+   * - R36
+     - A latch's offset is invisible to the DC benches that make the mismatch figures.
+     - serious
+     - The latch sits behind the second stage. ``make bank-clocked`` prints the clocked and static
+       points side by side; they differ by up to 8.7 mV at ss on the kept bank (8 seeds), so they
+       do not agree within 0.2 mV, and the linearity bench stays static.
+     - ``make bank-clocked`` (kept bank, 8 seeds); ``make bank-mismatch`` before and after.
+   * - R37
+     - Calibration meets zero overdrive; one late decision could reach several flops of cal_fsm
+       and leave a word that is neither outcome.
+     - serious
+     - cal_fsm registers each trial's decision in one flop and selects both stored outcomes from
+       it; the latch's time constant at ss, -40 C is 0.36 ns in the schematic.
+     - Engine testbench case with code_d moved inside the setup window (200 trials, no mixed word);
+       the stock flow with code_d reaching one flop; latch_tau_ns in bank_delay.
+   * - R38
+     - 0.26 mW is left under the power row, and every new phase and device draws current.
+     - serious
+     - Each variant's bank current is in the attempt table; the bank's mean current at tt rose
+       from 163 to about 245 uA.
+     - supply_power in CI.
+   * - R39
+     - The latch moves the decision 15 to 18 ns earlier in the aggressor's period, and a
+       single-ended latch rejects nothing of the rail while it regenerates.
+     - minor
+     - Not done: the aggressor's start phases in the column bench were not worked out again, and no
+       run puts an aggressor edge within 2 ns of the latch.
+     - codes_under_aggressor at tt and ss in CI, with the phases as before.
 
 Run times
 ---------

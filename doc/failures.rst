@@ -393,3 +393,75 @@ slack still met), and the line decks of the trim search and the model bench use 
 (18% faster, linearity levels within 0.0004 LSB). The run on 85db0a0 took 156.2 CPU minutes.
 Relaxing the time-step control (xtrtol 7) as well was tried on the linearity deck and moved a
 level by 0.10 LSB, so it was not used there.
+
+Equalizer released with the header and footer
+----------------------------------------------
+
+Seen on one comparator of the bank at ss, 1.71 V, -40 C (schematic, the line 1.7 mV above comparator
+1's static point): s ran 0.2 V the wrong way within a nanosecond of pre's fall and the output
+settled 19 ns after the footer.
+
+Cause: the first stage's inner nodes float while header and footer are off, and the charge that
+they take when both turn on lands on s, which the equalizer had just released. At ss, -40 C the
+first stage needs over 15 ns to return s from that kick.
+
+Fix: the equalizer is released about 3 ns after pre falls (a long-channel pair on local nodes in
+the bank, then two plain inverters for the buses), so that the second stage, still shorted to s,
+takes up the kick. The same comparator settled in 6.2 ns.
+
+Inner nodes of the upper comparators at ss
+------------------------------------------
+
+Seen with the clocked switching points of the bank (``tools/bank_study.py clocked``, schematic, the
+decision read 19 ns after the footer): at ss, -40 C the upper comparators' clocked points sat up to
+10 mV below their static ones, and comparator 15's p1 was still rising 30 ns after the footer.
+
+Cause: p1 and the well of the lower pfet float near 1.1 V in reset and must reach about 1.6 V. The
+wide pfets of the upper comparators sit in weak inversion near their switching points, and about
+1 uA charges some 100 fF.
+
+Fix: keepers hold p1 at vdd and n1 (and the bow fingers' inner node) at ground while the line
+settles. Started a little past its working level, p1 returns within a nanosecond, since the pfet's
+current grows exponentially with it. The clocked points then lay within 1.0 and 1.5 mV of the static
+ones at ss with a 0.6 um pfet keeper (a 1 um one overshot the upper comparators by 7 mV, a 0.42 um
+one left comparator 15 at -6 mV).
+
+Keepers on for the whole reset
+------------------------------
+
+Seen in the bank's supply current at tt (bank alone, line at 0.9 V in evaluate): 307 uA in reset
+against 66 uA before, when the keepers were driven from the precharge phase.
+
+Cause: in reset the line is at ground, so every lower pfet is on and the pfet keeper drives s,
+which the equalizer ties to the second stage, whose nfets sink it.
+
+Fix: the keepers are driven by a phase of their own, settle, from the evaluate edge until the footer
+turns on, when the line has left ground. The bank's mean current fell to 245 uA against 163 uA
+before the latch and keepers were added.
+
+Latch stage powered through the first stage's footer
+----------------------------------------------------
+
+Seen in the static sweeps of comparator 3 at tt (schematic): the output switched at 0.7818 V
+sweeping up and at 0.7805 V sweeping down, 1.3 mV of hysteresis, and the fine sweep lost the
+crossing that the coarse one had found.
+
+Cause: the latch's forward inverter took its nfet source from f, the first stage's footer node.
+Its current through the footer raised f with out2 and weakened the first stage's pull-down, which
+is positive feedback around the two stages.
+
+Fix: the forward inverter has a footer of its own on foot. The hysteresis is gone at the sweep's
+0.1 mV resolution.
+
+Equalizer buses driven by the delay pair
+----------------------------------------
+
+Seen in the first bank delay run on the drawn bank (ss, -40 C): no comparator had a clocked
+switching point within 30 mV of its static one. eq rose to 1.86 V and fell only 8 to 13 ns after
+pre, after the latch had closed on the equalized second stage.
+
+Cause: the long-channel delay inverters drove the eq and eq_n buses directly, which hold 58 and 46
+fF once drawn, against a few femtofarads of gate in the schematic.
+
+Fix: the delay pair drives local nodes only (about 3 fF drawn), and two plain inverters drive the
+buses. eq now falls 2.8 ns after pre at ss, 2.2 at tt and 1.8 at ff with the drawn loads.

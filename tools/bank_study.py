@@ -128,11 +128,11 @@ vprehold prehold 0 0
 vpre presrc prehold pulse({{vdd}} 0 4n 200p 200p 1 2)
 rpre presrc pre 100
 
-* keepers while the line settles, latch 7.3 ns after the footer as the phase generator drives them
+* keepers while the line settles, latch 9.4 ns after the footer as the phase generator drives them
 * at ss, -40 C; both held low in the dc sweep
 vsettle settlesrc 0 pulse(0 {{vdd}} 1n 200p 200p 2.8n 100n)
 rsettle settlesrc settle 100
-vlatch latchsrc 0 pulse(0 {{vdd}} 11.3n 200p 200p 1 2)
+vlatch latchsrc 0 pulse(0 {{vdd}} 13.4n 200p 200p 1 2)
 rlatch latchsrc latch 100
 {bow_levels(BOW_NEUTRAL)}
 xdut line foot pre settle latch {tb} bow0 bow1 bow2 bow3 vdd 0 comparator_bank

@@ -120,7 +120,7 @@ let violations = violations + (foot_delay_ns lt 2) + (foot_delay_ns gt 6)
 
 * the latch closes after the first stages have moved and before the code is taken; the keepers
 * let go no later than pre falls
-let violations = violations + (latch_delay_ns lt 4) + (latch_delay_ns gt 10) + (latch_fall_ns gt 2)
+let violations = violations + (latch_delay_ns lt 4) + (latch_delay_ns gt 12) + (latch_fall_ns gt 2)
 let violations = violations + (settle_to_pre_ns gt 0.3)
 
 echo "errors = $&errors"
