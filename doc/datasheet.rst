@@ -134,7 +134,13 @@ to the neutral code 3 and held within 0 to 15. An unknown code never reaches a s
 
 The code is sampled on the rising edge of clk and is valid only 20 ns after the falling edge. Both
 outcomes of every trial (the next offset word, the rescaled word and the bow code) are therefore
-worked out from the registered words during the cycle, and the code only selects one of them.
+worked out from the registered words during the cycle and stored in pairs on the rising edge, where
+the trial's decision is taken by one flop alone. Every word is then selected from its pair by that
+flop while clk is high, so a late or undecided code can move the whole set of words to one outcome or
+the other, never to a mix. Calibration meets zero overdrive on every pass, and at ss, -40 C the
+latch's time constant is about 0.3 ns (bank delay bench), so a decision left open at the rising
+edge needs the latch to stay within about 6 uV of its trip point for the 6 ns from its closing to
+the edge.
 
 Comparator drift and design notes
 ---------------------------------
@@ -235,6 +241,17 @@ setup / hold slack, fast corner   0 ns     3.91 /                          flow 
 bank DRC errors, LVS              0, match 0,                              drawn     met
                                            match
 ================================= ======== ====== ====== ===== ===== ===== ========= =======
+
+The mid-scale threshold error is read clocked, after calibration, by stepping a bench capacitor of a
+quarter unit across the mid-scale level in twelfths of an LSB, so 0.042 LSB (half a step) is the
+smallest figure the bench can print: a reading of 0.042 LSB means an error within 0.083 LSB.
+
+The column's own supply ripple (rail_ripple_mv, printed by the column bench and not a row) is
+about 100 mV peak to peak at tt and 135 mV at ss on the rail that the bench feeds through 5 ohm,
+with 20 pF of nfet-gate decoupling inside the column and none outside it. It comes from the line's
+charge, about 18 pC a cycle drawn within 0.5 ns of the evaluate edge, and is three to four times the
+specified 30 mV aggressor; a system that shares the rail with the CPU must decouple it beside the
+column.
 
 The flow rows run once, with the slow (ss, 100 C, 1.60 V) and the fast (ff, -40 C, 1.95 V) Liberty
 of sky130hd and a 5% derate, one corner a timing session; they stand in the tt column. Each of the

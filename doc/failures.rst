@@ -376,7 +376,9 @@ Fix: both outcomes of each trial (the rescaled offset word and the bow code) are
 registered words, and the code selects one through and-or logic. Setup slack 2.2 ns slow and 4.0 ns
 fast, hold 0.70 and 0.16 ns, no route violation (2.05, 3.91, 0.44 and 0.11 ns after the placement
 density was lowered, CI run on 85db0a0). The engine's testbench output is unchanged line
-for line.
+for line. The and-or selection was later replaced by pairs of stored outcomes that one decision flop
+selects, so that a late code reaches a single flop (slack 1.98 and 0.41 ns slow, 3.87 and 0.068 ns
+fast in the run that made the change).
 
 CI over its CPU budget
 ----------------------

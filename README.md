@@ -14,9 +14,9 @@ calibrates the quantizer's offset and span on enable. The column runs from 1.71 
  offset[6:0] ─► offset DAC (0.15 LSB step) ────────────────────────────────┤
  gain[4:0] ───► gain DAC (split groups, floating when off, half and quarter) ┤ column line
  bias array, reset switch ─────────────────────────────────────────────────┘
- column line ─► 15 stacked TIQ comparators, precharged, with footers and bow fingers ─► encoder ─► register ─► q[3:0]
+ column line ─► 15 stacked TIQ comparators, precharged, with footers, keepers, latches and bow fingers ─► encoder ─► register ─► q[3:0]
                                                                └─► cal_fsm (rtl/): offset, gain, bow
- clk, en ─► phase generator ─► rst, drive, foot, pre
+ clk, en ─► phase generator ─► rst, drive, settle, foot, pre, latch
 ```
 
 The design, its trims and calibration are described in [the datasheet](doc/datasheet.rst). The
@@ -96,6 +96,8 @@ calls `make test`.
 Other targets, outside CI: `make bank-corners` (the bank's switching points at the corners and
 crossings, with the bow left after an ideal calibration), `make bank-mismatch` (30 seeds at tt and
 ss, sigma of each switching point and the worst DNL after an ideal two-point calibration), `make
+bank-clocked` (the same seeds with each switching point also found clocked, by bisection on the
+latched decision, printed beside the static one; `SEEDS=8` for a shorter run), `make
 drift`, `make length-study`, `make line`, `make blocks` (block testbenches of the logic cells, the
 offset DAC and the phase generator), `make crossings` (the same testbenches at the crossings and the
 passive extremes), `make logic` and `make reset` (the engine's testbenches in Icarus), `make
