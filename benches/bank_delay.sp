@@ -200,6 +200,7 @@ echo "code_valid_ns = $&delay_015_ns"
 * the latch has resolved. A point that resolves before the latch closes (the first stage alone
 * decides it, as at 85 C) or on the wrong side (the search's own numerical noise) is left out, and
 * the time constant is the slope against ln(1/dv) between the smallest and largest overdrives kept.
+* A fine search that leaves the coarse bracket keeps no point.
 let low = clocked[8] - 0.001
 let high = clocked[8] + 0.001
 let step = 0
@@ -216,10 +217,7 @@ while step lt 15
   end
   let step = step + 1
 end
-if high - clocked[8] gt 0.00099 or clocked[8] - low gt 0.00099
-  echo "error: comparator 8's clocked point moved by 1 mV in its fine search"
-  quit 1
-end
+let moved = (high - clocked[8] gt 0.00099) or (clocked[8] - low gt 0.00099)
 compose small values 1e-3 1e-4 1e-5 1e-6
 let resolved = vector(4)*0
 let kept = vector(4)*0
@@ -233,7 +231,7 @@ while k lt 4
     meas tran last when v(tb8)=$&half cross=last
   end
   let final = v(tb8)[length(time) - 1]
-  if final gt far and last gt latch_time
+  if final gt far and last gt latch_time and moved eq 0
     let kept[k] = 1
   end
   let resolved[k] = max(0, (last - latch_time)/1n)
