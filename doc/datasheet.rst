@@ -190,7 +190,7 @@ Results
 -------
 
 Every figure below comes from one run of ``.ci/run`` (``make test``: pytest, then ``signoff run`` on
-both configurations) in a fresh clone with an empty HOME, on commit 85db0a0, unless the row names
+both configurations) in a fresh clone with an empty HOME, on commit 8b9ea21, unless the row names
 another run. The source says what was simulated: "extracted" for benches with the drawn bank's
 extracted netlist (every other block a schematic with estimated wire loads), "schematic" for the
 linearity bench, whose DC sweeps take the bank's schematic because the drawn netlist adds only
@@ -202,9 +202,9 @@ row                               limit    tt     ss     ff    sf    fs    sourc
 ================================= ======== ====== ====== ===== ===== ===== ========= =======
 codes right, typical              16       16                              extracted met
 (function_typical)
-codes right after calibration     16       16     14     12    15    16    extracted pending
+codes right after calibration     16       16     15     11    16    16    extracted pending
 (codes_after_calibration)
-weights read back wrong           0        0      0      0     1     0     extracted pending
+weights read back wrong           0        0      0      0     0     0     extracted met
 (memory_readback)
 mid-scale threshold error,        0.25 LSB 0.042  0.042  0.042 0.042 0.042 extracted met
 clocked (midscale_error)
@@ -212,35 +212,45 @@ cycles from enable                24       21     21     21    21    21    extra
 (calibration_cycles)
 codes right with the rail         16       16     13                       extracted pending
 aggressor (codes_under_aggressor)
-code valid after the evaluate     20 ns           23.3 /                   extracted pending
-edge, ss at -40 / 85 C                            11.8
+code valid after the evaluate     20 ns           15.8 /                   extracted met
+edge, ss at -40 / 85 C                            12.4
 (code_valid_time)
-bank alone at 0.15 LSB, ss at     20 ns           22.4 /                   extracted pending
--40 / 85 C (bank_code_valid_time)                 3.7
-worst DNL after calibration, 30   0.5 LSB  0.41   0.82                     schematic pending
+bank alone at 0.15 LSB, ss at     20 ns           9.6 /                    extracted met
+-40 / 85 C (bank_code_valid_time)                 6.2
+worst DNL after calibration, 30   0.5 LSB  0.42   0.88                     schematic pending
 samples (dnl_after_calibration)
-worst DNL before calibration,     0.5 LSB  0.35   0.98                     schematic printed
+worst DNL before calibration,     0.5 LSB  0.33   0.92                     schematic printed
 stretch
-worst INL after calibration,      0.2 LSB  0.67   0.93                     schematic printed
+worst INL after calibration,      0.2 LSB  0.71   0.96                     schematic printed
 stretch
-supply power, random patterns     1.1 mW   0.839                           extracted met
+supply power, random patterns     1.1 mW   0.970                           extracted met
 (supply_power)
-disabled bank current, stretch    1 uA                   0.069             extracted printed
+disabled bank current, stretch    1 uA                   0.17              extracted printed
 (ff at 85 C)
-model against transistors         0.1 LSB  0.105  0.172  0.273 0.405 0.148 model,    pending
-(model_agreement)                                                          extracted
+model against transistors         0.1 LSB  0.080  time-  0.293 time- 0.186 model,    pending
+(model_agreement)                                 out          out         extracted
 engine testbench failures         0        0                               Icarus,   met
 (logic_bench)                                                              model
 engine outputs unknown after      0        0                               Icarus    met
 reset (logic_reset)
 route violations (flow_route)     0        0                               flow      met
-setup / hold slack, slow corner   0 ns     2.05 /                          flow      met
-(flow_setup_slow, flow_hold_slow)          0.44
-setup / hold slack, fast corner   0 ns     3.91 /                          flow      met
-(flow_setup_fast, flow_hold_fast)          0.11
+setup / hold slack, slow corner   0 ns     1.98 /                          flow      met
+(flow_setup_slow, flow_hold_slow)          0.41
+setup / hold slack, fast corner   0 ns     3.87 /                          flow      met
+(flow_setup_fast, flow_hold_fast)          0.068
 bank DRC errors, LVS              0, match 0,                              drawn     met
                                            match
 ================================= ======== ====== ====== ===== ===== ===== ========= =======
+
+In that run the bank delay bench stopped in its time-constant section at ss, -40 C and the model
+bench hit its time-out at tt, ss and sf; both were mended afterwards. The bank_code_valid_time
+figures are from ``signoff sim signoff/comparator_bank.toml bank_delay --corner ss`` (85 C on commit
+a0c8e59, -40 C on 23e6a01 with the mended bench) and the model's 0.080 LSB at tt from ``signoff sim
+signoff/frost_tally.toml model power --corner tt`` on a36681d. Beside the rows: the latch closes 9.4
+ns after the footer at ss, -40 C, the bank decides at 0.1 LSB in 9.7 ns after the footer there, and
+the latch's time constant is 0.38 ns (overdrives from 100 uV to 1 uV below the clocked point). The
+line bench reads a bank load appearing at pre's fall of 4.2 Cu at tt and 5.0 Cu at ff, and
+lsb_gain0_mv of 36.4 mV at ff.
 
 The mid-scale threshold error is read clocked, after calibration, by stepping a bench capacitor of a
 quarter unit across the mid-scale level in twelfths of an LSB, so 0.042 LSB (half a step) is the
@@ -265,7 +275,10 @@ Records on the model
 --------------------
 
 These records are too long for CI and run on the column model, with the parameters that the model
-bench measured. Their misses are listed with the rest.
+bench measured. Their misses are listed with the rest. They were made with the parameter files of
+the bank before the latch; ``make model-params``, ``make model-drift`` and ``make model-random``
+were not run again on the latched bank, and the engine testbench (``make logic``) still runs on the
+committed parameter files of that bank.
 
 =================== ======================================= =======================================
 record              what runs                               result (model, ``make`` on 1de7a1b)
@@ -283,8 +296,11 @@ random patterns     1,000,000 cycles of random products and wrong codes: tt 0, s
 Plots
 -----
 
-``make plots`` draws these from the printed values of the CI run named above and of the drift
-record (tools/plots.py).
+``make plots`` draws these from the printed values of a sign-off run and of the drift record
+(tools/plots.py). The DNL distribution and the layout were drawn from the CI run named above. The
+levels and thresholds and the drift plot are from the CI run on 85db0a0 and the drift record made
+then, before the latch: in the run named above the model bench hit its time-out at tt and ss, and
+the drift record was not run again.
 
 .. image:: plots/levels_thresholds.png
 
@@ -302,6 +318,7 @@ Switching points at the neutral bow code from -40 to 85 C at tt (model bench at 
 
 .. image:: plots/bank_layout.png
 
-The drawn comparator bank (layout/comparator_bank.py, about 182 x 69 um). Every bench that names
+The drawn comparator bank with its latches and keepers (layout/comparator_bank.py, about 182 x 88
+um). Every bench that names
 the bank simulates its extracted netlist; the other blocks are schematics with estimated wire
 loads.

@@ -27,55 +27,66 @@ review of the plan, the comparator drift table and the trim choices are in
 ## Results
 
 Every figure below is from one run of `.ci/run` (`make test`: pytest, then `signoff run` on both
-configurations) in a fresh clone with an empty HOME on 2026-12-26, on commit 85db0a0. It exited 0
-with SIGNOFF OPEN for both configurations: every row that misses stands in `signoff/pending`. The
-comparator bank is drawn, and every bench that names it simulates its extracted netlist
-("extracted"); the linearity bench takes the bank's switching points from DC sweeps of its
-schematic, since the drawn netlist adds capacitance only ("schematic"); every other block is a
-schematic with estimated wire loads. "Model" is the column model of model/, "flow" the stock
-OpenROAD flow of cal_fsm on sky130hd. Corners are those of the locked limits: tt (1.8 V, 27 C), ss
-(1.71 V, -40 C), ff (1.89 V, 85 C), sf (1.71 V, -40 C) and fs (1.71 V, 85 C). The datasheet holds
-the same table with the records on the model and the plots.
+configurations) in a fresh clone with an empty HOME on 2026-12-26, on commit 8b9ea21, unless the row
+names another run. It exited 0 with SIGNOFF OPEN for both configurations: every row that misses
+stands in `signoff/pending`. The comparator bank is drawn, and every bench that names it simulates
+its extracted netlist ("extracted"); the linearity bench takes the bank's switching points from DC
+sweeps of its schematic ("schematic"); every other block is a schematic with estimated wire loads.
+"Model" is the column model of model/, "flow" the stock OpenROAD flow of cal_fsm on sky130hd.
+Corners are those of the locked limits: tt (1.8 V, 27 C), ss (1.71 V, -40 C), ff (1.89 V, 85 C), sf
+(1.71 V, -40 C) and fs (1.71 V, 85 C). The datasheet holds the same table with the records on the
+model and the plots.
 
 | row | limit | tt | ss | ff | sf | fs | source | status |
 |---|---|---|---|---|---|---|---|---|
-| codes right after calibration (function_typical, codes_after_calibration) | 16 | 16 | 14 | 12 | 15 | 16 | extracted | met at tt and fs; pending |
-| weights read back wrong (memory_readback) | 0 | 0 | 0 | 0 | 1 | 0 | extracted | pending (sf) |
+| codes right after calibration (function_typical, codes_after_calibration) | 16 | 16 | 15 | 11 | 16 | 16 | extracted | met at tt, sf and fs; pending |
+| weights read back wrong (memory_readback) | 0 | 0 | 0 | 0 | 0 | 0 | extracted | met |
 | mid-scale threshold error, clocked (midscale_error) | 0.25 LSB | 0.042 | 0.042 | 0.042 | 0.042 | 0.042 | extracted | met |
 | calibration cycles from enable (calibration_cycles) | 24 | 21 | 21 | 21 | 21 | 21 | extracted | met |
 | codes right with the rail aggressor (codes_under_aggressor) | 16 | 16 | 13 | | | | extracted | met at tt; pending |
-| code valid after the evaluate edge (code_valid_time, ss at -40 / 85 C) | 20 ns | | 23.3 / 11.8 | | | | extracted | pending |
-| bank alone, decision at 0.15 LSB (bank_code_valid_time, ss at -40 / 85 C) | 20 ns | | 22.4 / 3.7 | | | | extracted | pending |
-| worst DNL after calibration, 30 samples (dnl_after_calibration) | 0.5 LSB | 0.41 | 0.82 | | | | schematic | met at tt; pending |
-| worst DNL before calibration, same samples (stretch) | 0.5 LSB | 0.35 | 0.98 | | | | schematic | printed |
-| worst INL after calibration, same samples (stretch) | 0.2 LSB | 0.67 | 0.93 | | | | schematic | printed |
-| supply power, random patterns (supply_power) | 1.1 mW | 0.839 | | | | | extracted | met |
-| disabled bank current (stretch, ff at 85 C) | 1 uA | | | 0.069 | | | extracted | printed |
-| model against transistors (model_agreement) | 0.1 LSB | 0.105 | 0.172 | 0.273 | 0.405 | 0.148 | model, extracted | pending |
+| code valid after the evaluate edge (code_valid_time, ss at -40 / 85 C) | 20 ns | | 15.8 / 12.4 | | | | extracted | met |
+| bank alone, decision at 0.15 LSB (bank_code_valid_time, ss at -40 / 85 C) | 20 ns | | 9.6 / 6.2 | | | | extracted | met (runs named below) |
+| worst DNL after calibration, 30 samples (dnl_after_calibration) | 0.5 LSB | 0.42 | 0.88 | | | | schematic | met at tt; out of reach at ss, pending |
+| worst DNL before calibration, same samples (stretch) | 0.5 LSB | 0.33 | 0.92 | | | | schematic | printed |
+| worst INL after calibration, same samples (stretch) | 0.2 LSB | 0.71 | 0.96 | | | | schematic | printed |
+| supply power, random patterns (supply_power) | 1.1 mW | 0.970 | | | | | extracted | met |
+| disabled bank current (stretch, ff at 85 C) | 1 uA | | | 0.17 | | | extracted | printed |
+| model against transistors (model_agreement) | 0.1 LSB | 0.080 | time-out | 0.293 | time-out | 0.186 | model, extracted | pending |
 | engine testbench failures (logic_bench) | 0 | 0 | | | | | Icarus, model | met |
 | engine outputs unknown after reset (logic_reset) | 0 | 0 | | | | | Icarus | met |
 | route violations (flow_route) | 0 | 0 | | | | | flow | met |
-| setup / hold slack at the slow corner (flow_setup_slow, flow_hold_slow) | 0 ns | 2.05 / 0.44 | | | | | flow | met |
-| setup / hold slack at the fast corner (flow_setup_fast, flow_hold_fast) | 0 ns | 3.91 / 0.11 | | | | | flow | met |
+| setup / hold slack at the slow corner (flow_setup_slow, flow_hold_slow) | 0 ns | 1.98 / 0.41 | | | | | flow | met |
+| setup / hold slack at the fast corner (flow_setup_fast, flow_hold_fast) | 0 ns | 3.87 / 0.068 | | | | | flow | met |
 | bank DRC errors and LVS | 0, match | 0, match | | | | | drawn | met |
 
-The run took 27 minutes on 8 cores and 156.2 CPU minutes (152.4 user plus 3.8 system, `time`),
-against the budget of 200. The column bench, nine runs with the drawn bank, is the largest part,
-then the 60 linearity samples, the flow (about 17 CPU minutes) and the model bench (about 4.5 CPU
-minutes a corner). The run before it, on 1de7a1b, took 208.5 CPU minutes; the flow's placement
-density and the solver of two line decks were changed to bring it under the budget. A last run
-in the same way on commit 6439c88, after the review mends (the model's placement error in one
-place, an unused option of the deck writer removed), exited 0 with SIGNOFF OPEN for both
-configurations and the same figures, in 27 minutes and 156.7 CPU minutes (152.8 user plus 3.9
-system).
+In that run the bank delay bench stopped in its time-constant section at ss, -40 C, and the model
+bench hit its time-out at tt, ss and sf under the full run's load. Both were mended (the bench now
+leaves out an overdrive that the latch does not resolve, and the model bench's time-out was
+raised). The bank_code_valid_time figures come from `signoff sim signoff/comparator_bank.toml
+bank_delay --corner ss` on commit a0c8e59 (85 C) and 23e6a01 (-40 C, the mended bench), and the
+model's 0.080 LSB at tt from `signoff sim signoff/frost_tally.toml model power --corner tt` on
+a36681d; a confirming run of the whole CI on 94dede1 is described in the closing lines below.
+
+Beside the rows, with the latched bank: the bank decides at 0.1 LSB in 9.7 ns after the footer at
+ss, -40 C, and its latch's time constant there is 0.38 ns (bank delay bench, overdrives from 100 uV
+to 1 uV below the clocked point); the latch closes 9.4 ns after the footer at ss, -40 C. The line
+bench reads a bank load appearing at pre's fall of 4.2 Cu at tt and 5.0 Cu at ff and lsb_gain0_mv
+of 36.4 mV at ff, against the 42 mV that the span at ff needs. The column's own rail ripple is 100
+mV peak to peak at tt and 136 mV at ss against the 30 mV design goal. Offset, gain and bow codes at
+tt are 94, 5 and 4.
+
+The run took 55.7 minutes on 8 cores and 270.1 CPU minutes (265.2 user plus 4.9 system, `time`),
+against the budget of 200, which it misses: the column bench's nine runs take about twice as long
+with the latched bank's extracted netlist (815 devices against 544) and are the largest part, then
+the 60 linearity samples (about 1.1 CPU minutes each) and the flow (about 17 CPU minutes). The miss
+is listed in `signoff/pending`. The run before the latch, on bbc1ad7, took 147.7 CPU minutes.
 
 The engine testbench lists 26 known misses: drift points that no corner of the drift table shows,
 the spans of 1.4 and more that the gain DAC cannot reach with the drawn bank on the line, and the
-corner models of ss, ff, sf and fs at -40 C, 1.71 V, whose calibration leaves codes wrong. The four
-planted faults (the bank's layout, the encoder, the engine's mid-scale decision and an undersized
-offset DAC element) are each caught. Other figures printed by the column bench: rail ripple 102 mV
-peak to peak at tt and 135 mV at ss against the 30 mV design goal, offset, gain and bow codes 93, 6
-and 3 at tt.
+corner models of ss, ff, sf and fs at -40 C, 1.71 V, whose calibration leaves codes wrong. Its case
+with code_d moved inside the setup window ran 200 trials with no word left between its two
+outcomes. The four planted faults (the bank's layout, the encoder, the engine's mid-scale decision
+and an undersized offset DAC element) are each caught.
 
 ## Use
 
