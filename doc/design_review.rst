@@ -374,7 +374,11 @@ after the footer, +6.4, +5.8 and +15.6 mV at 9.3 ns and +4.5, +4.3 and +11.7 mV 
 on the bank delay bench's extracted deck, static points from a 1 mV sweep). The first stage's
 nodes hold 20 to 25 fF of wiring each once drawn, so at ss, -40 C it is still moving when the latch
 closes. At ss, 85 C the extracted bank decides at 0.15 LSB in 5.5 ns after the footer and its
-clocked points lie within 4.8 mV of the static ones (latch 7.3 ns after the footer).
+clocked points lie within 4.8 mV of the static ones (latch 7.3 ns after the footer). With the latch
+at 9.4 ns the bank delay bench reads, drawn, at ss, -40 C: clocked points up to 15.3 mV from the
+static ones, 9.7 ns at 0.1 LSB and 9.6 ns at 0.15 LSB after the footer, and a time constant of 0.38
+ns (``signoff sim signoff/comparator_bank.toml bank_delay --corner ss`` on 23e6a01); at 85 C 3.3 mV,
+7.0 and 6.2 ns (on a0c8e59).
 
 The latch's delay was then set from the column at ss, -40 C (``signoff sim
 signoff/frost_tally.toml column --corner ss --at temp=-40``, drawn bank extracted):
@@ -711,7 +715,8 @@ drive saved beside the line. These cases led to the quantizer revision above.
        and leave a word that is neither outcome.
      - serious
      - cal_fsm registers each trial's decision in one flop and selects both stored outcomes from
-       it; the latch's time constant at ss, -40 C is 0.36 ns in the schematic.
+       it; the latch's time constant at ss, -40 C is 0.36 ns in the schematic and 0.38 ns drawn
+       (bank delay bench, 100 uV to 1 uV).
      - Engine testbench case with code_d moved inside the setup window (200 trials, no mixed word);
        the stock flow with code_d reaching one flop; latch_tau_ns in bank_delay.
    * - R38
