@@ -65,7 +65,9 @@ leaves out an overdrive that the latch does not resolve, and the model bench's t
 raised). The bank_code_valid_time figures come from `signoff sim signoff/comparator_bank.toml
 bank_delay --corner ss` on commit a0c8e59 (85 C) and 23e6a01 (-40 C, the mended bench), and the
 model's 0.080 LSB at tt from `signoff sim signoff/frost_tally.toml model power --corner tt` on
-a36681d; a confirming run of the whole CI on 94dede1 is described in the closing lines below.
+a36681d. A confirming run of the whole CI was started on 94dede1 in the same way: its comparator
+bank configuration gave SIGNOFF PASS (bank_code_valid_time met at -40 and 85 C), and its column
+configuration had not finished when this README was written.
 
 Beside the rows, with the latched bank: the bank decides at 0.1 LSB in 9.7 ns after the footer at
 ss, -40 C, and its latch's time constant there is 0.38 ns (bank delay bench, overdrives from 100 uV
