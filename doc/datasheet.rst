@@ -180,7 +180,9 @@ The model bench (``signoff sim signoff/frost_tally.toml model``) fits the six li
 levels of the line with the extracted bank and encoder on it (16 counts at the mid trims, an offset
 staircase and a gain staircase), writes the model file into its run folder, calibrates the model
 with cal_fsm in Icarus, and compares the model's transitions with the transistors' at the trims
-that the model chose. The engine's testbench runs around the same model with the parameter files
+that the model chose. In CI it sweeps the bank at the two bow codes that the engine uses, the
+neutral code while it searches and the final one, and runs the engine again with the final code's
+points, which must leave its trims unchanged; ``make model-params`` sweeps all 16 codes. The engine's testbench runs around the same model with the parameter files
 of the five corners and six crossings in model/params, which ``make model-params`` writes from the
 model bench. The committed files were written on commit 7365d27, before the model bench's line
 deck moved to the KLU solver. That move changed the model bench's transition error by at most 0.015
@@ -254,7 +256,9 @@ lsb_gain0_mv of 36.4 mV at ff.
 
 The mid-scale threshold error is read clocked, after calibration, by stepping a bench capacitor of a
 quarter unit across the mid-scale level in twelfths of an LSB, so 0.042 LSB (half a step) is the
-smallest figure the bench can print: a reading of 0.042 LSB means an error within 0.083 LSB.
+smallest figure the bench can print: a reading of 0.042 LSB means an error within 0.083 LSB. The
+staircase runs from 3/12 to 9/12 of an LSB above the 7-count level, which decides the 0.25 LSB
+row either way; a threshold outside it reads 0.5 LSB.
 
 The column's own supply ripple (rail_ripple_mv, printed by the column bench and not a row) is
 about 100 mV peak to peak at tt and 135 mV at ss on the rail that the bench feeds through 5 ohm,

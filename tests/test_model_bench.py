@@ -138,5 +138,51 @@ def test_missing_model_output_fails(tmp_path):
 def test_run_without_the_environment_fails(monkeypatch, capsys):
     for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD"):
         monkeypatch.delenv(name, raising=False)
-    assert model_bench.main() == 2
+    assert model_bench.main([]) == 2
     assert "not set" in capsys.readouterr().err
+
+
+# two-code sweep of CI
+
+def two_code_run(tmp_path, monkeypatch, second_trims):
+    """compare() with the simulations replaced: the engine's second run returns second_trims."""
+    neutral = list(0.7 + 0.02 * np.arange(1, 16))
+    final = [point - 0.001 for point in neutral]
+    trims = {"offset": 90, "gain": 6, "offset_half": 0, "gain_half": 1, "gain_quarter": 0, "bow": 5, "cal_cycles": 21}
+    calls = []
+
+    def bank_points(folder, header, netlist, vdd, final_code=None, bank_schematic=True):
+        assert bank_schematic is False
+        calls.append(final_code)
+        return neutral if final_code is None else final
+
+    def engine(folder, neutral_points, constants, vdd, table):
+        calls.append([list(points) for points in table])
+        return (trims if len(calls) < 4 else second_trims), np.arange(1, 16) - 0.5, 16
+
+    levels = 0.7 + 0.02 * np.arange(16)
+    monkeypatch.setattr(trim_search, "bank_points", bank_points)
+    monkeypatch.setattr(trim_search, "same_mismatch", lambda first, second: None)
+    monkeypatch.setattr(trim_search, "line_levels", lambda *args, **kwargs: (staircase(), levels, 0.0))
+    monkeypatch.setattr(model_bench, "fit_designed", lambda settings, found, vdd: ({}, 0.0))
+    monkeypatch.setattr(model_bench, "engine_trims", engine)
+    return model_bench.compare(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", VDD), calls, final, trims
+
+
+def test_final_code_points_reach_the_second_engine_run(tmp_path, monkeypatch):
+    trims = {"offset": 90, "gain": 6, "offset_half": 0, "gain_half": 1, "gain_quarter": 0, "bow": 5, "cal_cycles": 21}
+    values, calls, final, _ = two_code_run(tmp_path, monkeypatch, trims)
+    assert calls[0] is None and calls[2] == 5
+    assert calls[3][5] == final and calls[3][3] == calls[1][3]
+    assert values["threshold_1_v"] == pytest.approx(final[0])
+
+
+def test_trims_that_move_with_the_final_points_fail(tmp_path, monkeypatch):
+    moved = {"offset": 91, "gain": 6, "offset_half": 0, "gain_half": 1, "gain_quarter": 0, "bow": 5, "cal_cycles": 21}
+    with pytest.raises(SearchError, match="moved"):
+        two_code_run(tmp_path, monkeypatch, moved)
+
+
+def test_unknown_code_set_fails(tmp_path):
+    with pytest.raises(SearchError, match="codes"):
+        model_bench.compare(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", VDD, codes="some")

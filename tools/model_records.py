@@ -41,7 +41,9 @@ RANDOM_CYCLES = 1000000
 def run(name, conditions=CONDITIONS):
     corner, temp, vdd = conditions[name]
     folder = RUNS / name
-    command = ["signoff", "sim", CONFIG, "model", "--corner", corner, "--out", str(folder.relative_to(ROOT))]
+    # the records need the bank's switching points at every bow code
+    command = ["signoff", "sim", CONFIG, "model", "--corner", corner, "--out", str(folder.relative_to(ROOT)),
+               "-D", "model_codes=all"]
     if temp is not None:
         command += ["--at", f"temp={temp}", "--at", f"vdd={vdd}"]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)

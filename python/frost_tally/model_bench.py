@@ -1,3 +1,4 @@
+import argparse
 import re
 import sys
 
@@ -111,9 +112,32 @@ def read_model_output(folder):
     return transitions, int(codes[0])
 
 
-def compare(folder, header, netlist, vdd):
+def engine_trims(folder, neutral, constants, vdd, table):
+    """The engine on the column model with a table of switching points; its trims and transitions."""
+    trims = search.run_engine(folder, neutral, constants, vdd, table)
+    modelled, codes = read_model_output(folder)
+    return trims, modelled, codes
+
+
+def compare(folder, header, netlist, vdd, codes="final"):
+    """The model against the transistors at the trims that the engine chose on the model.
+
+    The engine holds the neutral bow code while it searches, so its trims need the bank's points at
+    that code alone; the model's transitions then need them at the final code. With codes "final"
+    (CI) the bank is swept at those two codes, and the engine runs again with the final code's
+    points in its table, which must leave its trims as they were; every other code of that table
+    holds the neutral points and is never visited. With codes "all" (the model records) the bank
+    is swept at every bow code first.
+    """
     run = dict(header=header, netlist=netlist, vdd=vdd)
-    table = bank_table(folder / "bank", **run)
+    if codes == "all":
+        table = bank_table(folder / "bank", **run)
+        neutral = table[BOW_NEUTRAL]
+    elif codes == "final":
+        table = None
+        neutral = search.bank_points(folder / "bank", header, netlist, vdd, bank_schematic=False)
+    else:
+        raise SearchError(f"bow codes '{codes}': 'final' or 'all'")
 
     settings, levels, settling = search.line_levels(folder / "line", phases=search.nominal_phases(),
                                                     template=LINE_DECK, params=bow_params(BOW_NEUTRAL),
@@ -123,8 +147,18 @@ def compare(folder, header, netlist, vdd):
     if fit_error > FIT_LIMIT:
         raise SearchError(f"the column model misses a measured level by {fit_error:.3f} LSB")
 
-    trims = search.run_engine(folder / "model", table[BOW_NEUTRAL], constants, vdd, table)
-    modelled, codes = read_model_output(folder / "model")
+    trims, modelled, codes_correct = engine_trims(folder / "model", neutral, constants, vdd,
+                                                  table or [neutral] * BOW_CODES)
+    if table is None:
+        final_points = search.bank_points(folder / "bank_final", header, netlist, vdd, trims["bow"],
+                                          bank_schematic=False)
+        search.same_mismatch(folder / "bank" / "fingerprint.txt", folder / "bank_final" / "fingerprint.txt")
+        table = [neutral] * BOW_CODES
+        table[trims["bow"]] = final_points
+        first = trims
+        trims, modelled, codes_correct = engine_trims(folder / "model_final", neutral, constants, vdd, table)
+        if trims != first:
+            raise SearchError(f"the engine's trims moved from {first} to {trims} with the final code's points")
 
     points = table[trims["bow"]]
     _, final_levels, final_settling = search.line_levels(folder / "line_final", phases=search.final_phases(trims),
@@ -137,7 +171,7 @@ def compare(folder, header, netlist, vdd):
         "transition_error_lsb": float(np.max(np.abs(modelled - measured))),
         "line_fit_error_lsb": fit_error,
         "line_settling_lsb": max(settling, final_settling),
-        "codes_correct": codes,
+        "codes_correct": codes_correct,
         "offset_code": trims["offset"],
         "gain_code": trims["gain"],
         "bow_code": trims["bow"],
@@ -149,8 +183,12 @@ def compare(folder, header, netlist, vdd):
     return values
 
 
-def main():
-    return search.run_bench("frost_tally.model_bench", compare)
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="frost_tally.model_bench")
+    parser.add_argument("--codes", choices=["final", "all"], default="final",
+                        help="bow codes at which the bank is swept: the two that the engine uses, or all 16")
+    codes = parser.parse_args(arguments).codes
+    return search.run_bench("frost_tally.model_bench", lambda *run: compare(*run, codes=codes))
 
 
 if __name__ == "__main__":
