@@ -51,19 +51,30 @@ let half = vddc/2
 let low = 0.3*vddc
 let high = 0.75*vddc
 
-* neutral code: a coarse sweep, then 0.1 mV steps about each crossing. The second deck of a
-* sample repeats the coarse sweep alone, which must match the first deck's to show that both
-* drew the same mismatch.
-dc vline $&low $&high 2e-3
-wrdata neutral_coarse.txt v(line) v(tb1) v(tb2) v(tb3) v(tb4) v(tb5) v(tb6) v(tb7) v(tb8) v(tb9) v(tb10) v(tb11) v(tb12) v(tb13) v(tb14) v(tb15)
+* mismatch fingerprint, the first analysis of both decks of a sample, so that each starts from
+* the same solution: the first-stage outputs at seven line levels to 12 digits. The trim search
+* requires both files to be equal, which shows that the decks drew the same mismatch.
+set numdgt=12
+let fp_low = 0.35*vddc
+let fp_high = 0.65*vddc
+let fp_step = 0.05*vddc
+dc vline $&fp_low $&fp_high $&fp_step
+wrdata fingerprint.txt v(line) v(xbank.s1) v(xbank.s2) v(xbank.s3) v(xbank.s4) v(xbank.s5) v(xbank.s6) v(xbank.s7) v(xbank.s8) v(xbank.s9) v(xbank.s10) v(xbank.s11) v(xbank.s12) v(xbank.s13) v(xbank.s14) v(xbank.s15)
+destroy
+
+* neutral code: a coarse sweep, then 0.1 mV steps within 1.1 mV of each crossing, which holds the
+* point: between two coarse points 2 mV apart the crossing reads at their middle, within 1 mV. The
+* fine points lie on the grid that a 1.5 mV window gave, and so give the same switching points.
 if final lt 0
+  dc vline $&low $&high 2e-3
+  wrdata neutral_coarse.txt v(line) v(tb1) v(tb2) v(tb3) v(tb4) v(tb5) v(tb6) v(tb7) v(tb8) v(tb9) v(tb10) v(tb11) v(tb12) v(tb13) v(tb14) v(tb15)
   set coarse = $curplot
   foreach i 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     setplot $coarse
     let crossing = -1
     meas dc crossing when v(tb$i)=half fall=1
-    let start = crossing - 1.5e-3
-    let stop = crossing + 1.5e-3
+    let start = crossing - 1.1e-3
+    let stop = crossing + 1.1e-3
     dc vline $&start $&stop 1e-4
     let crossing = -1
     meas dc crossing when v(tb$i)=half fall=1
@@ -88,8 +99,8 @@ if final ge 0
     setplot $coarse
     let crossing = -1
     meas dc crossing when v(tb$i)=half fall=1
-    let start = crossing - 1.5e-3
-    let stop = crossing + 1.5e-3
+    let start = crossing - 1.1e-3
+    let stop = crossing + 1.1e-3
     dc vline $&start $&stop 1e-4
     let crossing = -1
     meas dc crossing when v(tb$i)=half fall=1

@@ -210,7 +210,7 @@ def bank_points(folder, header, netlist, vdd, final=None, bank_schematic=True):
 
 
 def same_mismatch(first, second):
-    """Both bank decks of a sample must give the very same neutral sweep."""
+    """Both bank decks of a sample must write the very same mismatch fingerprint."""
     try:
         if first.read_bytes() != second.read_bytes():
             raise SearchError(f"{second}: differs from {first}, so the decks drew another mismatch")
@@ -354,7 +354,7 @@ def search(folder, header, netlist, vdd):
     trims = run_engine(folder / "engine", neutral, constants, vdd)
 
     final_points = bank_points(folder / "bank_final", header, netlist, vdd, trims["bow"])
-    same_mismatch(folder / "bank" / "neutral_coarse.txt", folder / "bank_final" / "neutral_coarse.txt")
+    same_mismatch(folder / "bank" / "fingerprint.txt", folder / "bank_final" / "fingerprint.txt")
 
     _, final_levels, final_settling = line_levels(folder / "line_final", header, netlist, vdd,
                                                   final_phases(trims))
