@@ -1,5 +1,9 @@
 frost-tally comparator bank, decision delay at small overdrive beyond each switching point
 
+* KLU: the drawn bank's 2,775 capacitors make a matrix that the default solver factors slowly
+* (the bench took 30% less CPU time at ss, -40 C, its delays within 2 ps)
+.options klu
+
 vsupply vsrc 0 {vdd}
 rsupply vsrc vdd 5
 
