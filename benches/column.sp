@@ -123,11 +123,11 @@ set num_threads=1
 save v(vdd) v(en) v(cal_done) v(known) v(b3) v(b2) v(b1) v(b0) v(q3) v(q2) v(q1) v(q0)
 + v(o6) v(o5) v(o4) v(o3) v(o2) v(o1) v(o0) v(g4) v(g3) v(g2) v(g1) v(g0) v(bow3) v(bow2) v(bow1) v(bow0)
 
-* slot k is decided at 1100 + 50k ns. Slots 44 to 60 convert every count again in the other
+* slot k is decided at 1100 + 50k ns. Slots 38 to 54 convert every count again in the other
 * rail state and are run only with the aggressor, where the states differ.
-let slots = 44
+let slots = 38
 if aggressor gt 0
-  let slots = 61
+  let slots = 55
 end
 let tstop = 1115n + 50n*(slots - 1)
 let tlast = tstop - 5n
@@ -193,11 +193,11 @@ end
 
 * slot plan of stimulus.py: counts by value, their repeats, read-back by row, steps from slot 0
 let count_slot = vector(16)
-compose count_slot values 20 21 22 24 25 26 27 28 29 30 19 36 37 38 34 35
+compose count_slot values 14 15 16 18 19 20 21 22 23 24 13 30 31 32 28 29
 let repeat_slot = vector(16)
-compose repeat_slot values 50 51 52 54 55 56 57 58 59 60 49 46 47 48 44 45
+compose repeat_slot values 44 45 46 48 49 50 51 52 53 54 43 40 41 42 38 39
 let read_slot = vector(15)
-compose read_slot values 18 23 13 31 14 32 33 15 39 40 16 41 42 17 43
+compose read_slot values 12 17 7 25 8 26 27 9 33 34 10 35 36 11 37
 let weights = vector(15)
 compose weights values 1 1 0 1 0 1 1 0 1 1 0 1 1 0 1
 
@@ -210,7 +210,7 @@ while count lt 16
   if codes[slot] eq count
     let right = 1
   end
-  if slots gt 44
+  if slots gt 38
     let slot = repeat_slot[count]
     if codes[slot] ne count
       let right = 0
@@ -263,10 +263,12 @@ while conversion lt 32
   let conversion = conversion + 1
 end
 
-* mid-scale: 7 products plus a unit stepped from 0 to 1 LSB in twelfths
+* mid-scale: 7 products plus a quarter unit stepped by 3/12 to 9/12 of an LSB in slots 0 to 6. The
+* threshold lies half a step below the first step that reads 8. A first 8 at the first step, or
+* none, puts it 0.29 LSB or more from mid-scale, and reads 0.5 LSB, as the row fails either way.
 let flip = -1
 let step = 0
-while step lt 13
+while step lt 7
   if flip lt 0
     if codes[step] ge 8
       let flip = step
@@ -277,7 +279,7 @@ end
 if flip lt 0
   let midscale_signed_lsb = 0.5
 else
-  let midscale_signed_lsb = (flip - 0.5)/12 - 0.5
+  let midscale_signed_lsb = (flip + 3 - 0.5)/12 - 0.5
 end
 if flip eq 0
   let midscale_signed_lsb = -0.5

@@ -688,7 +688,8 @@ drive saved beside the line. These cases led to the quantizer revision above.
      - The mid-scale figure is read on a staircase of twelfths of an LSB, so 0.042 LSB is its
        floor.
      - minor
-     - Stated in the datasheet.
+     - Stated in the datasheet. The staircase now runs from 3/12 to 9/12 of an LSB, which decides
+       the row either way, for a shorter column bench.
      - midscale_error in CI.
    * - R34
      - The column's own rail ripple is three to four times the specified aggressor.
@@ -729,9 +730,15 @@ drive saved beside the line. These cases led to the quantizer revision above.
      - The latch moves the decision 15 to 18 ns earlier in the aggressor's period, and a
        single-ended latch rejects nothing of the rail while it regenerates.
      - minor
-     - Not done: the aggressor's start phases in the column bench were not worked out again, and no
-       run puts an aggressor edge within 2 ns of the latch.
-     - codes_under_aggressor at tt and ss in CI, with the phases as before.
+     - The aggressor's phase is now worked out at the latch, 11.9 ns after the clock's fall at tt
+       and 13.6 ns at ss, -40 C (phase generator block bench). With the old phase the last offset
+       trials met both rail states at ss. The new phase puts the last offset trials in one state
+       and the first conversions of counts 0, 1, 14 and 15 in the other at both corners, each at
+       least 1.1 ns from an edge, and puts an aggressor edge 0.2 to 1.5 ns after the latch is
+       enabled at counts 5 and 11 (tt) and at counts 0 and 9 (ss), in both of their
+       conversions, and at several mid-scale steps and read-backs (benches/stimulus.py prints the
+       table).
+     - codes_under_aggressor at tt and ss in CI.
 
 Run times
 ---------
