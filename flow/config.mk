@@ -18,6 +18,7 @@ export CONSTRAINT_SDC = $(SDC_FILE)
 # utilisation and 0.55 density)
 export CORE_UTILIZATION = 25
 export PLACE_DENSITY    = 0.35
+export FASTROUTE_TCL    = $(FLOW_DIR)/fastroute.tcl
 
 # corners
 LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
