@@ -399,6 +399,49 @@ at ss, -40 C. The other corners were run with the 7.3 ns latch: 16 codes at tt (
 16 with the aggressor), 16 at ss, 85 C, 11 at ff, 15 at sf and 16 at fs, every weight read back right
 but at ss, -40 C.
 
+The cause of the drawn bank's clocked offset was then measured on a cut-down copy of the bank delay
+bench (static sweep and clocked bisection, 0.5 mV steps, ss, 1.71 V, -40 C, latch at 9.4 ns), with
+one class of the extracted capacitors removed or moved to ground at a time. Clocked minus static
+(mV):
+
+============================================ ====== ====== ====== ====== ====== ======
+variant                                      1      4      8      12     14     15
+============================================ ====== ====== ====== ====== ====== ======
+schematic                                    -0.25  -1.25  0.25   1.75   -0.25  -1.25
+drawn                                        6.25   4.25   5.75   10.25  12.25  15.75
+drawn, no capacitors                         -0.75  -0.75  0.25   1.25   -0.75  -0.25
+drawn, phase buses to comparator nodes       5.25   3.25   4.25   9.25   10.25  13.25
+moved to ground
+drawn, line to phase buses moved to ground   5.75   4.25   5.25   10.25  12.25  15.75
+drawn, every capacitor on out2 removed       2.25   1.25   2.75   6.75   7.75   10.75
+drawn, every capacitor on s removed          1.25   0.25   1.25   3.75   3.75   5.75
+drawn, every capacitor on s, p1, h removed   1.25   0.25   1.25   2.75   2.25   2.75
+drawn, those on s, p1, h halved              3.25   2.25   2.75   5.75   5.75   7.75
+============================================ ====== ====== ====== ====== ====== ======
+
+No kick from a clock bus explains it: it is the load on the first stage's output s, about 25 fF in
+every comparator (7.5 fF to the line, 6.6 fF to vss, 4.7 fF to p1, 3.2 fF to out2), and in
+comparators 12 to 15 on p1 and h (p1 about 23 fF). At the static point s relaxes slowly through the
+settle phase and still sits about 0.1 V high at the latch (comparator 15: 0.888 V against 0.783 V
+without the capacitors), so out2 lies below the latch's trip point and the latch decides low. The s
+track runs 67.6 um, the whole height of the slot, beside the line's gate track and the vss rail,
+because the blocks that touch s lie on both sides of the island. The remedy is in the drawing: the
+blocks that touch s beside the island, and the header and upper pfet beside the lower one.
+
+That redraw was tried (rows from the bottom: foot, nout, ncopy, nfeedback, bow fingers, nstack,
+nkeep, nsecond, neq, the island, then peq, psecond, pkeep, pupper, pfeedback, pcopy, pout; the s
+track 0.15 um further from its neighbours; same size, DRC clean, LVS match). The s track fell from
+67.6 to 58.7 um in the comparators with bow fingers and 17.0 um in the others, s from 21 to 15 fF
+(comparator 1), 20 to 9 fF (8) and 25 to 20 fF (15), while out2, out3 and tb, now crossing the
+slot, doubled (comparator 1: out2 13.5 to 31.5 fF). Clocked minus static fell to 0.25 to 6.25 mV
+(worst from 15.75). The bank delay bench at ss, -40 C (``signoff sim signoff/comparator_bank.toml
+bank_delay --corner ss --at temp=-40``) read 8.5 ns at 0.1 LSB and 8.2 ns at 0.15 LSB (9.8 and
+9.7 before), but a latch time constant of 0.58 ns against 0.37 ns, past the 0.5 ns that calibration's
+metastability needs (R37), from the doubled load on out2 and out3. The column at ss, -40 C still
+read count 5 as 4 (15 codes, every weight right, code valid 16.1 ns), so the drawn offset is not
+the cause of that miss, and the redraw was not kept. Variants with the latch beside the island
+(out2 and out3 as before) left a worst offset of 9.25 mV.
+
 Mismatch. ``make bank-mismatch`` (30 seeds, schematic, ideal two-point calibration on comparators 2
 and 14), the kept bank (run with the tool and the bank of commit 1489e5e) and the revised bank:
 
