@@ -1,10 +1,9 @@
 frost-tally linearity: switching points of the bank, dc sweeps of the line at the neutral and final bow codes
 
-* KLU and device bypass (a device whose terminal voltages moved less than the Newton tolerances
-* keeps its last evaluation): the same switching points in 27% less CPU time than with bypass alone
-* and 21% less again than with neither. Bypass is used in these dc sweeps only: in the transients
-* of the floating line it moved the model bench's transition error at tt from 0.080 to 0.116 LSB.
-.options klu bypass=1
+* KLU: the same switching points as the default solver in less CPU time (the extracted bank's
+* neutral deck at sf, -40 C: 231 against 284 s). Device bypass was tried and dropped: at sf, -40 C
+* its sweeps of the extracted bank lost the crossings of comparators 5 to 15 (see the failure notes).
+.options klu
 
 * line from the bench's source through 100 ohm, footers on and precharge off, supply through 5 ohm
 vsupply vsrc 0 {vdd}

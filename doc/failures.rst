@@ -467,3 +467,40 @@ fF once drawn, against a few femtofarads of gate in the schematic.
 
 Fix: the delay pair drives local nodes only (about 3 fF drawn), and two plain inverters drive the
 buses. eq now falls 2.8 ns after pre at ss, 2.2 at tt and 1.8 at ff with the drawn loads.
+
+Model bench killed for its memory
+---------------------------------
+
+Seen in ``.ci/run`` on 8b9ea21: the model bench gave no value at tt, ss and sf; at tt its bank deck
+ended with exit -9 (killed), and the runs that finished took 7 to 8 minutes a corner.
+
+Cause: the bank deck swept the extracted bank at all 16 bow codes, a coarse sweep and 15 fine
+sweeps each, and kept every plot: about 3.2 GB a run, which with eight runs at once exceeded the
+machine's memory. Yet the engine holds the neutral code while it searches, and the model's
+transitions need the final code only.
+
+Fix: in CI the model bench sweeps the bank at the neutral code, calibrates the model, sweeps the
+final code, and runs the engine again with the final code's points, which must leave its trims as
+they were; ``make model-params`` still sweeps all 16 codes. At tt the figure is the same, 0.0801
+LSB, in 255 against 597 CPU seconds.
+
+Device bypass on the floating line
+----------------------------------
+
+Seen in ``.ci/run`` on 0e119df, with ``bypass=1`` in the column configuration's simulator options:
+the model bench's transition error at tt rose from 0.080 to 0.116 LSB, and at ss a level of its
+line deck still moved 0.069 LSB in its last ns (0.051 without bypass; the limit is 0.05), while
+the column bench at tt printed the same codes and trims.
+
+Cause: with bypass a device whose terminal voltages moved less than the Newton tolerances keeps its
+last evaluation, charges included. On the line, which floats through evaluate, the charge of every
+gate and junction on it is the measurement, and small stale charges add up.
+
+Fix, first: bypass was kept only in the bank's dc sweeps, which gave the same switching points at
+ss on the schematic bank, and in the bank delay bench. The CI run on d7d607a then showed that this
+too was wrong: the model bench's bank deck at sf, -40 C, on the extracted bank, lost the crossings
+of comparators 5 to 15 (its fine sweeps started from operating points that needed gmin stepping and
+stayed on one side), and with bypass alone three comparators read the same point. With KLU and no
+bypass every point was found, equal to the default solver's.
+
+Fix: no bypass anywhere. KLU stays in the bank's dc sweeps and the bank delay bench.
