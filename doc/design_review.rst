@@ -341,20 +341,20 @@ clocked deck of ``tools/bank_study.py`` on variants of the bank's schematic, com
 and 15, in mV. The calibrated LSB at ss is 11.6 mV.
 
 ==== ======================================================== ====== ====== ====== ====== ==========
-#    bank                                                      1      8      14     15     bank at tt
-                                                                                           (uA, mean)
+#    bank                                                     1      8      14     15     bank at tt
+                                                                                          (uA, mean)
 ==== ======================================================== ====== ====== ====== ====== ==========
-0    kept bank, no latch                                       +1.98  -0.99  -5.54  -8.39  163
-1    equalizer released 3 ns after pre, latch 8 ns after the   +4.27  -3.72  -11.04 -9.87  183
+0    kept bank, no latch                                      +1.98  -0.99  -5.54  -8.39  163
+1    equalizer released 3 ns after pre, latch 8 ns after the  +4.27  -3.72  -11.04 -9.87  183
      footer
-2    as 1 without the latch                                    +1.59  -1.51  -7.20  -10.15
-3    as 2, keepers on p1 and n1 on the precharge phase         +1.75  -0.05  -0.05  -2.04  317
-4    as 1, keepers on the settle phase                         +2.24  -0.07  -6.79  -12.31 214
-5    as 4, 1 um pfet keeper, the latch's forward inverter on   -1.94  -0.85  +0.11  +1.49  245
+2    as 1 without the latch                                   +1.59  -1.51  -7.20  -10.15
+3    as 2, keepers on p1 and n1 on the precharge phase        +1.75  -0.05  -0.05  -2.04  317
+4    as 1, keepers on the settle phase                        +2.24  -0.07  -6.79  -12.31 214
+5    as 4, 1 um pfet keeper, the latch's forward inverter on  -1.94  -0.85  +0.11  +1.49  245
      a footer of its own, keepers on the bow fingers
-6    as 5 with the drawn buses' loads and the equalizer        +0.13  -0.01  +4.64  +7.10
+6    as 5 with the drawn buses' loads and the equalizer       +0.13  -0.01  +4.64  +7.10
      buffered, latch 7.3 ns after the footer
-7    as 6 with a 0.6 um pfet keeper (kept)                     -0.46  -0.07  +0.07  -0.44
+7    as 6 with a 0.6 um pfet keeper (kept)                    -0.46  -0.07  +0.07  -0.44
 ==== ======================================================== ====== ====== ====== ====== ==========
 
 The bank current is the mean over a 50 ns cycle with the line at 0.9 V in evaluate (bank alone,
@@ -752,7 +752,10 @@ drive saved beside the line. These cases led to the quantizer revision above.
      - serious
      - The latch sits behind the second stage. ``make bank-clocked`` prints the clocked and static
        points side by side; they differ by up to 8.7 mV at ss on the kept bank (8 seeds), so they
-       do not agree within 0.2 mV, and the linearity bench stays static.
+       do not agree within 0.2 mV, and the linearity bench stays static. Drawn, the latched bank's
+       clocked points lie up to 15.75 mV above the static ones at ss, -40 C; the cause was measured
+       to the wiring load on each first stage's output (review of the drawn bank), and a redraw
+       that cut it to 6.25 mV was not kept, as it raised the latch's time constant to 0.58 ns.
      - ``make bank-clocked`` (kept bank, 8 seeds); ``make bank-mismatch`` before and after.
    * - R37
      - Calibration meets zero overdrive; one late decision could reach several flops of cal_fsm
@@ -777,31 +780,41 @@ drive saved beside the line. These cases led to the quantizer revision above.
        and 13.6 ns at ss, -40 C (phase generator block bench). With the old phase the last offset
        trials met both rail states at ss. The new phase puts the last offset trials in one state
        and the first conversions of counts 0, 1, 14 and 15 in the other at both corners, each at
-       least 1.1 ns from an edge, and puts an aggressor edge 0.2 to 1.5 ns after the latch is
-       enabled at counts 5 and 11 (tt) and at counts 0 and 9 (ss), in both of their
-       conversions, and at several mid-scale steps and read-backs (benches/stimulus.py prints the
-       table).
+       least 1.8 ns from an edge, and puts an aggressor edge within 2 ns after the latch is
+       enabled at counts 8 and 10 (tt) and 5 and 11 (ss), in both of their conversions, and at
+       some mid-scale steps and read-backs (benches/stimulus.py prints the table). The CI run on
+       32ad89c converted every count at tt; at ss count 0 read 1 once and three weights read back
+       one high, in the rail state that calibration did not meet (R25), besides count 5.
      - codes_under_aggressor at tt and ss in CI.
 
 Run times
 ---------
 
-CPU minutes (user and system) of one run on one thread, read while the runs shared this 8-core
-machine with others. The column figures are for the bank drawn with 3 um fingers (763 devices);
-the bank is now drawn with 6 um fingers (544 devices).
+Minutes of each bench in the CI run on 32ad89c, read from its run folders (each run's start and end,
+one thread a run, eight runs at a time on this 8-core machine, so a little above the CPU time):
 
-================ ======== ======== ===================================================
-bench            tt       ss       note
-================ ======== ======== ===================================================
-column           15       15       3.2 us plain (4.1 us with the aggressor, about a
-                                   third more); 9 runs in CI. The same deck with the
-                                   bank's schematic took 7.8 at tt.
-linearity        1.0      1.0      one sample of the trim search; 60 in CI
-power            5.2      not run  1.76 us; tt only
-bank_delay       not run  3.3      60 short transients of the drawn bank; ss at -40
-                                   and 85 C in CI
-standby          0.5      not run  400 ns; ff only in CI
-logic, reset     0.1               Icarus
-================ ======== ======== ===================================================
+================ ====== ======= ===================================================================
+bench            runs   minutes note
+================ ====== ======= ===================================================================
+column           9      115.4   3.0 us plain, 3.8 us with the aggressor; ss at -40 C runs twice, as
+                                the corner and as code_valid_time's point
+linearity        60     65.2    about a minute a sample: two dc decks of the schematic bank, two
+                                line transients, the engine in Icarus
+model            5      19.2    the bank at two bow codes, two line transients
+bank_delay       2      17.3    ss at -40 and 85 C, drawn bank
+power            1      8.0     1.76 us at tt
+flow             1      8.9     the stock flow on 2 threads, wall time
+================ ====== ======= ===================================================================
 
-The whole CI run is timed in the README.
+The run took 240.9 CPU minutes in all (``time``, user plus system), against 270.1 on 8b9ea21.
+What changed since, in order of the minutes saved: the model bench sweeps the bank at two bow
+codes where it swept sixteen (about 3 GB a run; the kernel killed its run at tt on 8b9ea21); the mid-scale staircase has seven steps where it had thirteen, which decide the 0.25 LSB
+row either way (six slots, 300 ns, less in every column run); the bank's dc decks run on KLU, and
+the second dc deck of a linearity sample proves its mismatch with a seven-point fingerprint in
+place of a repeated 385-point sweep, with fine windows of 1.1 mV on the same 0.1 mV grid; the
+bank delay bench runs on KLU (the drawn bank's 2,775 capacitors); and the flow holds met1 back in
+global routing (detailed routing 565 against 711 CPU seconds). Device bypass, which took another
+15% off the column, was tried and dropped (failure notes): the run on d7d607a, with it in the bank's
+dc decks and the bank delay bench only, took 207.1 CPU minutes, its bank delay bench 10.2 minutes
+and its linearity samples 56.2. The column's runs took 105.0 minutes there with the same decks, so
+the machine's speed varies by about 10% between runs.

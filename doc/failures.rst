@@ -35,7 +35,7 @@ Seen in the same run: ``Error: time reversal (...) in Icarus Shim VPI!`` at each
 Cause: ngspice rejects a time step after the co-simulated engine has already advanced, by a few
 picoseconds. The Icarus shim reports any step back longer than its time precision, which was 1 ps.
 
-Fix: the engine is compiled with a time precision of 100 ps (`timescale 1ns/100ps), so steps back
+Fix: the engine is compiled with a time precision of 100 ps (``timescale 1ns/100ps``), so steps back
 shorter than the transient step (0.1 ns) are absorbed. The engine only acts on 50 ns clock
 edges, so the coarser precision changes none of its decisions.
 
@@ -471,8 +471,10 @@ buses. eq now falls 2.8 ns after pre at ss, 2.2 at tt and 1.8 at ff with the dra
 Model bench killed for its memory
 ---------------------------------
 
-Seen in ``.ci/run`` on 8b9ea21: the model bench gave no value at tt, ss and sf; at tt its bank deck
-ended with exit -9 (killed), and the runs that finished took 7 to 8 minutes a corner.
+Seen in ``.ci/run`` on 8b9ea21: the model bench gave no value at tt, ss and sf. At tt its bank deck
+ended with exit -9 (killed), at sf the bench left an empty log, and at ss a level of its line deck
+still moved 0.051 LSB in its last ns (still so; see model_agreement in the pending list). The runs
+that finished took 7 to 8 minutes a corner.
 
 Cause: the bank deck swept the extracted bank at all 16 bow codes, a coarse sweep and 15 fine
 sweeps each, and kept every plot: about 3.2 GB a run, which with eight runs at once exceeded the
@@ -504,3 +506,22 @@ stayed on one side), and with bypass alone three comparators read the same point
 bypass every point was found, equal to the default solver's.
 
 Fix: no bypass anywhere. KLU stays in the bank's dc sweeps and the bank delay bench.
+
+CI over its CPU budget with the latched bank
+--------------------------------------------
+
+Seen in ``.ci/run`` on 8b9ea21: exit 0, but 270.1 CPU minutes (265.2 user plus 4.9 system) against
+the budget of 200.
+
+Cause: with the latch, keepers and delayed equalizer the bank switches more nodes every cycle,
+and its extracted netlist holds 815 devices (119 of them dummies on the rails) and 2,775
+capacitors; each column run took 12 to 14 CPU minutes, and the column runs nine times. The model
+bench swept the bank at 16 bow codes (see above), and the linearity bench's second dc deck
+repeated a 385-point sweep only to prove its mismatch.
+
+Fix: the model bench sweeps two bow codes; the second linearity deck writes a seven-point
+fingerprint instead, with 1.1 mV fine windows on the same grid; the bank's dc decks and the bank
+delay bench run on KLU; the mid-scale staircase has the seven steps that decide its row; the flow
+holds met1 back in global routing. Device bypass was tried as well and dropped (above). The run
+on 32ad89c took 240.9 CPU minutes (207.1 on d7d607a with bypass in the bank's dc decks and bank
+delay bench): still over, and listed in the pending list.
