@@ -1,7 +1,8 @@
 frost-tally comparator bank, decision delay at small overdrive beyond each switching point
 
 * KLU: the drawn bank's 2,775 capacitors make a matrix that the default solver factors slowly
-* (the bench took 30% less CPU time at ss, -40 C, its delays within 2 ps)
+* (at ss, -40 C, run outside signoff with device bypass on in both runs, the bench took 272 against
+* 388 CPU seconds with KLU, its delays within 1 ps)
 .options klu
 
 vsupply vsrc 0 {vdd}
