@@ -14,8 +14,10 @@ rpre pre 0 100
 vline linesrc 0 {vdd/2}
 rline linesrc line 100
 
-* the bank's schematic: its drawn netlist adds capacitance only, which a dc sweep does not see,
-* and took three times as long
+* the bank's schematic, as the mismatch row asks for no drawn bank: the drawn netlist took three
+* times as long. It is not the same in dc: the drawn bank's neutral points lie 1.1 to 8.0 mV above
+* the schematic's at tt and 2.0 to 9.3 mV at ss, the most at comparators 4 and 5, whose pfets and
+* nfets are both drawn as two fingers (see the design review)
 .include comparator_bank.spice
 
 * bow code 3 while calibrating
@@ -42,11 +44,11 @@ ctb13 tb13 0 4f
 ctb14 tb14 0 4f
 ctb15 tb15 0 4f
 
-* the trim search sets the final code; below 0 the deck finds the points at the neutral code
-.param bow_final = -1
-.csparam final = {bow_final}
 .csparam vddc = {vdd}
 
+* The deck finds the switching points at the neutral code. The trim search keeps its ngspice open
+* and then sends linearity_bank_final.cmd for the engine's final code, on the same circuit and so
+* with the same mismatch (one load of the bank a sample where there were two).
 .control
 set num_threads=1
 set norefvalue
@@ -56,61 +58,26 @@ let half = vddc/2
 let low = 0.3*vddc
 let high = 0.75*vddc
 
-* mismatch fingerprint, the first analysis of both decks of a sample, so that each starts from
-* the same solution: the first-stage outputs at seven line levels to 12 digits. The trim search
-* requires both files to be equal, which shows that the decks drew the same mismatch.
-set numdgt=12
-let fp_low = 0.35*vddc
-let fp_high = 0.65*vddc
-let fp_step = 0.05*vddc
-dc vline $&fp_low $&fp_high $&fp_step
-wrdata fingerprint.txt v(line) v(xbank.s1) v(xbank.s2) v(xbank.s3) v(xbank.s4) v(xbank.s5) v(xbank.s6) v(xbank.s7) v(xbank.s8) v(xbank.s9) v(xbank.s10) v(xbank.s11) v(xbank.s12) v(xbank.s13) v(xbank.s14) v(xbank.s15)
-destroy
-
 * neutral code: a coarse sweep, then 0.1 mV steps within 1.1 mV of each crossing, which holds the
 * point: between two coarse points 2 mV apart the crossing reads at their middle, within 1 mV. The
 * fine points lie on the grid that a 1.5 mV window gave, and so give the same switching points.
-if final lt 0
-  dc vline $&low $&high 2e-3
-  wrdata neutral_coarse.txt v(line) v(tb1) v(tb2) v(tb3) v(tb4) v(tb5) v(tb6) v(tb7) v(tb8) v(tb9) v(tb10) v(tb11) v(tb12) v(tb13) v(tb14) v(tb15)
-  set coarse = $curplot
-  foreach i 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    setplot $coarse
-    let crossing = -1
-    meas dc crossing when v(tb$i)=half fall=1
-    let start = crossing - 1.1e-3
-    let stop = crossing + 1.1e-3
-    dc vline $&start $&stop 1e-4
-    let crossing = -1
-    meas dc crossing when v(tb$i)=half fall=1
-    echo "neutral_t$i = $&crossing"
-  end
-end
-
-* final code
-if final ge 0
-  let level = vddc*(final % 2)
-  alter vbow0 dc = $&level
-  let level = vddc*(floor(final/2) % 2)
-  alter vbow1 dc = $&level
-  let level = vddc*(floor(final/4) % 2)
-  alter vbow2 dc = $&level
-  let level = vddc*(floor(final/8) % 2)
-  alter vbow3 dc = $&level
-  dc vline $&low $&high 2e-3
-  wrdata final_coarse.txt v(line) v(tb1) v(tb2) v(tb3) v(tb4) v(tb5) v(tb6) v(tb7) v(tb8) v(tb9) v(tb10) v(tb11) v(tb12) v(tb13) v(tb14) v(tb15)
-  set coarse = $curplot
-  foreach i 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    setplot $coarse
-    let crossing = -1
-    meas dc crossing when v(tb$i)=half fall=1
-    let start = crossing - 1.1e-3
-    let stop = crossing + 1.1e-3
-    dc vline $&start $&stop 1e-4
-    let crossing = -1
-    meas dc crossing when v(tb$i)=half fall=1
-    echo "final_t$i = $&crossing"
-  end
+* Two windows a comparator (0.4 mV steps, then 0.1 mV steps across the one that held the crossing)
+* gave the same points but took more Newton iterations (the neutral deck of tt sample 1: 9,391
+* against 7,038), as each window's first point is an operating point and 0.4 mV steps across the
+* steep transition converge slowly.
+dc vline $&low $&high 2e-3
+wrdata neutral_coarse.txt v(line) v(tb1) v(tb2) v(tb3) v(tb4) v(tb5) v(tb6) v(tb7) v(tb8) v(tb9) v(tb10) v(tb11) v(tb12) v(tb13) v(tb14) v(tb15)
+set coarse = $curplot
+foreach i 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  setplot $coarse
+  let crossing = -1
+  meas dc crossing when v(tb$i)=half fall=1
+  let start = crossing - 1.1e-3
+  let stop = crossing + 1.1e-3
+  dc vline $&start $&stop 1e-4
+  let crossing = -1
+  meas dc crossing when v(tb$i)=half fall=1
+  echo "neutral_t$i = $&crossing"
 end
 .endc
 .end

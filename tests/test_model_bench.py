@@ -151,18 +151,30 @@ def two_code_run(tmp_path, monkeypatch, second_trims):
     trims = {"offset": 90, "gain": 6, "offset_half": 0, "gain_half": 1, "gain_quarter": 0, "bow": 5, "cal_cycles": 21}
     calls = []
 
-    def bank_points(folder, header, netlist, vdd, final_code=None, bank_schematic=True):
-        assert bank_schematic is False
-        calls.append(final_code)
-        return neutral if final_code is None else final
+    class BankSweeps:
+        def __init__(self, folder, header, netlist, vdd, bank_schematic=True):
+            assert bank_schematic is False
+
+        def neutral(self):
+            calls.append(None)
+            return neutral
+
+        def final(self, code):
+            calls.append(code)
+            return final
+
+        def __enter__(self):
+            return self
+
+        def __exit__(self, *exception):
+            pass
 
     def engine(folder, neutral_points, constants, vdd, table):
         calls.append([list(points) for points in table])
         return (trims if len(calls) < 4 else second_trims), np.arange(1, 16) - 0.5, 16
 
     levels = 0.7 + 0.02 * np.arange(16)
-    monkeypatch.setattr(trim_search, "bank_points", bank_points)
-    monkeypatch.setattr(trim_search, "same_mismatch", lambda first, second: None)
+    monkeypatch.setattr(trim_search, "BankSweeps", BankSweeps)
     monkeypatch.setattr(trim_search, "line_levels", lambda *args, **kwargs: (staircase(), levels, 0.0))
     monkeypatch.setattr(model_bench, "fit_designed", lambda settings, found, vdd: ({}, 0.0))
     monkeypatch.setattr(model_bench, "engine_trims", engine)

@@ -1,3 +1,4 @@
+import re
 import shutil
 from dataclasses import replace
 
@@ -266,13 +267,30 @@ def test_run_with_a_missing_netlist_fails(tmp_path, monkeypatch, capsys):
     assert capsys.readouterr().out == ""
 
 
-def test_bank_decks_must_repeat_the_neutral_sweep(tmp_path):
-    points = [0.7005 + 0.01 * index for index in range(15)]
-    write_coarse(tmp_path / "first.txt", points)
-    write_coarse(tmp_path / "second.txt", points)
-    trim_search.same_mismatch(tmp_path / "first.txt", tmp_path / "second.txt")
-    write_coarse(tmp_path / "second.txt", points[:3] + [points[3] + 0.001] + points[4:])
-    with pytest.raises(SearchError):
-        trim_search.same_mismatch(tmp_path / "first.txt", tmp_path / "second.txt")
-    with pytest.raises(SearchError):
-        trim_search.same_mismatch(tmp_path / "first.txt", tmp_path / "third.txt")
+SESSION_DECK = ("session\n.param r = agauss(1000, 100, 1)\nv1 a 0 1\nr1 a b {r}\nr2 b 0 1k\n"
+                ".control\nop\necho \"first = $&v(b)\"\n.endc\n.end\n")
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+def test_session_keeps_its_circuit_between_batches(tmp_path):
+    deck = tmp_path / "session.sp"
+    deck.write_text(SESSION_DECK)
+    with trim_search.Session(deck) as session:
+        first = session.run([f"source {deck.name}"])
+        second = session.run(["op", 'echo "second = $&v(b)"'])
+    level = re.search(r"^first = (\S+)", first, re.M).group(1)
+    assert re.search(rf"^second = {re.escape(level)}$", second, re.M)
+    assert (tmp_path / ".spiceinit").read_text() == trim_search.SPICEINIT
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
+def test_session_error_or_exit_fails(tmp_path):
+    deck = tmp_path / "session.sp"
+    deck.write_text(SESSION_DECK)
+    with trim_search.Session(deck) as session:
+        session.run([f"source {deck.name}"])
+        with pytest.raises(SearchError, match="failed"):
+            session.run(["meas op x when v(b)=2"])
+    with trim_search.Session(deck) as session:
+        with pytest.raises(SearchError, match="exited"):
+            session.run(["quit 1"])

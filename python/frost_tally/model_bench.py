@@ -1,4 +1,5 @@
 import argparse
+import contextlib
 import re
 import sys
 
@@ -19,6 +20,12 @@ FIT_LIMIT = 1.0
 # in its last ns at tt and 0.021 LSB at ss, where the comparators decide slowest.
 STEP_NS = 8.0
 SETTLE_LIMIT = 0.05
+# The first level of each phase is read 14 ns after the evaluate edge, where the trim search reads
+# it at 10 ns: on this line the bank's gates load it once pre falls (5.9 ns after the edge at ss),
+# and at 10 ns the first level still moved 0.0505 LSB in its last ns at ss, -40 C (0.051 with 8 ns
+# steps, so not the step). The bank decides 13.6 ns after the edge there (its latch, from the
+# phase generator block bench), so the level it meets is the one read.
+FIRST_NS = 14.0
 
 
 def bow_params(code):
@@ -124,47 +131,48 @@ def compare(folder, header, netlist, vdd, codes="final"):
 
     The engine holds the neutral bow code while it searches, so its trims need the bank's points at
     that code alone; the model's transitions then need them at the final code. With codes "final"
-    (CI) the bank is swept at those two codes, and the engine runs again with the final code's
+    (CI) the bank is loaded once and swept at those two codes, and the engine runs again with the final code's
     points in its table, which must leave its trims as they were; every other code of that table
     holds the neutral points and is never visited. With codes "all" (the model records) the bank
     is swept at every bow code first.
     """
     run = dict(header=header, netlist=netlist, vdd=vdd)
-    if codes == "all":
-        table = bank_table(folder / "bank", **run)
-        neutral = table[BOW_NEUTRAL]
-    elif codes == "final":
-        table = None
-        neutral = search.bank_points(folder / "bank", header, netlist, vdd, bank_schematic=False)
-    else:
-        raise SearchError(f"bow codes '{codes}': 'final' or 'all'")
+    with contextlib.ExitStack() as stack:
+        if codes == "all":
+            table = bank_table(folder / "bank", **run)
+            neutral = table[BOW_NEUTRAL]
+        elif codes == "final":
+            table = None
+            bank = stack.enter_context(search.BankSweeps(folder / "bank", header, netlist, vdd,
+                                                         bank_schematic=False))
+            neutral = bank.neutral()
+        else:
+            raise SearchError(f"bow codes '{codes}': 'final' or 'all'")
 
-    settings, levels, settling = search.line_levels(folder / "line", phases=search.nominal_phases(),
-                                                    template=LINE_DECK, params=bow_params(BOW_NEUTRAL),
-                                                    bank_schematic=False, step_ns=STEP_NS,
-                                                    settle_limit=SETTLE_LIMIT, **run)
-    constants, fit_error = fit_designed(settings, levels, vdd)
-    if fit_error > FIT_LIMIT:
-        raise SearchError(f"the column model misses a measured level by {fit_error:.3f} LSB")
+        settings, levels, settling = search.line_levels(folder / "line", phases=search.nominal_phases(),
+                                                        template=LINE_DECK, params=bow_params(BOW_NEUTRAL),
+                                                        bank_schematic=False, step_ns=STEP_NS,
+                                                        settle_limit=SETTLE_LIMIT, first_ns=FIRST_NS, **run)
+        constants, fit_error = fit_designed(settings, levels, vdd)
+        if fit_error > FIT_LIMIT:
+            raise SearchError(f"the column model misses a measured level by {fit_error:.3f} LSB")
 
-    trims, modelled, codes_correct = engine_trims(folder / "model", neutral, constants, vdd,
-                                                  table or [neutral] * BOW_CODES)
-    if table is None:
-        final_points = search.bank_points(folder / "bank_final", header, netlist, vdd, trims["bow"],
-                                          bank_schematic=False)
-        search.same_mismatch(folder / "bank" / "fingerprint.txt", folder / "bank_final" / "fingerprint.txt")
-        table = [neutral] * BOW_CODES
-        table[trims["bow"]] = final_points
-        first = trims
-        trims, modelled, codes_correct = engine_trims(folder / "model_final", neutral, constants, vdd, table)
-        if trims != first:
-            raise SearchError(f"the engine's trims moved from {first} to {trims} with the final code's points")
+        trims, modelled, codes_correct = engine_trims(folder / "model", neutral, constants, vdd,
+                                                      table or [neutral] * BOW_CODES)
+        if table is None:
+            final_points = bank.final(trims["bow"])
+            table = [neutral] * BOW_CODES
+            table[trims["bow"]] = final_points
+            first = trims
+            trims, modelled, codes_correct = engine_trims(folder / "model_final", neutral, constants, vdd, table)
+            if trims != first:
+                raise SearchError(f"the engine's trims moved from {first} to {trims} with the final code's points")
 
     points = table[trims["bow"]]
     _, final_levels, final_settling = search.line_levels(folder / "line_final", phases=search.final_phases(trims),
                                                          template=LINE_DECK, params=bow_params(trims["bow"]),
                                                          bank_schematic=False, step_ns=STEP_NS,
-                                                         settle_limit=SETTLE_LIMIT, **run)
+                                                         settle_limit=SETTLE_LIMIT, first_ns=FIRST_NS, **run)
     measured = input_transitions(final_levels, points)
 
     values = {

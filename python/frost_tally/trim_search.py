@@ -11,6 +11,7 @@ from frost_tally.transitions import COMPARATORS, TransitionError, find_transitio
 
 ROOT = Path(__file__).resolve().parents[2]
 BANK_DECK = ROOT / "benches" / "linearity_bank.sp"
+BANK_FINAL = ROOT / "benches" / "linearity_bank_final.cmd"
 LINE_DECK = ROOT / "benches" / "linearity_line.sp"
 BENCHES = ROOT / "benches"
 BANK = ROOT / "cells" / "comparator_bank.spice"
@@ -111,7 +112,7 @@ def final_phases(trims):
     return [[replace(base, rows=count) for count in range(LEVELS)]]
 
 
-def schedule(phases, step_ns=STEP_NS):
+def schedule(phases, step_ns=STEP_NS, first_ns=FIRST_NS):
     """Stimulus rows (time in ns, bits), the sample time of every setting, and the stop time."""
     rows = []
     samples = []
@@ -123,7 +124,7 @@ def schedule(phases, step_ns=STEP_NS):
         fall = start + RESET_NS
         rows.append((fall, dict(phase[0].states(), clk=0)))
         for index, setting in enumerate(phase):
-            sample = fall + FIRST_NS + step_ns * index
+            sample = fall + first_ns + step_ns * index
             if index:
                 rows.append((sample - step_ns + 0.1, dict(setting.states(), clk=0)))
             samples.append((sample, setting))
@@ -161,16 +162,86 @@ def write_deck(template, folder, header, netlist, params, bank_schematic=True):
     return path
 
 
+# Every run folder gets its own .spiceinit, which ngspice reads in place of the user's: it skips
+# the kit's model parameter checks, as signoff's own does, and leaves ngbehavior=hsa off, under
+# which the bank's dc sweeps took some ten times longer. The two modes draw different mismatch, so
+# every deck of a sample runs alike.
+SPICEINIT = "set ng_nomodcheck\nset num_threads=1\n"
+ERROR_LINE = re.compile(r"^\s*(error|fatal)", re.I | re.M)
+
+
 def simulate(deck):
-    # No .spiceinit is read (-n): under ngbehavior=hsa the bank's dc sweeps take some ten times
-    # longer. The two modes draw different mismatch, so every deck of a sample must run alike.
-    result = subprocess.run(["ngspice", "-b", "-n", deck.name], cwd=deck.parent, capture_output=True, text=True)
+    (deck.parent / ".spiceinit").write_text(SPICEINIT)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True)
     output = result.stdout + result.stderr
     (deck.parent / "ngspice.log").write_text(output)
-    errors = [line for line in output.splitlines() if re.match(r"\s*(error|fatal)", line, re.I)]
+    errors = [line for line in output.splitlines() if ERROR_LINE.match(line)]
     if result.returncode or errors:
         raise SearchError(f"{deck}: ngspice failed ({errors[0].strip() if errors else f'exit {result.returncode}'})")
     return output
+
+
+class Session:
+    """One interactive ngspice in a run folder: a deck is loaded once and later commands run on its
+    circuit, with the mismatch that it drew. Each batch of commands ends with an echoed mark, and
+    a batch whose output has an error line, or an ngspice that exits, fails the run."""
+
+    MARK = "@@frost_tally_batch_done@@"
+
+    def __init__(self, deck):
+        self.deck = deck
+        self.log = deck.parent / "ngspice.log"
+        (deck.parent / ".spiceinit").write_text(SPICEINIT)
+        self.log.write_text("")
+        try:
+            self.process = subprocess.Popen(["ngspice", "-p"], cwd=deck.parent, stdin=subprocess.PIPE,
+                                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        except OSError as error:
+            raise SearchError(f"{deck}: ngspice did not start ({error.strerror or error})") from None
+
+    def run(self, commands):
+        """Send commands, one a line; the output up to the mark."""
+        try:
+            self.process.stdin.write("\n".join(commands) + f"\necho {self.MARK}\n")
+            self.process.stdin.flush()
+        except OSError:
+            pass
+        lines = []
+        for line in self.process.stdout:
+            if line.strip() == self.MARK:
+                break
+            lines.append(line)
+        else:
+            self.process.wait()
+            with self.log.open("a") as log:
+                log.writelines(lines)
+            raise SearchError(f"{self.deck}: ngspice exited (status {self.process.returncode}) before its batch ended")
+        output = "".join(lines)
+        with self.log.open("a") as log:
+            log.write(output)
+        errors = [line for line in lines if ERROR_LINE.match(line)]
+        if errors:
+            raise SearchError(f"{self.deck}: ngspice failed ({errors[0].strip()})")
+        return output
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except OSError:
+                pass
+            try:
+                self.process.wait(timeout=60)
+            except subprocess.TimeoutExpired:
+                self.process.kill()
+                self.process.wait()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()
 
 
 # bank
@@ -198,31 +269,48 @@ def check_coarse(path, points, vdd):
             raise SearchError(f"{path}: comparator {index} at {coarse:.4f} V coarse and {fine:.4f} V fine")
 
 
-def bank_points(folder, header, netlist, vdd, final=None, bank_schematic=True):
-    """Switching points at the neutral code, or at the final code when one is given."""
-    deck = write_deck(BANK_DECK, folder, header, netlist, {"bow_final": -1 if final is None else final},
-                      bank_schematic=bank_schematic)
-    output = simulate(deck)
-    tag = "neutral" if final is None else "final"
-    points = read_points(output, tag, deck)
-    check_coarse(folder / f"{tag}_coarse.txt", points, vdd)
-    return points
+class BankSweeps:
+    """The bank deck loaded once: its switching points at the neutral code, and later, in the same
+    ngspice and so with the same mismatch, at the engine's final code."""
 
+    def __init__(self, folder, header, netlist, vdd, bank_schematic=True):
+        self.folder = folder
+        self.vdd = vdd
+        self.deck = write_deck(BANK_DECK, folder, header, netlist, {}, bank_schematic=bank_schematic)
+        self.session = Session(self.deck)
 
-def same_mismatch(first, second):
-    """Both bank decks of a sample must write the very same mismatch fingerprint."""
-    try:
-        if first.read_bytes() != second.read_bytes():
-            raise SearchError(f"{second}: differs from {first}, so the decks drew another mismatch")
-    except OSError as error:
-        raise SearchError(f"{error.filename}: {error.strerror}") from None
+    def neutral(self):
+        output = self.session.run([f"source {self.deck.name}"])
+        points = read_points(output, "neutral", self.deck)
+        check_coarse(self.folder / "neutral_coarse.txt", points, self.vdd)
+        return points
+
+    def final(self, code):
+        try:
+            commands = [line for line in BANK_FINAL.read_text().splitlines()
+                        if line.strip() and not line.startswith("*")]
+        except OSError as error:
+            raise SearchError(f"{BANK_FINAL}: {error.strerror or error}") from None
+        output = self.session.run([f"let final = {int(code)}"] + commands)
+        points = read_points(output, "final", self.deck)
+        check_coarse(self.folder / "final_coarse.txt", points, self.vdd)
+        return points
+
+    def close(self):
+        self.session.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exception):
+        self.close()
 
 
 # line
 
 def line_levels(folder, header, netlist, vdd, phases, template=LINE_DECK, params=None, bank_schematic=True,
-                step_ns=STEP_NS, settle_limit=SETTLE_LIMIT):
-    rows, samples, stop = schedule(phases, step_ns)
+                step_ns=STEP_NS, settle_limit=SETTLE_LIMIT, first_ns=FIRST_NS):
+    rows, samples, stop = schedule(phases, step_ns, first_ns)
     deck = write_deck(template, folder, header, netlist, {"stop": f"{stop:.1f}n", **(params or {})},
                       bank_schematic=bank_schematic)
     (folder / "stimulus.txt").write_text(stimulus_text(rows))
@@ -343,18 +431,17 @@ def figures(neutral, final_points, nominal_levels, final_levels):
 
 
 def search(folder, header, netlist, vdd):
-    neutral = bank_points(folder / "bank", header, netlist, vdd)
+    with BankSweeps(folder / "bank", header, netlist, vdd) as bank:
+        neutral = bank.neutral()
 
-    settings, levels, settling = line_levels(folder / "line", header, netlist, vdd, nominal_phases())
-    constants, model_error = fit_line(settings, levels, vdd)
-    if model_error > MODEL_LIMIT:
-        raise SearchError(f"the line model misses a measured level by {model_error:.3f} LSB")
-    nominal = levels[:LEVELS]
+        settings, levels, settling = line_levels(folder / "line", header, netlist, vdd, nominal_phases())
+        constants, model_error = fit_line(settings, levels, vdd)
+        if model_error > MODEL_LIMIT:
+            raise SearchError(f"the line model misses a measured level by {model_error:.3f} LSB")
+        nominal = levels[:LEVELS]
 
-    trims = run_engine(folder / "engine", neutral, constants, vdd)
-
-    final_points = bank_points(folder / "bank_final", header, netlist, vdd, trims["bow"])
-    same_mismatch(folder / "bank" / "fingerprint.txt", folder / "bank_final" / "fingerprint.txt")
+        trims = run_engine(folder / "engine", neutral, constants, vdd)
+        final_points = bank.final(trims["bow"])
 
     _, final_levels, final_settling = line_levels(folder / "line_final", header, netlist, vdd,
                                                   final_phases(trims))
