@@ -15,9 +15,9 @@ vline linesrc 0 {vdd/2}
 rline linesrc line 100
 
 * the bank's schematic, as the mismatch row asks for no drawn bank: the drawn netlist took three
-* times as long. It is not the same in dc: the drawn bank's neutral points lie 1.1 to 8.0 mV above
-* the schematic's at tt and 2.0 to 9.3 mV at ss, the most at comparators 4 and 5, whose pfets and
-* nfets are both drawn as two fingers (see the design review)
+* times as long. The schematic writes each device as the layout folds it, and the drawn bank's
+* neutral points at tt lie within 0.02 mV of the schematic's (with one wide device each, the
+* drawn points lay 1.1 to 8.0 mV above them at tt and 2.0 to 9.3 mV at ss; design review)
 .include comparator_bank.spice
 
 * bow code 3 while calibrating

@@ -1,6 +1,8 @@
 .subckt comparator_bank line foot pre settle latch tb1 tb2 tb3 tb4 tb5 tb6 tb7 tb8 tb9 tb10 tb11 tb12 tb13 tb14 tb15 bow0 bow1 bow2 bow3 vdd vss
 * pfet/nfet ratios fitted at tt, 1.8 V, 27 C to T(i) = vdd (i + 29.5)/75 with the bow code at 3;
-* widths twice the first cut, so that the spread of each switching point halves in area
+* widths twice the first cut, so that the spread of each switching point halves in area. The pfet
+* widths were fitted again with the devices written as drawn (tools/bank_study.py fit, within
+* 0.06 mV): with one wide device each, the drawn points lay 0.8 to 8.1 mV above T(i)
 * bow fingers: binary nfet fingers on comparators 1-4 and 12-15, their units in proportion to the
 * bow measured at ss, ff and sf after calibration; code 3 is neutral, so that removing fingers
 * raises the ends at ff
@@ -28,63 +30,63 @@ xlatch_n latch_n latch vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=
 xlatch_p latch_n latch vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * comparators
-x1 line foot pre settle settle_n eq eq_n latch latch_n tb1 s1 f1 vdd vss tiq_comparator wp=3.43 wn=10.35
+x1 line foot pre settle settle_n eq eq_n latch latch_n tb1 s1 f1 vdd vss tiq_comparator wp=3.34 wn=10.35
 xbow1_0 s1 line bow0 f1 settle vss bow_finger w=1.49 l=0.50
 xbow1_1 s1 line bow1 f1 settle vss bow_finger w=2.98 l=0.50
 xbow1_2 s1 line bow2 f1 settle vss bow_finger w=5.97 l=0.50
 xbow1_3 s1 line bow3 f1 settle vss bow_finger w=11.93 l=0.50
 
-x2 line foot pre settle settle_n eq eq_n latch latch_n tb2 s2 f2 vdd vss tiq_comparator wp=4.26 wn=8.48
+x2 line foot pre settle settle_n eq eq_n latch latch_n tb2 s2 f2 vdd vss tiq_comparator wp=4.06 wn=8.48
 xbow2_0 s2 line bow0 f2 settle vss bow_finger w=1.16 l=0.50
 xbow2_1 s2 line bow1 f2 settle vss bow_finger w=2.31 l=0.50
 xbow2_2 s2 line bow2 f2 settle vss bow_finger w=4.62 l=0.50
 xbow2_3 s2 line bow3 f2 settle vss bow_finger w=9.24 l=0.50
 
-x3 line foot pre settle settle_n eq eq_n latch latch_n tb3 s3 f3 vdd vss tiq_comparator wp=5.28 wn=7.56
+x3 line foot pre settle settle_n eq eq_n latch latch_n tb3 s3 f3 vdd vss tiq_comparator wp=4.93 wn=7.56
 xbow3_0 s3 line bow0 f3 settle vss bow_finger w=0.69 l=0.50
 xbow3_1 s3 line bow1 f3 settle vss bow_finger w=1.38 l=0.50
 xbow3_2 s3 line bow2 f3 settle vss bow_finger w=2.76 l=0.50
 xbow3_3 s3 line bow3 f3 settle vss bow_finger w=5.53 l=0.50
 
-x4 line foot pre settle settle_n eq eq_n latch latch_n tb4 s4 f4 vdd vss tiq_comparator wp=6.46 wn=6.78
+x4 line foot pre settle settle_n eq eq_n latch latch_n tb4 s4 f4 vdd vss tiq_comparator wp=5.95 wn=6.78
 xbow4_0 s4 line bow0 f4 settle vss bow_finger w=0.42 l=0.57
 xbow4_1 s4 line bow1 f4 settle vss bow_finger w=0.73 l=0.50
 xbow4_2 s4 line bow2 f4 settle vss bow_finger w=1.46 l=0.50
 xbow4_3 s4 line bow3 f4 settle vss bow_finger w=2.93 l=0.50
 
-x5 line foot pre settle settle_n eq eq_n latch latch_n tb5 s5 f5 vdd vss tiq_comparator wp=7.91 wn=6.43
+x5 line foot pre settle settle_n eq eq_n latch latch_n tb5 s5 f5 vdd vss tiq_comparator wp=6.87 wn=6.43
 
-x6 line foot pre settle settle_n eq eq_n latch latch_n tb6 s6 f6 vdd vss tiq_comparator wp=9.50 wn=5.36
+x6 line foot pre settle settle_n eq eq_n latch latch_n tb6 s6 f6 vdd vss tiq_comparator wp=9.36 wn=5.36
 
-x7 line foot pre settle settle_n eq eq_n latch latch_n tb7 s7 f7 vdd vss tiq_comparator wp=11.42 wn=4.45
+x7 line foot pre settle settle_n eq eq_n latch latch_n tb7 s7 f7 vdd vss tiq_comparator wp=11.17 wn=4.45
 
-x8 line foot pre settle settle_n eq eq_n latch latch_n tb8 s8 f8 vdd vss tiq_comparator wp=13.72 wn=3.71
+x8 line foot pre settle settle_n eq eq_n latch latch_n tb8 s8 f8 vdd vss tiq_comparator wp=13.12 wn=3.71
 
-x9 line foot pre settle settle_n eq eq_n latch latch_n tb9 s9 f9 vdd vss tiq_comparator wp=16.56 wn=3.07
+x9 line foot pre settle settle_n eq eq_n latch latch_n tb9 s9 f9 vdd vss tiq_comparator wp=15.87 wn=3.07
 
-x10 line foot pre settle settle_n eq eq_n latch latch_n tb10 s10 f10 vdd vss tiq_comparator wp=20.32 wn=2.50
+x10 line foot pre settle settle_n eq eq_n latch latch_n tb10 s10 f10 vdd vss tiq_comparator wp=18.79 wn=2.50
 
-x11 line foot pre settle settle_n eq eq_n latch latch_n tb11 s11 f11 vdd vss tiq_comparator wp=25.02 wn=2.03
+x11 line foot pre settle settle_n eq eq_n latch latch_n tb11 s11 f11 vdd vss tiq_comparator wp=23.25 wn=2.03
 
-x12 line foot pre settle settle_n eq eq_n latch latch_n tb12 s12 f12 vdd vss tiq_comparator wp=31.16 wn=1.54
+x12 line foot pre settle settle_n eq eq_n latch latch_n tb12 s12 f12 vdd vss tiq_comparator wp=28.76 wn=1.54
 xbow12_0 s12 line bow0 f12 settle vss bow_finger w=0.42 l=6.65
 xbow12_1 s12 line bow1 f12 settle vss bow_finger w=0.42 l=3.32
 xbow12_2 s12 line bow2 f12 settle vss bow_finger w=0.42 l=1.66
 xbow12_3 s12 line bow3 f12 settle vss bow_finger w=0.42 l=0.83
 
-x13 line foot pre settle settle_n eq eq_n latch latch_n tb13 s13 f13 vdd vss tiq_comparator wp=39.08 wn=1.12
+x13 line foot pre settle settle_n eq eq_n latch latch_n tb13 s13 f13 vdd vss tiq_comparator wp=35.38 wn=1.12
 xbow13_0 s13 line bow0 f13 settle vss bow_finger w=0.42 l=3.47
 xbow13_1 s13 line bow1 f13 settle vss bow_finger w=0.42 l=1.74
 xbow13_2 s13 line bow2 f13 settle vss bow_finger w=0.42 l=0.87
 xbow13_3 s13 line bow3 f13 settle vss bow_finger w=0.48 l=0.50
 
-x14 line foot pre settle settle_n eq eq_n latch latch_n tb14 s14 f14 vdd vss tiq_comparator wp=49.40 wn=0.77
+x14 line foot pre settle settle_n eq eq_n latch latch_n tb14 s14 f14 vdd vss tiq_comparator wp=44.23 wn=0.77
 xbow14_0 s14 line bow0 f14 settle vss bow_finger w=0.42 l=2.43
 xbow14_1 s14 line bow1 f14 settle vss bow_finger w=0.42 l=1.22
 xbow14_2 s14 line bow2 f14 settle vss bow_finger w=0.42 l=0.61
 xbow14_3 s14 line bow3 f14 settle vss bow_finger w=0.69 l=0.50
 
-x15 line foot pre settle settle_n eq eq_n latch latch_n tb15 s15 f15 vdd vss tiq_comparator wp=63.03 wn=0.51
+x15 line foot pre settle settle_n eq eq_n latch latch_n tb15 s15 f15 vdd vss tiq_comparator wp=55.84 wn=0.51
 xbow15_0 s15 line bow0 f15 settle vss bow_finger w=0.42 l=2.13
 xbow15_1 s15 line bow1 f15 settle vss bow_finger w=0.42 l=1.07
 xbow15_2 s15 line bow2 f15 settle vss bow_finger w=0.42 l=0.53
@@ -97,11 +99,19 @@ xbow15_3 s15 line bow3 f15 settle vss bow_finger w=0.79 l=0.50
 * of the short-channel bins, whose steps made the ratios erratic. The lower pfet sits in a well
 * of its own tied to its source: without body effect the upper comparators, whose pfets are
 * weak at ss, -40 C, decided in 28 ns rather than 52 at 0.5 LSB of overdrive.
-xh h pre vdd vdd sky130_fd_pr__pfet_01v8 w={max(0.42,wp/2)} l=0.15 ad={max(0.42,wp/2)*0.29} as={max(0.42,wp/2)*0.29} pd={2*max(0.42,wp/2)+0.58} ps={2*max(0.42,wp/2)+0.58}
-xp1 p1 line h vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
-xp2 s line p1 p1 sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
-xn2 s line n1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.5 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
-xn1 n1 line f vss sky130_fd_pr__nfet_01v8 w={wn} l=0.5 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
+* drawn fingers: the layout folds a device wider than 6 um into equal fingers, and narrower
+* devices switch elsewhere than one wide device (drawn, comparators 4 and 5, the only ones with
+* both pfets and nfets folded, sat about 5 mV above their neighbours at ss, -40 C). The schematic
+* is written as drawn, m fingers of w/m, with mult giving the mismatch of the whole width.
+.param fp = {ceil(wp/6-1e-9)}
+.param fn = {ceil(wn/6-1e-9)}
+.param wh = {max(0.42,wp/2)}
+.param fh = {ceil(wh/6-1e-9)}
+xh h pre vdd vdd sky130_fd_pr__pfet_01v8 w={wh/fh} l=0.15 m={fh} mult={fh} ad={wh/fh*0.29} as={wh/fh*0.29} pd={2*wh/fh+0.58} ps={2*wh/fh+0.58}
+xp1 p1 line h vdd sky130_fd_pr__pfet_01v8 w={wp/fp} l=0.15 m={fp} mult={fp} ad={wp/fp*0.29} as={wp/fp*0.29} pd={2*wp/fp+0.58} ps={2*wp/fp+0.58}
+xp2 s line p1 p1 sky130_fd_pr__pfet_01v8 w={wp/fp} l=0.15 m={fp} mult={fp} ad={wp/fp*0.29} as={wp/fp*0.29} pd={2*wp/fp+0.58} ps={2*wp/fp+0.58}
+xn2 s line n1 vss sky130_fd_pr__nfet_01v8 w={wn/fn} l=0.5 m={fn} mult={fn} ad={wn/fn*0.29} as={wn/fn*0.29} pd={2*wn/fn+0.58} ps={2*wn/fn+0.58}
+xn1 n1 line f vss sky130_fd_pr__nfet_01v8 w={wn/fn} l=0.5 m={fn} mult={fn} ad={wn/fn*0.29} as={wn/fn*0.29} pd={2*wn/fn+0.58} ps={2*wn/fn+0.58}
 
 * footer: 4 um keeps its drop under 3 mV at the stage's peak current
 xf f foot vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -156,8 +166,10 @@ xo4 o1 foot vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.2
 * The switch sits at s, so that an off finger adds only the switch's drain to s, and is a
 * quarter of the finger, since it is fully on while the finger sits near its threshold. Its inner
 * node is held at ground while the line settles, like the comparator's.
+* folded as drawn, like the first stage's devices
+.param ft = {ceil(w/6-1e-9)}
 xsw s on t2 vss sky130_fd_pr__nfet_01v8 w={max(w/4,0.42)} l=0.15 ad={max(w/4,0.42)*0.29} as={max(w/4,0.42)*0.29} pd={2*max(w/4,0.42)+0.58} ps={2*max(w/4,0.42)+0.58}
-xt2 t2 line t1 vss sky130_fd_pr__nfet_01v8 w={w} l={l} ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
+xt2 t2 line t1 vss sky130_fd_pr__nfet_01v8 w={w/ft} l={l} m={ft} mult={ft} ad={w/ft*0.29} as={w/ft*0.29} pd={2*w/ft+0.58} ps={2*w/ft+0.58}
 xkt t1 settle vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xt1 t1 line f vss sky130_fd_pr__nfet_01v8 w={w} l={l} ad={w*0.29} as={w*0.29} pd={2*w+0.58} ps={2*w+0.58}
+xt1 t1 line f vss sky130_fd_pr__nfet_01v8 w={w/ft} l={l} m={ft} mult={ft} ad={w/ft*0.29} as={w/ft*0.29} pd={2*w/ft+0.58} ps={2*w/ft+0.58}
 .ends

@@ -78,10 +78,14 @@ def read_subckts(path):
             current = subckts[words[1]] = {
                 "ports": [w for w in words[2:] if "=" not in w],
                 "params": dict(w.split("=", 1) for w in words[2:] if "=" in w),
+                "locals": [],
                 "devices": [],
             }
         elif words[0].lower() == ".ends":
             current = None
+        elif current is not None and words[0].lower() == ".param":
+            name, value = "".join(words[1:]).split("=", 1)
+            current["locals"].append((name, value))
         elif current is not None and words[0][0] in "xX":
             nodes = [w for w in words[1:] if "=" not in w]
             params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
@@ -90,14 +94,19 @@ def read_subckts(path):
 
 
 def evaluate(text, scope):
-    return float(eval(text.strip("{}"), {"__builtins__": {"max": max, "min": min}}, scope))
+    return float(eval(text.strip("{}"), {"__builtins__": {"max": max, "min": min, "ceil": math.ceil}}, scope))
 
 
-def sizes(devices, defaults, params, expected):
+def sizes(devices, defaults, params, expected, local=()):
+    # each device's whole width, its m fingers together; fold() draws it again as fingers of at
+    # most WMAX, the same ones that the schematic writes
     assert {name: " ".join(nodes) for name, nodes, _, _ in devices} == expected
     scope = {k: evaluate(v, {}) for k, v in defaults.items()}
     scope.update({k: evaluate(v, scope) for k, v in params.items()})
-    return {name: (evaluate(p["w"], scope), evaluate(p["l"], scope)) for name, _, _, p in devices}
+    for name, value in local:
+        scope[name] = evaluate(value, scope)
+    return {name: (evaluate(p["w"], scope) * evaluate(p.get("m", "1"), scope), evaluate(p["l"], scope))
+            for name, _, _, p in devices}
 
 
 def fold(devices, nodes, roles, contacted):
@@ -334,8 +343,8 @@ def main(output):
         for _, bow, bow_model, bow_params in instances:
             if bow_model == "bow_finger" and bow[0] == port["s"]:
                 assert bow == [port["s"], "line", bow[2], port["f"], "settle", "vss"]
-                bows[bow[2]] = sizes(bow_cell["devices"], bow_cell["params"], bow_params, BOW)
-        tiq = sizes(tiq_cell["devices"], tiq_cell["params"], params, TIQ)
+                bows[bow[2]] = sizes(bow_cell["devices"], bow_cell["params"], bow_params, BOW, bow_cell["locals"])
+        tiq = sizes(tiq_cell["devices"], tiq_cell["params"], params, TIQ, tiq_cell["locals"])
         slots.append({"kind": "comparator", "tb": port["tb"], "blocks": comparator_blocks(tiq, bows)})
     driver = sizes([d for d in instances if d[2].startswith("sky130_fd_pr__")], {}, {}, DRIVER)
     slots = [dict(slots[0], kind="dummy")] + slots + [dict(slots[-1], kind="dummy")]

@@ -4,9 +4,11 @@ engine's calibration, and the spread of the switching points over fixed mismatch
     python3 tools/bank_study.py corners            nominal devices, corners and crossings
     python3 tools/bank_study.py mismatch [--seeds 30] [--corners tt,ss]
     python3 tools/bank_study.py clocked [--seeds 30] [--corners tt,ss]
+    python3 tools/bank_study.py fit                the pfet widths for T(i) at tt, written as drawn
 """
 
 import argparse
+import math
 import os
 import re
 import subprocess
@@ -324,15 +326,100 @@ def clocked(arguments):
                   f"static sigma {sigmas[0]:6.3f} clocked sigma {sigmas[1]:6.3f}")
         print(f"{name}: largest clocked minus static = {worst:.3f} mV over {count} seeds")
 
+# sizing: the neutral points at tt, 1.8 V, 27 C on T(i) = vdd (i + 29.5)/75, by the pfet width
+# alone (the nfet keeps its width and with it the area that sets the spread)
+FIT_TOLERANCE_V = 50e-6
+FIT_ROUNDS = 8
+
+
+def fit_deck(bank, name):
+    tb = " ".join(f"tb{i}" for i in range(1, 16))
+    loads = "\n".join(f"ctb{i} tb{i} 0 4f" for i in range(1, 16))
+    return f"""* bank fit {name}
+{header("tt", 0)}
+.include {bank}
+vsupply vsrc 0 {{vdd}}
+rsupply vsrc vdd 5
+vfoot foot 0 {{vdd}}
+vpre pre 0 0
+vline linesrc 0 {{vdd/2}}
+rline linesrc line 100
+{bow_levels(BOW_NEUTRAL)}
+xdut line foot pre 0 0 {tb} bow0 bow1 bow2 bow3 vdd 0 comparator_bank
+{loads}
+.csparam vddc={{vdd}}
+.control
+set num_threads=1
+let half = vddc/2
+dc vline 0.5 1.3 0.002
+set coarse = $curplot
+foreach i 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  setplot $coarse
+  let crossing = -1
+  meas dc crossing when v(tb$i)=half fall=1
+  let start = crossing - 1.1e-3
+  let stop = crossing + 1.1e-3
+  dc vline $&start $&stop 2e-5
+  let crossing = -1
+  meas dc crossing when v(tb$i)=half fall=1
+  echo "point $i $&crossing"
+end
+.endc
+.end
+"""
+
+
+def fit_points(widths, name):
+    folder = RUNS / "fit"
+    folder.mkdir(parents=True, exist_ok=True)
+    text = (ROOT / "cells" / "comparator_bank.spice").read_text()
+    for index, wp in enumerate(widths, start=1):
+        text, count = re.subn(rf"^(x{index} line .* tiq_comparator) wp=\S+", rf"\g<1> wp={wp:.4f}", text, flags=re.M)
+        if count != 1:
+            raise RuntimeError(f"comparator {index} not found in the bank's schematic")
+    bank = folder / f"{name}.spice"
+    bank.write_text(text)
+    path = folder / f"{name}.sp"
+    path.write_text(fit_deck(bank, name))
+    result = subprocess.run(["ngspice", "-b", "-n", str(path)], capture_output=True, text=True, cwd=folder, timeout=900)
+    found = dict(re.findall(r"^point (\d+) (\S+)", result.stdout, re.M))
+    try:
+        points = [float(found[str(index)]) for index in range(1, 16)]
+    except (KeyError, ValueError):
+        points = []
+    if result.returncode or len(points) != 15 or min(points) <= 0:
+        raise RuntimeError(f"{path}: simulation failed\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    return points
+
+
+def fit(arguments):
+    text = (ROOT / "cells" / "comparator_bank.spice").read_text()
+    widths = [float(re.search(rf"^x{index} line .* tiq_comparator wp=(\S+)", text, re.M)[1]) for index in range(1, 16)]
+    vdd = CONDITIONS["tt"][1]
+    targets = [vdd * (index + 29.5) / 75 for index in range(1, 16)]
+    points = fit_points(widths, "round0")
+    print("round 0 errors (mV): " + " ".join(f"{(p - t) * 1e3:+.2f}" for p, t in zip(points, targets)))
+    nudged = [w * 1.03 for w in widths]
+    moved = fit_points(nudged, "slope")
+    slopes = [(b - a) / math.log(1.03) for a, b in zip(points, moved)]
+    for round_ in range(1, FIT_ROUNDS + 1):
+        if max(abs(p - t) for p, t in zip(points, targets)) < FIT_TOLERANCE_V:
+            break
+        widths = [round(w * math.exp((t - p) / s), 2) for w, p, t, s in zip(widths, points, targets, slopes)]
+        points = fit_points(widths, f"round{round_}")
+        print(f"round {round_} errors (mV): " + " ".join(f"{(p - t) * 1e3:+.2f}" for p, t in zip(points, targets)))
+    print("wp " + " ".join(f"{w:.2f}" for w in widths))
+    print(f"largest error {max(abs(p - t) for p, t in zip(points, targets)) * 1e3:.3f} mV")
+
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("study", choices=["corners", "mismatch", "clocked"])
+    parser.add_argument("study", choices=["corners", "mismatch", "clocked", "fit"])
     parser.add_argument("--seeds", type=int, default=30)
     parser.add_argument("--corners", default="tt,ss")
     parser.add_argument("--jobs", type=int, default=3)
     arguments = parser.parse_args()
-    {"corners": corners, "mismatch": mismatch, "clocked": clocked}[arguments.study](arguments)
+    {"corners": corners, "mismatch": mismatch, "clocked": clocked, "fit": fit}[arguments.study](arguments)
 
 
 if __name__ == "__main__":
