@@ -192,10 +192,10 @@ Results
 -------
 
 Every figure below comes from one run of ``.ci/run`` (``make test``: pytest, then ``signoff run`` on
-both configurations) in a fresh clone with an empty HOME, on commit 32ad89c. The source says what was simulated: "extracted" for benches with the drawn bank's
+both configurations) in a fresh clone with an empty HOME, on commit 15c9312. The source says what was simulated: "extracted" for benches with the drawn bank's
 extracted netlist (every other block a schematic with estimated wire loads), "schematic" for the
-linearity bench, whose DC sweeps take the bank's schematic because the drawn netlist adds only
-capacitance, "model" for the column model and "flow" for the stock OpenROAD flow. Corners are tt
+linearity bench, whose DC sweeps take the bank's schematic, written device by device as the layout
+folds it (the drawn bank's points at tt lie within 0.06 mV of it), "model" for the column model and "flow" for the stock OpenROAD flow. Corners are tt
 (1.8 V, 27 C), ss (1.71 V, -40 C), ff (1.89 V, 85 C), sf (1.71 V, -40 C) and fs (1.71 V, 85 C).
 
 ================================= ======== ====== ====== ===== ===== ===== ========= =======
@@ -203,33 +203,33 @@ row                               limit    tt     ss     ff    sf    fs    sourc
 ================================= ======== ====== ====== ===== ===== ===== ========= =======
 codes right, typical              16       16                              extracted met
 (function_typical)
-codes right after calibration     16       16     15     11    16    16    extracted pending
+codes right after calibration     16       16     16     11    16    16    extracted pending
 (codes_after_calibration)
 weights read back wrong           0        0      0      0     0     0     extracted met
 (memory_readback)
-mid-scale threshold error,        0.25 LSB 0.042  0.042  0.125 0.042 0.042 extracted met
+mid-scale threshold error,        0.25 LSB 0.042  0.042  0.042 0.125 0.042 extracted met
 clocked (midscale_error)
 cycles from enable                24       21     21     21    21    21    extracted met
 (calibration_cycles)
-codes right with the rail         16       16     14                       extracted pending
+codes right with the rail         16       16     15                       extracted pending
 aggressor (codes_under_aggressor)
-code valid after the evaluate     20 ns           16.8 /                   extracted met
-edge, ss at -40 / 85 C                            11.5
+code valid after the evaluate     20 ns           16.6 /                   extracted met
+edge, ss at -40 / 85 C                            11.2
 (code_valid_time)
-bank alone at 0.15 LSB, ss at     20 ns           9.6 /                    extracted met
--40 / 85 C (bank_code_valid_time)                 6.2
-worst DNL after calibration, 30   0.5 LSB  0.42   0.88                     schematic pending
+bank alone at 0.15 LSB, ss at     20 ns           9.7 /                    extracted met
+-40 / 85 C (bank_code_valid_time)                 6.1
+worst DNL after calibration, 30   0.5 LSB  0.44   1.01                     schematic pending
 samples (dnl_after_calibration)
-worst DNL before calibration,     0.5 LSB  0.33   0.92                     schematic printed
+worst DNL before calibration,     0.5 LSB  0.35   0.98                     schematic printed
 stretch
-worst INL after calibration,      0.2 LSB  0.71   0.96                     schematic printed
+worst INL after calibration,      0.2 LSB  0.72   1.28                     schematic printed
 stretch
-supply power, random patterns     1.1 mW   0.970                           extracted met
+supply power, random patterns     1.1 mW   0.959                           extracted met
 (supply_power)
 disabled bank current, stretch    1 uA                   0.17              extracted printed
 (ff at 85 C)
-model against transistors         0.1 LSB  0.080  no     0.293 no    0.186 model,    pending
-(model_agreement)                                 value        value       extracted
+model against transistors         0.1 LSB  0.121  0.218  0.279 0.458 0.153 model,    pending
+(model_agreement)                                                          extracted
 engine testbench failures         0        0                               Icarus,   met
 (logic_bench)                                                              model
 engine outputs unknown after      0        0                               Icarus    met
@@ -243,12 +243,13 @@ bank DRC errors, LVS              0, match 0,                              drawn
                                            match
 ================================= ======== ====== ====== ===== ===== ===== ========= =======
 
-At ss and sf the model bench gives no value: a level of its line deck still moves 0.051 LSB in its
-last ns against the bench's 0.05 limit. The mid-scale figure at ff is read where the column converts 11
-codes of 16. Beside the rows: the latch closes 9.4 ns after the footer at ss, -40 C, the bank
-decides at 0.1 LSB in 9.7 ns after the footer there, and the latch's time constant is 0.38 ns
+The model bench reads a phase's first level 14 ns after the evaluate edge, after the latch at every
+corner (at 10 ns it gave no value at ss and sf, and 0.080 LSB at tt). The mid-scale figure at ff
+is read where the column converts 11 codes of 16. With the rail aggressor at ss count 0 reads 1 in
+both conversions. Beside the rows: the latch closes 9.4 ns after the footer at ss, -40 C, the bank
+decides at 0.1 LSB in 9.8 ns after the footer there, and the latch's time constant is 0.377 ns
 (overdrives from 100 uV to 1 uV below the clocked point); its clocked switching points lie up to
-15.25 mV above the static ones. The line bench (run on 8b9ea21) reads a bank load appearing at
+14.75 mV above the static ones. The line bench (run on 8b9ea21) reads a bank load appearing at
 pre's fall of 4.2 Cu at tt and 5.0 Cu at ff, and lsb_gain0_mv of 36.4 mV at ff. The rail aggressor
 is phased at the latch's decision, with an edge within 2 ns after the latch at counts 8 and 10 (tt)
 and 5 and 11 (ss).
@@ -260,7 +261,7 @@ staircase runs from 3/12 to 9/12 of an LSB above the 7-count level, which decide
 row either way; a threshold outside it reads 0.5 LSB.
 
 The column's own supply ripple (rail_ripple_mv, printed by the column bench and not a row) is
-about 100 mV peak to peak at tt and 134 mV at ss on the rail that the bench feeds through 5 ohm,
+about 103 mV peak to peak at tt and 139 mV at ss on the rail that the bench feeds through 5 ohm,
 with 20 pF of nfet-gate decoupling inside the column and none outside it. It comes from the line's
 charge, about 18 pC a cycle drawn within 0.5 ns of the evaluate edge, and is three to four times the
 specified 30 mV aggressor; a system that shares the rail with the CPU must decouple it beside the
@@ -300,8 +301,8 @@ Plots
 -----
 
 ``make plots`` draws these from the printed values of a sign-off run and of the drift record
-(tools/plots.py). The DNL distribution and the layout were drawn from the CI run on 8b9ea21 (the
-layout is unchanged since, and the worst DNL figures of the run on 32ad89c are the same). The
+(tools/plots.py). The DNL distribution and the layout were drawn from the CI run on 15c9312, with
+the pfet widths fitted on the drawn fingers. The
 levels and thresholds and the drift plot are from the CI run on 85db0a0 and the drift record made
 then, before the latch: in the run on 8b9ea21 the model bench gave no value at tt and ss, in the
 run on 32ad89c none at ss and sf, and the drift record was not run again.

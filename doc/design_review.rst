@@ -253,6 +253,19 @@ bench's line deck runs with the time-step control relaxed (xtrtol 7). Without th
 moved by at most 0.027 LSB and the transition error by at most 0.01 LSB (tt and ff, before the
 KLU change).
 
+The first level of each phase was read 10 ns after the evaluate edge, as in the trim search. With
+the latched bank it was still moving at ss and sf: pre falls 5.9 ns after the edge at ss and the
+bank's gates then load the line, and the first level of the gain staircase moved 0.051 LSB in its
+last ns against the bench's 0.05, so the bench gave no value there (CI run on 32ad89c). Steps of
+10 ns in place of 8 left it at 0.0505 LSB, so it is not the step. The bench now reads the first
+level 14 ns after the edge, after the latch at every corner (13.6 ns at ss, -40 C), where the
+bank decides; every corner then gives a value (``signoff sim signoff/frost_tally.toml model`` on
+the benches of 9bd04bc): 0.127, 0.186, 0.301, 0.482 and 0.164 LSB at tt, ss, ff, sf and fs, with
+the levels settled to 0.022 to 0.032 LSB in their last ns. At tt the figure was 0.080 with the
+10 ns read: the level that the latch meets lies after the bank's load has appeared, and the
+model's fixed constants do not follow that load, which is the charge balance of R32 that was not
+built.
+
 Planted faults
 --------------
 
@@ -441,6 +454,46 @@ metastability needs (R37), from the doubled load on out2 and out3. The column at
 read count 5 as 4 (15 codes, every weight right, code valid 16.1 ns), so the drawn offset is not
 the cause of that miss, and the redraw was not kept. Variants with the latch beside the island
 (out2 and out3 as before) left a worst offset of 9.25 mV.
+
+Drawn against schematic in dc. The model bench's bank deck sweeps the drawn bank; the same deck
+with the schematic bank in its place (neutral bow code, run outside CI with the benches of
+9bd04bc) shows the drawn static points above the schematic's at every comparator, in mV:
+
+=== ==== ==== ==== ==== ==== ==== ==== ==== ==== ==== ==== ==== ==== ==== ====
+    1    2    3    4    5    6    7    8    9    10   11   12   13   14   15
+=== ==== ==== ==== ==== ==== ==== ==== ==== ==== ==== ==== ==== ==== ==== ====
+tt  +1.5 +2.9 +4.2 +8.0 +8.0 +1.1 +1.5 +2.7 +2.6 +3.8 +4.6 +5.3 +5.5 +6.1 +6.2
+ss  +2.0 +3.2 +4.5 +9.3 +9.2 +2.3 +2.0 +3.5 +2.9 +3.7 +4.2 +4.3 +4.2 +4.6 +4.7
+sf  +1.0 +2.0 +2.9 +6.3 +6.4 +1.1 +0.8 +1.7 +1.3 +1.7 +1.9 +2.0 +2.1 +2.2 +2.3
+=== ==== ==== ==== ==== ==== ==== ==== ==== ==== ==== ==== ==== ==== ==== ====
+
+The layout draws no finger wider than 6 um, so a first-stage device wider than that becomes two
+narrower ones (the extracted netlist: comparator 4's pfets at 3.23 um and nfets at 3.39 um,
+comparator 5's at 3.955 and 3.215 um), and narrower devices switch elsewhere. Comparators 1 to 3
+split only their nfets, 6 to 15 only their pfets; 4 and 5 are the only ones that split both, and
+they sit about 5 mV above their neighbours' offset at ss, -40 C, where the calibrated LSB is about
+11.6 mV. That places transition 5 about 0.4 LSB high, which fits count 5 reading 4 there in
+the CI runs on 32ad89c and 8a73d77 and with the redraw above, while the clocked offset was shown
+above not to be the cause.
+
+The schematic now writes each first-stage and bow device wider than 6 um as the layout folds it,
+m fingers of w/m with the kit's mult set to m, so that a device's mismatch is that of its whole
+width; the layout reads the fingers back from it (the layout from the old sizes came out identical,
+and LVS matches). With the old sizes this schematic put the neutral points 0.8 to 8.1 mV above
+T(i) at tt, as the drawn bank had. ``python3 tools/bank_study.py fit`` then fitted the pfet widths
+alone to T(i) at tt (the nfets keep their widths and areas), within 0.06 mV, in three rounds: from
+3.43, 4.26, 5.28, 6.46, 7.91, 9.50, 11.42, 13.72, 16.56, 20.32, 25.02, 31.16, 39.08, 49.40, 63.03 um
+to 3.34, 4.06, 4.93, 5.95, 6.87, 9.36, 11.17, 13.12, 15.87, 18.79, 23.25, 28.76, 35.38, 44.23, 55.84
+um (comparator 4's pfets are now one finger each). The drawn bank's extracted netlist, swept the
+same way, lies within 0.06 mV of T(i) at tt. On 15c9312 (``signoff sim`` outside CI, ss): the
+column at ss, -40 C converts all 16 codes (count 5 included), reads every weight back and is
+valid 16.6 ns after the edge (16.8 before), offset, gain and bow codes 38, 26 and 6; at ss, 85 C
+all 16 codes, valid at 11.2 ns; the bank delay bench reads 9.71 and 6.15 ns at 0.15 LSB at -40
+and 85 C (9.6 and 6.2 before), a latch time constant of 0.377 ns and clocked minus static up to
+14.75 mV (15.25 before); the drawn bank is 15,791 um2 (16,031 before). Two linearity samples at
+ss read a worst DNL of 0.44 and 0.49 LSB: the schematic's new parameters draw other mismatch
+numbers, so these are other samples, not a pairing with the old ones. The CI run below gives every
+row with this bank.
 
 Mismatch. ``make bank-mismatch`` (30 seeds, schematic, ideal two-point calibration on comparators 2
 and 14), the kept bank (run with the tool and the bank of commit 1489e5e) and the revised bank:
@@ -818,3 +871,41 @@ global routing (detailed routing 565 against 711 CPU seconds). Device bypass, wh
 dc decks and the bank delay bench only, took 207.1 CPU minutes, its bank delay bench 10.2 minutes
 and its linearity samples 56.2. The column's runs took 105.0 minutes there with the same decks, so
 the machine's speed varies by about 10% between runs.
+
+The CI run on 15c9312 (the bank sized on its drawn fingers; the linearity and model benches load
+the bank once a sample; the model bench reads the first level at 14 ns) took 370.2 CPU minutes
+(365.0 user plus 5.2 system) and 64.3 minutes on 8 cores:
+
+================ ====== ======= ===================================================================
+bench            runs   minutes note
+================ ====== ======= ===================================================================
+column           9      166.5   115.4 on 32ad89c
+linearity        60     108.5   65.2
+model            5      34.8    19.2
+bank_delay       2      31.4    17.3; a run on the old bank (9bd04bc), stopped after 10.5 minutes,
+                                had done 121 and 94 of its 202 analyses, as slow
+power            1      11.0    8.0
+flow             1      10.5    8.9, wall time on 2 threads
+================ ====== ======= ===================================================================
+
+Every bench ran 1.2 to 1.8 times longer than on 32ad89c, the unchanged flow and power bench too, so
+this machine was slower on this day, and the budget's figure moves with it. On this machine a
+deck's CPU time scattered by up to a factor of two between runs in a row (the linearity bank deck's
+load, ten runs: 3.9 to 9.0 s), so only counts that do not depend on the machine separate small
+changes. Tried here, each on one bench at one corner:
+
+- One load of the bank a linearity sample (the trim search keeps ngspice open for the final code's
+  sweeps, and the fingerprint deck is gone): the same points and figures for two samples at tt and
+  two at ss, and 7,038 Newton iterations for the neutral deck at tt where it was 7,772 with the
+  fingerprint. Two samples at tt in a row took 150 against 138 CPU s with the old code, within the
+  scatter; kept, as it does less work, though the CI run shows no saving (linearity 1.7 times the
+  old minutes where the column took 1.4 times).
+- Two fine windows a comparator (0.4 mV, then 0.1 mV steps): the same points, but 9,391 Newton
+  iterations against 7,038; not kept.
+- The column's largest time step at 1 ns in place of 0.5 ns (tt): 16,432 time points against
+  16,513 (13,375 accepted and 3,057 rejected, against 14,027 and 2,486), and the engine chose gain
+  code 6 in place of 5; not kept. With no largest step the runs at tt and ss had not finished when
+  the ones with 0.5 ns had.
+- The model bench's bank sweeps on the schematic (as the linearity bench does): at sf, -40 C the
+  schematic's neutral deck took as long as the drawn one (234 CPU s), and before the bank was written
+  as drawn the two differed by up to 9.3 mV; not kept.

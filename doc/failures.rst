@@ -525,3 +525,52 @@ delay bench run on KLU; the mid-scale staircase has the seven steps that decide 
 holds met1 back in global routing. Device bypass was tried as well and dropped (above). The run
 on 32ad89c took 240.9 CPU minutes (207.1 on d7d607a with bypass in the bank's dc decks and bank
 delay bench): still over, and listed in the pending list.
+
+Model bench without a value at ss and sf
+----------------------------------------
+
+Seen in ``.ci/run`` on 32ad89c and 8a73d77: at ss and sf the model bench's line deck stopped with
+a level that still moved 0.051 LSB in its last ns, against the bench's limit of 0.05, so
+model_agreement had no value at two of its five corners.
+
+Cause: the moving level was the first of a phase (the gain staircase's), read 10 ns after the
+evaluate edge. At ss pre falls 5.9 ns after the edge and the bank's gates then load the line,
+which is still relaxing 4 ns later. Steps of 10 ns in place of 8 ns left it at 0.0505 LSB.
+
+Fix: the model bench reads a phase's first level 14 ns after the edge, after the latch at every
+corner, where the bank decides. Every corner gives a value (0.127 to 0.482 LSB, levels settled to
+0.032 LSB in their last ns or better); at tt the figure rose from 0.080 to 0.127 LSB, since the
+level that the latch meets carries the bank's load that the model's constants do not follow.
+
+Drawn bank's switching points away from the schematic's
+-------------------------------------------------------
+
+Seen outside CI, with the model bench's bank deck run on the drawn bank and on the schematic bank
+at the neutral code (benches and bank of 9bd04bc): the drawn points lay 1.1 to 8.0 mV above the
+schematic's at tt, 2.0 to 9.3 mV at ss and 0.8 to 6.4 mV at sf, with comparators 4 and 5 about
+5 mV above their neighbours at every corner.
+
+Cause: the layout draws no finger wider than 6 um. A wider first-stage device becomes two narrower
+fingers, which switch elsewhere than the single device that the schematic was sized with;
+comparators 4 and 5 are the only ones whose pfets and nfets are both split. At ss, -40 C this puts
+transition 5 about 0.4 LSB high, which fits count 5 reading 4 there.
+
+Fix: the schematic writes each first-stage and bow-finger device as its drawn fingers (m of w/m,
+with the kit's mult for the mismatch of the whole width), the layout reads the fingers from it, and the
+pfet widths were fitted again to T(i) at tt on those devices (tools/bank_study.py fit). The drawn
+bank's points at tt lie within 0.06 mV of T(i), and the column at ss, -40 C converts all 16 codes
+(run on 15c9312).
+
+CI over its CPU budget on a slower day
+--------------------------------------
+
+Seen in ``.ci/run`` on 15c9312: exit 0, 370.2 CPU minutes (365.0 user plus 5.2 system) and 64.3
+minutes on 8 cores, against the budget of 200 (240.9 on 32ad89c).
+
+Cause: every bench ran 1.2 to 1.8 times longer than on 32ad89c, those that did not change too (the
+flow, the power bench), and a run on the old bank was as slow in its bank delay bench: the machine
+ran slower on this day. The changes made to save time (one load of the bank a linearity sample, no
+fingerprint deck) did less work but saved nothing that this machine could measure.
+
+Fix: none that meets the budget. What was tried and not kept is in the design review (Run times);
+the row stays in the pending list.

@@ -27,11 +27,11 @@ review of the plan, the comparator drift table and the trim choices are in
 ## Results
 
 Every figure below is from one run of `.ci/run` (`make test`: pytest, then `signoff run` on both
-configurations) in a fresh clone with an empty HOME on 2026-12-26, on commit 32ad89c. It exited 0
+configurations) in a fresh clone with an empty HOME on 2026-12-26, on commit 15c9312. It exited 0
 with SIGNOFF PASS for the comparator bank and SIGNOFF OPEN for the column: every row that misses
 stands in `signoff/pending`. The comparator bank is drawn, and every bench that names it simulates
 its extracted netlist ("extracted"); the linearity bench takes the bank's switching points from DC
-sweeps of its schematic ("schematic"); every other block is a schematic with estimated wire loads.
+sweeps of its schematic ("schematic"), which writes every device as the layout folds it; every other block is a schematic with estimated wire loads.
 "Model" is the column model of model/, "flow" the stock OpenROAD flow of cal_fsm on sky130hd.
 Corners are those of the locked limits: tt (1.8 V, 27 C), ss (1.71 V, -40 C), ff (1.89 V, 85 C), sf
 (1.71 V, -40 C) and fs (1.71 V, 85 C). The datasheet holds the same table with the records on the
@@ -39,19 +39,19 @@ model and the plots.
 
 | row | limit | tt | ss | ff | sf | fs | source | status |
 |---|---|---|---|---|---|---|---|---|
-| codes right after calibration (function_typical, codes_after_calibration) | 16 | 16 | 15 | 11 | 16 | 16 | extracted | met at tt, sf and fs; pending |
+| codes right after calibration (function_typical, codes_after_calibration) | 16 | 16 | 16 | 11 | 16 | 16 | extracted | met at tt, ss, sf and fs; pending |
 | weights read back wrong (memory_readback) | 0 | 0 | 0 | 0 | 0 | 0 | extracted | met |
-| mid-scale threshold error, clocked (midscale_error) | 0.25 LSB | 0.042 | 0.042 | 0.125 | 0.042 | 0.042 | extracted | met |
+| mid-scale threshold error, clocked (midscale_error) | 0.25 LSB | 0.042 | 0.042 | 0.042 | 0.125 | 0.042 | extracted | met |
 | calibration cycles from enable (calibration_cycles) | 24 | 21 | 21 | 21 | 21 | 21 | extracted | met |
-| codes right with the rail aggressor (codes_under_aggressor) | 16 | 16 | 14 | | | | extracted | met at tt; pending |
-| code valid after the evaluate edge (code_valid_time, ss at -40 / 85 C) | 20 ns | | 16.8 / 11.5 | | | | extracted | met |
-| bank alone, decision at 0.15 LSB (bank_code_valid_time, ss at -40 / 85 C) | 20 ns | | 9.6 / 6.2 | | | | extracted | met |
-| worst DNL after calibration, 30 samples (dnl_after_calibration) | 0.5 LSB | 0.42 | 0.88 | | | | schematic | met at tt; out of reach at ss, pending |
-| worst DNL before calibration, same samples (stretch) | 0.5 LSB | 0.33 | 0.92 | | | | schematic | printed |
-| worst INL after calibration, same samples (stretch) | 0.2 LSB | 0.71 | 0.96 | | | | schematic | printed |
-| supply power, random patterns (supply_power) | 1.1 mW | 0.970 | | | | | extracted | met |
+| codes right with the rail aggressor (codes_under_aggressor) | 16 | 16 | 15 | | | | extracted | met at tt; pending |
+| code valid after the evaluate edge (code_valid_time, ss at -40 / 85 C) | 20 ns | | 16.6 / 11.2 | | | | extracted | met |
+| bank alone, decision at 0.15 LSB (bank_code_valid_time, ss at -40 / 85 C) | 20 ns | | 9.7 / 6.1 | | | | extracted | met |
+| worst DNL after calibration, 30 samples (dnl_after_calibration) | 0.5 LSB | 0.44 | 1.01 | | | | schematic | met at tt; out of reach at ss, pending |
+| worst DNL before calibration, same samples (stretch) | 0.5 LSB | 0.35 | 0.98 | | | | schematic | printed |
+| worst INL after calibration, same samples (stretch) | 0.2 LSB | 0.72 | 1.28 | | | | schematic | printed |
+| supply power, random patterns (supply_power) | 1.1 mW | 0.959 | | | | | extracted | met |
 | disabled bank current (stretch, ff at 85 C) | 1 uA | | | 0.17 | | | extracted | printed |
-| model against transistors (model_agreement) | 0.1 LSB | 0.080 | no value | 0.293 | no value | 0.186 | model, extracted | pending |
+| model against transistors (model_agreement) | 0.1 LSB | 0.121 | 0.218 | 0.279 | 0.458 | 0.153 | model, extracted | pending |
 | engine testbench failures (logic_bench) | 0 | 0 | | | | | Icarus, model | met |
 | engine outputs unknown after reset (logic_reset) | 0 | 0 | | | | | Icarus | met |
 | route violations (flow_route) | 0 | 0 | | | | | flow | met |
@@ -59,33 +59,41 @@ model and the plots.
 | setup / hold slack at the fast corner (flow_setup_fast, flow_hold_fast) | 0 ns | 4.08 / 0.077 | | | | | flow | met |
 | bank DRC errors and LVS | 0, match | 0, match | | | | | drawn | met |
 
-At ss and sf the model bench gives no value: a level of its line deck still moves 0.051 LSB in
-its last ns against the bench's 0.05 limit. The mid-scale figure at ff, 0.125 LSB, is read where the column
-converts 11 codes of 16 (gain code 0, span short).
+The model bench reads a phase's first level 14 ns after the evaluate edge, after the latch at
+every corner; read at 10 ns, as before, its levels at ss and sf were still moving and it gave no
+value there, and tt read 0.080. The mid-scale figure at ff, 0.042 LSB, is read where the column
+converts 11 codes of 16 (gain code 0, span short). With the rail aggressor at ss count 0 reads 1
+in both of its conversions and five weights read back one high in that run (the memory_readback
+row, on the plain runs, reads 0 at every corner).
 
-Beside the rows, with the latched bank: the bank decides at 0.1 LSB in 9.7 ns after the footer at
-ss, -40 C, and its latch's time constant there is 0.38 ns (bank delay bench, overdrives from 100
-uV to 1 uV below the clocked point); the latch closes 9.4 ns after the footer at ss, -40 C, 11.9 ns
-after the clock's fall at tt and 13.6 ns at ss. Its clocked switching points lie up to 15.25 mV
-above the static ones at ss, -40 C, which was measured to the wiring load on each first stage's
-output (design review). The line bench (not rerun since 8b9ea21) reads a bank load appearing at
-pre's fall of 4.2 Cu at tt and 5.0 Cu at ff and lsb_gain0_mv of 36.4 mV at ff, against the 42 mV
-that the span at ff needs. The column's own rail ripple is 100 mV peak to peak at tt and 134 mV at
-ss against the 30 mV design goal. Offset, gain and bow codes at tt are 94, 5 and 4.
+The bank's schematic writes each first-stage and bow device as the layout folds it into fingers
+of at most 6 um, and its pfet widths were fitted again on those devices: drawn with one wide
+device each in the schematic, comparators 4 and 5 sat about 5 mV above their neighbours, which
+read count 5 as 4 at ss, -40 C (design review, Drawn against schematic in dc).
+
+Beside the rows: the bank decides at 0.1 LSB in 9.8 ns after the footer at ss, -40 C, and its
+latch's time constant there is 0.377 ns (bank delay bench, overdrives from 100 uV to 1 uV below the
+clocked point); the latch closes 9.4 ns after the footer at ss, -40 C, 11.9 ns after the clock's
+fall at tt and 13.6 ns at ss. Its clocked switching points lie up to 14.75 mV above the static ones
+at ss, -40 C, which was measured to the wiring load on each first stage's output (design review).
+The line bench (not rerun since 8b9ea21) reads a bank load appearing at pre's fall of 4.2 Cu at tt
+and 5.0 Cu at ff and lsb_gain0_mv of 36.4 mV at ff, against the 42 mV that the span at ff needs.
+The column's own rail ripple is 103 mV peak to peak at tt and 139 mV at ss against the 30 mV
+design goal. Offset, gain and bow codes at tt are 93, 6 and 3.
 
 The aggressor of codes_under_aggressor is phased at the latch's decision: the last offset trials
 meet one rail state and the first conversions of counts 0, 1, 14 and 15 the other at tt and ss, and
 an aggressor edge comes within 2 ns after the latch at counts 8 and 10 (tt) and 5 and 11 (ss), in
 both of their conversions (`python3 benches/stimulus.py` prints the table).
 
-The run took 41.9 minutes on 8 cores and 240.9 CPU minutes (236.8 user plus 4.1 system, `time`),
-against the budget of 200, which it misses (listed in `signoff/pending`). The run on 8b9ea21 took
-270.1. A run on d7d607a, with device bypass in the bank's dc decks and the bank delay bench, took
-207.1; bypass was dropped because it lost switching points at sf (failure notes), and the column's
-nine runs, the same decks in both, took about 10% longer in the later run, so the machine's speed
-varies by about that much. The column bench's nine runs are about half of the time (ss at -40 C
-runs twice, as the corner and as the code-valid row's point), the 60 linearity samples a quarter;
-the design review lists each bench's minutes and what was cut.
+The run took 64.3 minutes on 8 cores and 370.2 CPU minutes (365.0 user plus 5.2 system, `time`),
+against the budget of 200, which it misses (listed in `signoff/pending`). The run on 32ad89c took
+240.9. Every bench ran longer on this day, those left unchanged too (the flow 1.2 times, the
+column 1.4 times, the bank delay bench 1.8 times; a run on the old bank, stopped after 10 minutes,
+was as slow), so the machine's speed moved by more than the 10% seen before. The column bench's
+nine runs took 166.5 minutes (ss at -40 C runs twice, as the corner and as the code-valid row's
+point) and the 60 linearity samples 108.5; the design review lists each bench's minutes and what
+was tried.
 
 The engine testbench lists 26 known misses: drift points that no corner of the drift table shows,
 the spans of 1.4 and more that the gain DAC cannot reach with the drawn bank on the line, and the
