@@ -77,6 +77,7 @@ length-study: $(VENV)/.done
 
 drift:
 	for corner in tt ss ff sf fs; do $(SIGNOFF) sim $(CONFIG) bank_dc --corner $$corner; done
+	$(SIGNOFF) sim $(CONFIG) bank_dc --corner ss --at vdd=1.89
 	$(SIGNOFF) sim $(CONFIG) bank_dc --corner ss --at temp=85 --at vdd=1.71,1.89
 	$(SIGNOFF) sim $(CONFIG) bank_dc --corner ff --at temp=-40 --at vdd=1.71,1.89
 	$(SIGNOFF) sim $(CONFIG) bank_dc --corner fs --at temp=-40 --at vdd=1.71,1.89

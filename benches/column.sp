@@ -117,18 +117,13 @@ cq1 q1 0 20f
 cq0 q0 0 20f
 
 .csparam vddc={vdd}
-.csparam aggressor={aggressor_ma}
 .control
 set num_threads=1
 save v(vdd) v(en) v(cal_done) v(known) v(b3) v(b2) v(b1) v(b0) v(q3) v(q2) v(q1) v(q0)
 + v(o6) v(o5) v(o4) v(o3) v(o2) v(o1) v(o0) v(g4) v(g3) v(g2) v(g1) v(g0) v(bow3) v(bow2) v(bow1) v(bow0)
 
-* slot k is decided at 1100 + 50k ns. Slots 38 to 54 convert every count again in the other
-* rail state and are run only with the aggressor, where the states differ.
-let slots = 38
-if aggressor gt 0
-  let slots = 55
-end
+* slot k is decided at 1100 + 50k ns; slots 38 to 53 convert every count a second time
+let slots = 54
 let tstop = 1115n + 50n*(slots - 1)
 let tlast = tstop - 5n
 * XSPICE lowers trtol to 1 whenever an A device is present, which more than doubles the time
@@ -195,7 +190,7 @@ end
 let count_slot = vector(16)
 compose count_slot values 14 15 16 18 19 20 21 22 23 24 13 30 31 32 28 29
 let repeat_slot = vector(16)
-compose repeat_slot values 44 45 46 48 49 50 51 52 53 54 43 40 41 42 38 39
+compose repeat_slot values 38 46 52 41 48 50 39 45 53 42 43 40 47 49 44 51
 let read_slot = vector(15)
 compose read_slot values 12 17 7 25 8 26 27 9 33 34 10 35 36 11 37
 let weights = vector(15)
@@ -210,11 +205,15 @@ while count lt 16
   if codes[slot] eq count
     let right = 1
   end
-  if slots gt 38
-    let slot = repeat_slot[count]
-    if codes[slot] ne count
-      let right = 0
-    end
+  let slot = repeat_slot[count]
+  if codes[slot] ne count
+    let right = 0
+  end
+  if right eq 0
+    let second = codes[slot]
+    let slot = count_slot[count]
+    let first = codes[slot]
+    echo "count $&count read $&first and $&second"
   end
   let codes_correct = codes_correct + right
   let count = count + 1
@@ -240,24 +239,22 @@ while conversion lt 32
   else
     let slot = repeat_slot[count]
   end
-  if slot lt slots
-    let tfall = 1075n + 50n*slot
-    let tend = tfall + 24.5n
-    let last = 0
-    let t3 = 0
-    let t2 = 0
-    let t1 = 0
-    let t0 = 0
-    meas tran t3 when v(b3)=half cross=LAST from=$&tfall to=$&tend
-    meas tran t2 when v(b2)=half cross=LAST from=$&tfall to=$&tend
-    meas tran t1 when v(b1)=half cross=LAST from=$&tfall to=$&tend
-    meas tran t0 when v(b0)=half cross=LAST from=$&tfall to=$&tend
-    let last = max(max(t3, t2), max(t1, t0))
-    if last gt 0
-      let settle = (last - tfall)/1n
-      if settle gt code_valid_ns
-        let code_valid_ns = settle
-      end
+  let tfall = 1075n + 50n*slot
+  let tend = tfall + 24.5n
+  let last = 0
+  let t3 = 0
+  let t2 = 0
+  let t1 = 0
+  let t0 = 0
+  meas tran t3 when v(b3)=half cross=LAST from=$&tfall to=$&tend
+  meas tran t2 when v(b2)=half cross=LAST from=$&tfall to=$&tend
+  meas tran t1 when v(b1)=half cross=LAST from=$&tfall to=$&tend
+  meas tran t0 when v(b0)=half cross=LAST from=$&tfall to=$&tend
+  let last = max(max(t3, t2), max(t1, t0))
+  if last gt 0
+    let settle = (last - tfall)/1n
+    if settle gt code_valid_ns
+      let code_valid_ns = settle
     end
   end
   let conversion = conversion + 1

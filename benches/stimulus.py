@@ -29,12 +29,17 @@ LATCH_AFTER_FALL = {"tt": 11.9, "ss": 13.6}
 #   tt  L H H H L L L L H H H L L L H H H H L L
 #   ss  L H H H H L L L H H H L L L L H H H L L
 # At both corners the last offset trials (18 to 20) meet L and the first conversions of counts
-# 0, 1, 14 and 15 meet H, each at least 1.8 ns from an edge; each repeat comes 10 edges (mod 20)
-# after its count, in the other state. An aggressor edge comes within 2 ns after the latch is
-# enabled at decisions 4 (mod 10) at tt (counts 8 and 10, mid-scale step 6, read-back of row 8)
-# and 1 and 8 (mod 10) at ss (counts 5 and 11, mid-scale step 3, read-backs of rows 1, 2, 6, 10
-# and 14, and offset trial 18) (R39).
+# 0, 1, 14 and 15 meet H, each at least 1.8 ns from an edge. An aggressor edge comes within 2 ns
+# after the latch is enabled at decisions 4 (mod 10) at tt (counts 8 and 10, mid-scale step 6,
+# read-back of row 8) and 1 and 8 (mod 10) at ss (counts 5 and 11, mid-scale step 3, read-backs
+# of rows 1, 2, 6, 10 and 14, and offset trial 18) (R39).
 REPEAT_FIRST = 38
+# Every run converts each count twice, and a count is right only when both conversions are. The
+# second pass comes after the read-backs, on the all-ones weights, with x on the last rows rather
+# than the first, in this order: each count follows a count at least 5 codes from the one before its
+# first conversion, meets the other rail state at both corners, and counts 5, 8, 10 and 11 keep their
+# aggressor edge (check_plan()).
+REPEAT_ORDER = [0, 6, 11, 3, 9, 10, 14, 7, 1, 12, 4, 13, 5, 15, 2, 8]
 
 
 def slot_start(slot):
@@ -89,11 +94,32 @@ def plan():
     slots += [read(row) for row in (8, 9, 11, 12, 14)]
     assert len(slots) == REPEAT_FIRST
 
-    # aggressor runs only: every count again in the other rail state, the pattern written back first
-    slots += [count(14), count(15), count(11), count(12), count(13)]
-    slots += [count(10, "pattern"), count(0), count(1), count(2), ("idle", 0, set(), None)]
-    slots += [count(value) for value in range(3, 10)]
+    # second conversion of every count
+    slots += [("count", value, set(range(15 - value, 15)), None) for value in REPEAT_ORDER]
     return slots
+
+
+def check_plan(slots):
+    """The repeat pass's rules, at both corners of the aggressor table."""
+    first = {value: slot for slot, (kind, value, _, _) in enumerate(slots[:REPEAT_FIRST]) if kind == "count"}
+    tables = {corner: rail_states(corner) for corner in LATCH_AFTER_FALL}
+
+    def state(corner, slot):
+        return tables[corner][(CAL_EDGES + slot) % 20]
+
+    def before(slot):
+        kind, value, _, _ = slots[slot - 1]
+        return 7 if kind == "step" else value
+
+    edges = {8: {4}, 10: {4}, 5: {1, 8}, 11: {1, 8}}
+    for slot in range(REPEAT_FIRST, len(slots)):
+        _, value, _, _ = slots[slot]
+        assert abs(before(slot) - before(first[value])) >= 5, f"count {value} follows the same count twice"
+        for corner in tables:
+            assert state(corner, slot)[0] != state(corner, first[value])[0], f"count {value} in one rail state at {corner}"
+        if value in edges:
+            assert (CAL_EDGES + slot) % 10 in edges[value], f"count {value} lost its aggressor edge"
+    assert sorted(value for _, value, _, _ in slots[REPEAT_FIRST:]) == list(range(16))
 
 
 def schedule():
@@ -120,6 +146,7 @@ def schedule():
             put(start + 5.0, wen=0, wdata=0)
 
     slots = plan()
+    check_plan(slots)
     end = slot_start(len(slots)) + PERIOD
     for edge in range(int(end // PERIOD)):
         put(PERIOD * edge + PERIOD / 2, clk=0)

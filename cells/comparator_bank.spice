@@ -3,6 +3,10 @@
 * widths twice the first cut, so that the spread of each switching point halves in area. The pfet
 * widths were fitted again with the devices written as drawn (tools/bank_study.py fit, within
 * 0.06 mV): with one wide device each, the drawn points lay 0.8 to 8.1 mV above T(i)
+* fingers (fp, fn): at most 6 um each, as the slot allows. The split moves how a switching point
+* drifts from tt, because the kit's models depend on a finger's width, so comparator 5 folds as
+* comparator 6 does, its nfet cut to the 6 um of one finger. Folded two ways, with 3.2 um nfet
+* fingers, its code 5 was 0.55 LSB wide at ss, -40 C while tt stayed exact.
 * bow fingers: binary nfet fingers on comparators 1-4 and 12-15, their units in proportion to the
 * bow measured at ss, ff and sf after calibration; code 3 is neutral, so that removing fingers
 * raises the ends at ff
@@ -30,81 +34,77 @@ xlatch_n latch_n latch vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=
 xlatch_p latch_n latch vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * comparators
-x1 line foot pre settle settle_n eq eq_n latch latch_n tb1 s1 f1 vdd vss tiq_comparator wp=3.34 wn=10.35
+x1 line foot pre settle settle_n eq eq_n latch latch_n tb1 s1 f1 vdd vss tiq_comparator wp=3.34 wn=10.35 fp=1 fn=2
 xbow1_0 s1 line bow0 f1 settle vss bow_finger w=1.49 l=0.50
 xbow1_1 s1 line bow1 f1 settle vss bow_finger w=2.98 l=0.50
 xbow1_2 s1 line bow2 f1 settle vss bow_finger w=5.97 l=0.50
 xbow1_3 s1 line bow3 f1 settle vss bow_finger w=11.93 l=0.50
 
-x2 line foot pre settle settle_n eq eq_n latch latch_n tb2 s2 f2 vdd vss tiq_comparator wp=4.06 wn=8.48
+x2 line foot pre settle settle_n eq eq_n latch latch_n tb2 s2 f2 vdd vss tiq_comparator wp=4.06 wn=8.48 fp=1 fn=2
 xbow2_0 s2 line bow0 f2 settle vss bow_finger w=1.16 l=0.50
 xbow2_1 s2 line bow1 f2 settle vss bow_finger w=2.31 l=0.50
 xbow2_2 s2 line bow2 f2 settle vss bow_finger w=4.62 l=0.50
 xbow2_3 s2 line bow3 f2 settle vss bow_finger w=9.24 l=0.50
 
-x3 line foot pre settle settle_n eq eq_n latch latch_n tb3 s3 f3 vdd vss tiq_comparator wp=4.93 wn=7.56
+x3 line foot pre settle settle_n eq eq_n latch latch_n tb3 s3 f3 vdd vss tiq_comparator wp=4.93 wn=7.56 fp=1 fn=2
 xbow3_0 s3 line bow0 f3 settle vss bow_finger w=0.69 l=0.50
 xbow3_1 s3 line bow1 f3 settle vss bow_finger w=1.38 l=0.50
 xbow3_2 s3 line bow2 f3 settle vss bow_finger w=2.76 l=0.50
 xbow3_3 s3 line bow3 f3 settle vss bow_finger w=5.53 l=0.50
 
-x4 line foot pre settle settle_n eq eq_n latch latch_n tb4 s4 f4 vdd vss tiq_comparator wp=5.95 wn=6.78
+x4 line foot pre settle settle_n eq eq_n latch latch_n tb4 s4 f4 vdd vss tiq_comparator wp=5.95 wn=6.78 fp=1 fn=2
 xbow4_0 s4 line bow0 f4 settle vss bow_finger w=0.42 l=0.57
 xbow4_1 s4 line bow1 f4 settle vss bow_finger w=0.73 l=0.50
 xbow4_2 s4 line bow2 f4 settle vss bow_finger w=1.46 l=0.50
 xbow4_3 s4 line bow3 f4 settle vss bow_finger w=2.93 l=0.50
 
-x5 line foot pre settle settle_n eq eq_n latch latch_n tb5 s5 f5 vdd vss tiq_comparator wp=6.87 wn=6.43
+x5 line foot pre settle settle_n eq eq_n latch latch_n tb5 s5 f5 vdd vss tiq_comparator wp=7.08 wn=6.00 fp=2 fn=1
 
-x6 line foot pre settle settle_n eq eq_n latch latch_n tb6 s6 f6 vdd vss tiq_comparator wp=9.36 wn=5.36
+x6 line foot pre settle settle_n eq eq_n latch latch_n tb6 s6 f6 vdd vss tiq_comparator wp=9.36 wn=5.36 fp=2 fn=1
 
-x7 line foot pre settle settle_n eq eq_n latch latch_n tb7 s7 f7 vdd vss tiq_comparator wp=11.17 wn=4.45
+x7 line foot pre settle settle_n eq eq_n latch latch_n tb7 s7 f7 vdd vss tiq_comparator wp=11.17 wn=4.45 fp=2 fn=1
 
-x8 line foot pre settle settle_n eq eq_n latch latch_n tb8 s8 f8 vdd vss tiq_comparator wp=13.12 wn=3.71
+x8 line foot pre settle settle_n eq eq_n latch latch_n tb8 s8 f8 vdd vss tiq_comparator wp=13.12 wn=3.71 fp=3 fn=1
 
-x9 line foot pre settle settle_n eq eq_n latch latch_n tb9 s9 f9 vdd vss tiq_comparator wp=15.87 wn=3.07
+x9 line foot pre settle settle_n eq eq_n latch latch_n tb9 s9 f9 vdd vss tiq_comparator wp=15.87 wn=3.07 fp=3 fn=1
 
-x10 line foot pre settle settle_n eq eq_n latch latch_n tb10 s10 f10 vdd vss tiq_comparator wp=18.79 wn=2.50
+x10 line foot pre settle settle_n eq eq_n latch latch_n tb10 s10 f10 vdd vss tiq_comparator wp=18.79 wn=2.50 fp=4 fn=1
 
-x11 line foot pre settle settle_n eq eq_n latch latch_n tb11 s11 f11 vdd vss tiq_comparator wp=23.25 wn=2.03
+x11 line foot pre settle settle_n eq eq_n latch latch_n tb11 s11 f11 vdd vss tiq_comparator wp=23.25 wn=2.03 fp=4 fn=1
 
-x12 line foot pre settle settle_n eq eq_n latch latch_n tb12 s12 f12 vdd vss tiq_comparator wp=28.76 wn=1.54
+x12 line foot pre settle settle_n eq eq_n latch latch_n tb12 s12 f12 vdd vss tiq_comparator wp=28.76 wn=1.54 fp=5 fn=1
 xbow12_0 s12 line bow0 f12 settle vss bow_finger w=0.42 l=6.65
 xbow12_1 s12 line bow1 f12 settle vss bow_finger w=0.42 l=3.32
 xbow12_2 s12 line bow2 f12 settle vss bow_finger w=0.42 l=1.66
 xbow12_3 s12 line bow3 f12 settle vss bow_finger w=0.42 l=0.83
 
-x13 line foot pre settle settle_n eq eq_n latch latch_n tb13 s13 f13 vdd vss tiq_comparator wp=35.38 wn=1.12
+x13 line foot pre settle settle_n eq eq_n latch latch_n tb13 s13 f13 vdd vss tiq_comparator wp=35.38 wn=1.12 fp=6 fn=1
 xbow13_0 s13 line bow0 f13 settle vss bow_finger w=0.42 l=3.47
 xbow13_1 s13 line bow1 f13 settle vss bow_finger w=0.42 l=1.74
 xbow13_2 s13 line bow2 f13 settle vss bow_finger w=0.42 l=0.87
 xbow13_3 s13 line bow3 f13 settle vss bow_finger w=0.48 l=0.50
 
-x14 line foot pre settle settle_n eq eq_n latch latch_n tb14 s14 f14 vdd vss tiq_comparator wp=44.23 wn=0.77
+x14 line foot pre settle settle_n eq eq_n latch latch_n tb14 s14 f14 vdd vss tiq_comparator wp=44.23 wn=0.77 fp=8 fn=1
 xbow14_0 s14 line bow0 f14 settle vss bow_finger w=0.42 l=2.43
 xbow14_1 s14 line bow1 f14 settle vss bow_finger w=0.42 l=1.22
 xbow14_2 s14 line bow2 f14 settle vss bow_finger w=0.42 l=0.61
 xbow14_3 s14 line bow3 f14 settle vss bow_finger w=0.69 l=0.50
 
-x15 line foot pre settle settle_n eq eq_n latch latch_n tb15 s15 f15 vdd vss tiq_comparator wp=55.84 wn=0.51
+x15 line foot pre settle settle_n eq eq_n latch latch_n tb15 s15 f15 vdd vss tiq_comparator wp=55.84 wn=0.51 fp=10 fn=1
 xbow15_0 s15 line bow0 f15 settle vss bow_finger w=0.42 l=2.13
 xbow15_1 s15 line bow1 f15 settle vss bow_finger w=0.42 l=1.07
 xbow15_2 s15 line bow2 f15 settle vss bow_finger w=0.42 l=0.53
 xbow15_3 s15 line bow3 f15 settle vss bow_finger w=0.79 l=0.50
 .ends
 
-.subckt tiq_comparator line foot pre settle settle_n eq eq_n latch latch_n tb s f vdd vss wp=6 wn=2 wl=3 wln=1.26
+.subckt tiq_comparator line foot pre settle settle_n eq eq_n latch latch_n tb s f vdd vss wp=6 wn=2 fp=1 fn=1 wl=3 wln=1.26
 * first stage, stacked pairs: pfet at l=0.15 drifts least of the lengths tried and stays in
 * strong inversion at mid-supply; nfet at l=0.5 keeps the crossbar current down and stays clear
 * of the short-channel bins, whose steps made the ratios erratic. The lower pfet sits in a well
 * of its own tied to its source: without body effect the upper comparators, whose pfets are
 * weak at ss, -40 C, decided in 28 ns rather than 52 at 0.5 LSB of overdrive.
-* drawn fingers: the layout folds a device wider than 6 um into equal fingers, and narrower
-* devices switch elsewhere than one wide device (drawn, comparators 4 and 5, the only ones with
-* both pfets and nfets folded, sat about 5 mV above their neighbours at ss, -40 C). The schematic
-* is written as drawn, m fingers of w/m, with mult giving the mismatch of the whole width.
-.param fp = {ceil(wp/6-1e-9)}
-.param fn = {ceil(wn/6-1e-9)}
+* Each device is written as drawn, fp or fn fingers of w/f, with mult giving the mismatch of the
+* whole width.
 .param wh = {max(0.42,wp/2)}
 .param fh = {ceil(wh/6-1e-9)}
 xh h pre vdd vdd sky130_fd_pr__pfet_01v8 w={wh/fh} l=0.15 m={fh} mult={fh} ad={wh/fh*0.29} as={wh/fh*0.29} pd={2*wh/fh+0.58} ps={2*wh/fh+0.58}

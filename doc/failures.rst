@@ -558,8 +558,41 @@ transition 5 about 0.4 LSB high, which fits count 5 reading 4 there.
 Fix: the schematic writes each first-stage and bow-finger device as its drawn fingers (m of w/m,
 with the kit's mult for the mismatch of the whole width), the layout reads the fingers from it, and the
 pfet widths were fitted again to T(i) at tt on those devices (tools/bank_study.py fit). The drawn
-bank's points at tt lie within 0.06 mV of T(i), and the column at ss, -40 C converts all 16 codes
-(run on 15c9312).
+bank's points at tt lie within 0.06 mV of T(i). The column at ss, -40 C then converted each count
+once and all 16 right (run on 15c9312), but count 5 still sat on its threshold (next entry).
+
+Count 5 on a narrow code at ss, -40 C
+-------------------------------------
+
+Seen in runs of the whole column at ss, -40 C with other sources, edges, weights and clock, and in
+repeated conversions on the column bench's own pattern: count 5 read 4 in most of its conversions,
+where the CI run on 15c9312 had converted each count once and read count 5 right. The bank DC bench
+(``signoff sim signoff/frost_tally.toml bank_dc --corner ss``, extracted, bow code 3, on the bank
+of 15c9312) gives the steps from T(1) to T(15) as 11.54, 10.96, 10.48, 12.31, 6.29, 10.60, 12.54,
+11.51, 12.12, 11.78, 12.40, 13.29, 13.87 and 14.47 mV: code 5 is 0.55 of the mean step wide, while
+every step at tt lies within 0.2% of 24 mV. With the engine's trims worked out on the nominal points
+(bow code 6), transition 5 lies 0.44 LSB above its place and count 5's level sits on it. The column
+bench with every count converted twice read count 5 right both times on that bank (``signoff sim
+signoff/frost_tally.toml column --corner ss`` with the benches of this change), so a count that sits
+this close to its threshold is no reliable test of the column bench alone.
+
+Cause: comparator 5 was the only one whose pfets and nfets both fold into two fingers (3.435 and
+3.215 um). The kit's models depend on a finger's width, so the split decides how a switching point
+moves away from tt, where the pfet widths are fitted. Each comparator was swept alone with other
+splits, fitted at tt, at nine corners and crossings: halving an nfet's fingers raises its point at
+ss, -40 C by 0.2 to 0.3 LSB, and halving a narrow pfet's by as much. Comparator 5's two-way split
+put it above both neighbours at ss, sf and the -40 C crossings and below them at ff.
+
+Fix: comparator 5 folds as comparator 6 does, its pfets in two fingers and its nfet in one finger of
+6 um (6.43 um in two before), with its pfet refitted to 7.08 um at tt (6.87 before). The schematic
+gives every first-stage device's finger count, and the layout draws it. At ss the extracted bank's
+code 5 is now 0.84 of the mean step at the neutral bow code, and the engine's trims leave transition
+5 0.14 LSB above its place, with steps 4 and 5 within 0.18 LSB of an LSB at all nine conditions.
+Also tried, on the bank alone: fingers of at most 2.9 um everywhere (the steps' drift from tt still
+varied by up to 0.18 LSB from one comparator to the next), and a split of every comparator chosen
+over the corners, which evened the steps at the neutral code but moved the low end's bow, and with
+it the engine's bow code, leaving comparator 15 0.50 LSB high at ss (0.22 with the old split).
+Neither was kept.
 
 CI over its CPU budget on a slower day
 --------------------------------------

@@ -15,8 +15,7 @@ LAYERS = {
 }
 LABELS = {"met1": (68, 5), "met2": (69, 5)}
 
-# slot geometry in um; fingers up to 6 um keep the extracted netlist that the column benches
-# simulate to 815 devices, against 1051 with 3 um fingers
+# slot geometry in um; the schematic gives each device's fingers, none wider than WMAX
 WMAX = 6.0
 ROW = 0.29
 GAP = 0.5
@@ -98,20 +97,21 @@ def evaluate(text, scope):
 
 
 def sizes(devices, defaults, params, expected, local=()):
-    # each device's whole width, its m fingers together; fold() draws it again as fingers of at
-    # most WMAX, the same ones that the schematic writes
+    # each device's whole width and its m fingers, which fold() draws as the schematic writes them
     assert {name: " ".join(nodes) for name, nodes, _, _ in devices} == expected
     scope = {k: evaluate(v, {}) for k, v in defaults.items()}
     scope.update({k: evaluate(v, scope) for k, v in params.items()})
     for name, value in local:
         scope[name] = evaluate(value, scope)
-    return {name: (evaluate(p["w"], scope) * evaluate(p.get("m", "1"), scope), evaluate(p["l"], scope))
+    return {name: (evaluate(p["w"], scope) * evaluate(p.get("m", "1"), scope), evaluate(p["l"], scope),
+                   round(evaluate(p.get("m", "1"), scope)))
             for name, _, _, p in devices}
 
 
 def fold(devices, nodes, roles, contacted):
-    # devices[k] = (w, l, gate role, gate net) joins nodes[k] and nodes[k + 1]
-    fingers = math.ceil(devices[0][0] / WMAX - 1e-9)
+    # devices[k] = (w, l, gate role, gate net, fingers) joins nodes[k] and nodes[k + 1]
+    fingers = devices[0][4]
+    assert devices[0][0] / fingers <= WMAX + 1e-9, "finger wider than the slot"
     order = [0]
     for finger in range(fingers):
         order += list(range(1, len(nodes))) if finger % 2 == 0 else list(range(len(nodes) - 2, -1, -1))
@@ -120,7 +120,7 @@ def fold(devices, nodes, roles, contacted):
     rows = [(roles[i], nodes[i])
             if fingers > 1 or i in (0, last) or roles[i] != "mid" or nodes[i] in contacted else None
             for i in order]
-    gates = [devices[min(a, b)][1:] for a, b in zip(order, order[1:])]
+    gates = [devices[min(a, b)][1:4] for a, b in zip(order, order[1:])]
     return {"w": snap(devices[0][0] / fingers), "rows": rows, "gates": gates}
 
 
@@ -128,7 +128,7 @@ def chain(devices, nodes, roles, contacted=()):
     # a width change splits the stack, and the shared node is contacted in both strips
     strips, start = [], 0
     for k in range(1, len(devices) + 1):
-        if k == len(devices) or devices[k][0] != devices[start][0]:
+        if k == len(devices) or devices[k][0] != devices[start][0] or devices[k][4] != devices[start][4]:
             strips.append(fold(devices[start:k], nodes[start:k + 1], roles[start:k + 1], contacted))
             start = k
     return strips
@@ -136,7 +136,8 @@ def chain(devices, nodes, roles, contacted=()):
 
 def comparator_blocks(tiq, bows):
     def dev(size, role, net):
-        return (*size, role, net)
+        width, length, fingers = size
+        return (width, length, role, net, fingers)
 
     blocks = {
         "foot": chain([dev(tiq["xf"], "foot", "foot")], ["vss", "f"], ["rail", "f"]),
@@ -195,7 +196,8 @@ def driver_strips(driver):
 
     def inverter(name):
         output, source, rail, _ = DRIVER[name].split()
-        return (*driver[name], inputs[source], source), output, rail
+        width, length, fingers = driver[name]
+        return (width, length, inputs[source], source, fingers), output, rail
 
     # strips listed from the lower tap row outwards, and from the bottom of each row
     strips = {"below": [], "island": [], "vss": [], "vdd": []}

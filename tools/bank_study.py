@@ -402,10 +402,16 @@ def fit(arguments):
     nudged = [w * 1.03 for w in widths]
     moved = fit_points(nudged, "slope")
     slopes = [(b - a) / math.log(1.03) for a, b in zip(points, moved)]
+    tried = {tuple(widths)}
     for round_ in range(1, FIT_ROUNDS + 1):
         if max(abs(p - t) for p, t in zip(points, targets)) < FIT_TOLERANCE_V:
             break
-        widths = [round(w * math.exp((t - p) / s), 2) for w, p, t, s in zip(widths, points, targets, slopes)]
+        rounded = [round(w * math.exp((t - p) / s), 2) for w, p, t, s in zip(widths, points, targets, slopes)]
+        # rounding to 0.01 um can leave the error above the tolerance with the widths going round
+        if tuple(rounded) in tried:
+            break
+        tried.add(tuple(rounded))
+        widths = rounded
         points = fit_points(widths, f"round{round_}")
         print(f"round {round_} errors (mV): " + " ".join(f"{(p - t) * 1e3:+.2f}" for p, t in zip(points, targets)))
     print("wp " + " ".join(f"{w:.2f}" for w in widths))
