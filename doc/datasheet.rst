@@ -46,6 +46,11 @@ eq         until 2.8 ns after pre falls          s held at the second stage's sw
 latch      9.4 ns after foot to the rising edge  the feedback copy closes the latch
 ========== ===================================== ===========================================
 
+Each first-stage device is drawn in fingers of at most 6 um, and the schematic gives their count.
+The split sets how a switching point drifts away from tt, where the widths are fitted, so
+comparator 5 is folded as comparator 6 (two pfet fingers, one nfet finger): folded both ways it
+left code 5 0.55 LSB wide at ss, -40 C.
+
 The latch's delay after foot is 8.2 ns at tt and 7.4 ns at ff, from a long-channel chain in the
 phase generator. The equalizer's release (eq) is made inside the bank from pre. The latch's
 switching point is the second stage's, and its own offset is divided by the gain of both stages
@@ -192,10 +197,12 @@ Results
 -------
 
 Every figure below comes from one run of ``.ci/run`` (``make test``: pytest, then ``signoff run`` on
-both configurations) in a fresh clone with an empty HOME, on commit 15c9312. The source says what was simulated: "extracted" for benches with the drawn bank's
-extracted netlist (every other block a schematic with estimated wire loads), "schematic" for the
-linearity bench, whose DC sweeps take the bank's schematic, written device by device as the layout
-folds it (the drawn bank's points at tt lie within 0.06 mV of it), "model" for the column model and "flow" for the stock OpenROAD flow. Corners are tt
+both configurations) in a fresh clone with an empty HOME, on commit 591c528. The source says what
+was simulated: "extracted" for benches with the drawn bank's extracted netlist (every other block a
+schematic with estimated wire loads), "schematic" for the linearity bench, whose DC sweeps take the
+bank's schematic, written device by device as the layout draws it (the drawn bank's points at tt
+lie within 0.06 mV of it), "model" for the column model and "flow" for the stock OpenROAD flow.
+Corners are tt
 (1.8 V, 27 C), ss (1.71 V, -40 C), ff (1.89 V, 85 C), sf (1.71 V, -40 C) and fs (1.71 V, 85 C).
 
 ================================= ======== ====== ====== ===== ===== ===== ========= =======
@@ -203,32 +210,33 @@ row                               limit    tt     ss     ff    sf    fs    sourc
 ================================= ======== ====== ====== ===== ===== ===== ========= =======
 codes right, typical              16       16                              extracted met
 (function_typical)
-codes right after calibration     16       16     16     11    16    16    extracted pending
+codes right after calibration     16       16     16     12    16    16    extracted pending
 (codes_after_calibration)
 weights read back wrong           0        0      0      0     0     0     extracted met
 (memory_readback)
-mid-scale threshold error,        0.25 LSB 0.042  0.042  0.042 0.125 0.042 extracted met
+mid-scale threshold error,        0.25 LSB 0.042  0.042  0.042 0.042 0.042 extracted met
 clocked (midscale_error)
 cycles from enable                24       21     21     21    21    21    extracted met
 (calibration_cycles)
-codes right with the rail         16       16     15                       extracted pending
+codes right with the rail         16       16     14                       extracted pending
 aggressor (codes_under_aggressor)
 code valid after the evaluate     20 ns           16.6 /                   extracted met
-edge, ss at -40 / 85 C                            11.2
-(code_valid_time)
+edge, ss at -40 / 85 C                            11.1
+(code_valid_time,
+code_valid_time_hot)
 bank alone at 0.15 LSB, ss at     20 ns           9.7 /                    extracted met
--40 / 85 C (bank_code_valid_time)                 6.1
+-40 / 85 C (bank_code_valid_time)                 6.2
 worst DNL after calibration, 30   0.5 LSB  0.44   1.01                     schematic pending
 samples (dnl_after_calibration)
-worst DNL before calibration,     0.5 LSB  0.35   0.98                     schematic printed
+worst DNL before calibration,     0.5 LSB  0.35   0.91                     schematic printed
 stretch
 worst INL after calibration,      0.2 LSB  0.72   1.28                     schematic printed
 stretch
-supply power, random patterns     1.1 mW   0.959                           extracted met
+supply power, random patterns     1.1 mW   0.960                           extracted met
 (supply_power)
 disabled bank current, stretch    1 uA                   0.17              extracted printed
 (ff at 85 C)
-model against transistors         0.1 LSB  0.121  0.218  0.279 0.458 0.153 model,    pending
+model against transistors         0.1 LSB  0.101  0.220  0.277 none  0.165 model,    pending
 (model_agreement)                                                          extracted
 engine testbench failures         0        0                               Icarus,   met
 (logic_bench)                                                              model
@@ -243,16 +251,18 @@ bank DRC errors, LVS              0, match 0,                              drawn
                                            match
 ================================= ======== ====== ====== ===== ===== ===== ========= =======
 
-The model bench reads a phase's first level 14 ns after the evaluate edge, after the latch at every
-corner (at 10 ns it gave no value at ss and sf, and 0.080 LSB at tt). The mid-scale figure at ff
-is read where the column converts 11 codes of 16. With the rail aggressor at ss count 0 reads 1 in
-both conversions. Beside the rows: the latch closes 9.4 ns after the footer at ss, -40 C, the bank
-decides at 0.1 LSB in 9.8 ns after the footer there, and the latch's time constant is 0.377 ns
-(overdrives from 100 uV to 1 uV below the clocked point); its clocked switching points lie up to
-14.75 mV above the static ones. The line bench (run on 8b9ea21) reads a bank load appearing at
-pre's fall of 4.2 Cu at tt and 5.0 Cu at ff, and lsb_gain0_mv of 36.4 mV at ff. The rail aggressor
-is phased at the latch's decision, with an edge within 2 ns after the latch at counts 8 and 10 (tt)
-and 5 and 11 (ss).
+The column bench converts every count twice in each run, in different patterns and after
+different counts, and a count is right only when both conversions are. The model bench reads a
+phase's first level 14 ns after the evaluate edge, after the latch at every corner; at sf a level
+still moved 0.054 LSB in the ns before, and the bench gave no value there. The mid-scale figure at
+ff is read where the column converts 12 codes of 16. With the rail aggressor at ss count 0 reads 1
+in both conversions and count 1 reads 2 in its second. Beside the rows: the latch closes 9.4 ns
+after the footer at ss, -40 C, the bank decides at 0.1 LSB in 9.8 ns after the footer there, and
+the latch's time constant is 0.380 ns (overdrives from 100 uV to 1 uV below the clocked point); its
+clocked switching points lie up to 14.75 mV above the static ones. The line bench (run on 8b9ea21)
+reads a bank load appearing at pre's fall of 4.2 Cu at tt and 5.0 Cu at ff, and lsb_gain0_mv of
+36.4 mV at ff. The rail aggressor is phased at the latch's decision, with an edge within 2 ns after
+the latch at counts 8 and 10 (tt) and 5 and 11 (ss).
 
 The mid-scale threshold error is read clocked, after calibration, by stepping a bench capacitor of a
 quarter unit across the mid-scale level in twelfths of an LSB, so 0.042 LSB (half a step) is the
@@ -261,7 +271,7 @@ staircase runs from 3/12 to 9/12 of an LSB above the 7-count level, which decide
 row either way; a threshold outside it reads 0.5 LSB.
 
 The column's own supply ripple (rail_ripple_mv, printed by the column bench and not a row) is
-about 103 mV peak to peak at tt and 139 mV at ss on the rail that the bench feeds through 5 ohm,
+about 103 mV peak to peak at tt and 138 mV at ss on the rail that the bench feeds through 5 ohm,
 with 20 pF of nfet-gate decoupling inside the column and none outside it. It comes from the line's
 charge, about 18 pC a cycle drawn within 0.5 ns of the evaluate edge, and is three to four times the
 specified 30 mV aggressor; a system that shares the rail with the CPU must decouple it beside the
@@ -301,11 +311,9 @@ Plots
 -----
 
 ``make plots`` draws these from the printed values of a sign-off run and of the drift record
-(tools/plots.py). The DNL distribution and the layout were drawn from the CI run on 15c9312, with
-the pfet widths fitted on the drawn fingers. The
-levels and thresholds and the drift plot are from the CI run on 85db0a0 and the drift record made
-then, before the latch: in the run on 8b9ea21 the model bench gave no value at tt and ss, in the
-run on 32ad89c none at ss and sf, and the drift record was not run again.
+(tools/plots.py). The levels and thresholds, the DNL distribution and the layout were drawn from
+the CI run on 591c528. The drift plot is from the drift record made with the CI run on 85db0a0,
+before the latch; the drift record was not run again.
 
 .. image:: plots/levels_thresholds.png
 

@@ -486,14 +486,14 @@ alone to T(i) at tt (the nfets keep their widths and areas), within 0.06 mV, in 
 to 3.34, 4.06, 4.93, 5.95, 6.87, 9.36, 11.17, 13.12, 15.87, 18.79, 23.25, 28.76, 35.38, 44.23, 55.84
 um (comparator 4's pfets are now one finger each). The drawn bank's extracted netlist, swept the
 same way, lies within 0.06 mV of T(i) at tt. On 15c9312 (``signoff sim`` outside CI, ss): the
-column at ss, -40 C converts all 16 codes (count 5 included), reads every weight back and is
-valid 16.6 ns after the edge (16.8 before), offset, gain and bow codes 38, 26 and 6; at ss, 85 C
-all 16 codes, valid at 11.2 ns; the bank delay bench reads 9.71 and 6.15 ns at 0.15 LSB at -40
-and 85 C (9.6 and 6.2 before), a latch time constant of 0.377 ns and clocked minus static up to
-14.75 mV (15.25 before); the drawn bank is 15,791 um2 (16,031 before). Two linearity samples at
-ss read a worst DNL of 0.44 and 0.49 LSB: the schematic's new parameters draw other mismatch
-numbers, so these are other samples, not a pairing with the old ones. The CI run below gives every
-row with this bank.
+column at ss, -40 C converted each of the 16 codes once and right, though count 5 still sat on its
+threshold (R46), read every weight back and was valid 16.6 ns after the edge (16.8 before), offset,
+gain and bow codes 38, 26 and 6; at ss, 85 C all 16 codes, valid at 11.2 ns; the bank delay bench
+reads 9.71 and 6.15 ns at 0.15 LSB at -40 and 85 C (9.6 and 6.2 before), a latch time constant of
+0.377 ns and clocked minus static up to 14.75 mV (15.25 before); the drawn bank is 15,791 um2
+(16,031 before). Two linearity samples at ss read a worst DNL of 0.44 and 0.49 LSB: the
+schematic's new parameters draw other mismatch numbers, so these are other samples, not a pairing
+with the old ones.
 
 Mismatch. ``make bank-mismatch`` (30 seeds, schematic, ideal two-point calibration on comparators 2
 and 14), the kept bank (run with the tool and the bank of commit 1489e5e) and the revised bank:
@@ -712,9 +712,9 @@ the corners and crossings. These cases changed the calibration, the bank and the
        every 20 cycles.
      - serious
      - The aggressor's phase is chosen so that the last offset trials meet one state and the first
-       conversions of counts 0, 1, 14 and 15 the other; every count is converted again 10 cycles
-       later in the other state. One calibration sees one sign of the rail offset only; a second
-       one through recal was not added.
+       conversions of counts 0, 1, 14 and 15 the other; every count is converted a second time, in
+       the other state. One calibration sees one sign of the rail offset only; a second one through
+       recal was not added.
      - codes_under_aggressor at tt and ss.
    * - R26
      - The bank's delay row at half an LSB passes a bank that fails in the column.
@@ -839,6 +839,12 @@ drive saved beside the line. These cases led to the quantizer revision above.
        32ad89c converted every count at tt; at ss count 0 read 1 once and three weights read back
        one high, in the rail state that calibration did not meet (R25), besides count 5.
      - codes_under_aggressor at tt and ss in CI.
+   * - R46
+     - Code 5 was 0.55 LSB wide at ss, -40 C: only comparator 5 folded both its pfets and nfets,
+       which set its drift from tt.
+     - serious
+     - Comparator 5 folds as comparator 6 does.
+     - Bank dc bench steps; codes_after_calibration, every count twice.
 
 Run times
 ---------
@@ -909,3 +915,36 @@ changes. Tried here, each on one bench at one corner:
 - The model bench's bank sweeps on the schematic (as the linearity bench does): at sf, -40 C the
   schematic's neutral deck took as long as the drawn one (234 CPU s), and before the bank was written
   as drawn the two differed by up to 9.3 mV; not kept.
+
+The CI run on 591c528 (comparator 5 refolded; every count converted twice in every column run, and
+the code-valid row's cold point read from the ss corner's own run; both configurations without the
+kit's hspice compatibility mode) took 443.0 CPU minutes (436.9 user plus 6.2 system) and 70.6
+minutes on 8 cores, against the measured budget of 428.9, which it misses. Minutes of each bench,
+from the first to the last file written in each run folder:
+
+================ ====== ======= ===================================================================
+bench            runs   minutes note
+================ ====== ======= ===================================================================
+column           8      200.3   166.5 for nine on 15c9312; 3.8 us in every run, where the plain
+                                runs were 3.0 us
+linearity        60     153.6   108.5; the bench did not change
+model            5      32.1    34.8; sf stopped after 10.0 minutes with no value
+bank_delay       2      20.8    31.4
+power            1      12.6    11.0
+flow             1      12.4    10.5, wall time on 2 threads
+================ ====== ======= ===================================================================
+
+The second conversions lengthen each plain column run by 16 slots, about a quarter, and are paid for
+by the column run dropped with the code-valid row's cold point and by the bank delay bench without
+the compatibility mode. The linearity bench, unchanged, ran 1.4 times its minutes on 15c9312, where
+the unchanged power bench and flow ran 1.15 and 1.2 times theirs; one tt sample alone took 1.75 CPU
+minutes with this bank and 1.62 with the bank of 15c9312. Tried here, each on one bench at one
+corner:
+
+- ngspice without the compatibility mode (``[spice] init``): the bank delay bench at ss, -40 C took
+  11.6 against 18.8 CPU minutes (code valid 9.68 against 9.70 ns), the bank dc bench a seventh of
+  its time with the same points, and the column at tt the same figures in 25.8 against 25.4 CPU
+  minutes; kept.
+- The linearity line deck with trtol restored to 7 or 3, as the column deck does: tt sample 1 ran in
+  1.0 against 1.75 CPU minutes at 7 but stopped on a level still moving 0.040 LSB in its last ns, and
+  at 3 read a worst INL of 0.49 against 0.64 LSB, and ss sample 26 stopped at both; not kept.

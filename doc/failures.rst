@@ -567,14 +567,14 @@ Count 5 on a narrow code at ss, -40 C
 Seen in runs of the whole column at ss, -40 C with other sources, edges, weights and clock, and in
 repeated conversions on the column bench's own pattern: count 5 read 4 in most of its conversions,
 where the CI run on 15c9312 had converted each count once and read count 5 right. The bank DC bench
-(``signoff sim signoff/frost_tally.toml bank_dc --corner ss``, extracted, bow code 3, on the bank
-of 15c9312) gives the steps from T(1) to T(15) as 11.54, 10.96, 10.48, 12.31, 6.29, 10.60, 12.54,
+(``signoff sim signoff/frost_tally.toml bank_dc --corner ss``, extracted, bow code 3, the bench of
+591c528 on the bank of 15c9312) gives the steps from T(1) to T(15) as 11.54, 10.96, 10.48, 12.31, 6.29, 10.60, 12.54,
 11.51, 12.12, 11.78, 12.40, 13.29, 13.87 and 14.47 mV: code 5 is 0.55 of the mean step wide, while
 every step at tt lies within 0.2% of 24 mV. With the engine's trims worked out on the nominal points
 (bow code 6), transition 5 lies 0.44 LSB above its place and count 5's level sits on it. The column
-bench with every count converted twice read count 5 right both times on that bank (``signoff sim
-signoff/frost_tally.toml column --corner ss`` with the benches of this change), so a count that sits
-this close to its threshold is no reliable test of the column bench alone.
+bench of 591c528, which converts every count twice, read count 5 right both times on that bank
+(``signoff sim signoff/frost_tally.toml column --corner ss``), so a count that sits this close to
+its threshold is no reliable test of the column bench alone.
 
 Cause: comparator 5 was the only one whose pfets and nfets both fold into two fingers (3.435 and
 3.215 um). The kit's models depend on a finger's width, so the split decides how a switching point
@@ -587,7 +587,10 @@ Fix: comparator 5 folds as comparator 6 does, its pfets in two fingers and its n
 6 um (6.43 um in two before), with its pfet refitted to 7.08 um at tt (6.87 before). The schematic
 gives every first-stage device's finger count, and the layout draws it. At ss the extracted bank's
 code 5 is now 0.84 of the mean step at the neutral bow code, and the engine's trims leave transition
-5 0.14 LSB above its place, with steps 4 and 5 within 0.18 LSB of an LSB at all nine conditions.
+5 0.14 LSB above its place, with steps 4 and 5 each within 0.18 LSB of one LSB at all nine
+conditions. In the CI run on 591c528 the column at ss, -40 C reads every count right in both of its
+conversions, count 5 included.
+
 Also tried, on the bank alone: fingers of at most 2.9 um everywhere (the steps' drift from tt still
 varied by up to 0.18 LSB from one comparator to the next), and a split of every comparator chosen
 over the corners, which evened the steps at the neutral code but moved the low end's bow, and with

@@ -27,31 +27,31 @@ review of the plan, the comparator drift table and the trim choices are in
 ## Results
 
 Every figure below is from one run of `.ci/run` (`make test`: pytest, then `signoff run` on both
-configurations) in a fresh clone with an empty HOME on 2026-12-26, on commit 15c9312. It exited 0
+configurations) in a fresh clone with an empty HOME on 2026-12-27, on commit 591c528. It exited 0
 with SIGNOFF PASS for the comparator bank and SIGNOFF OPEN for the column: every row that misses
 stands in `signoff/pending`. The comparator bank is drawn, and every bench that names it simulates
 its extracted netlist ("extracted"); the linearity bench takes the bank's switching points from DC
-sweeps of its schematic ("schematic"), which writes every device as the layout folds it; every other block is a schematic with estimated wire loads.
-"Model" is the column model of model/, "flow" the stock OpenROAD flow of cal_fsm on sky130hd.
-Corners are those of the locked limits: tt (1.8 V, 27 C), ss (1.71 V, -40 C), ff (1.89 V, 85 C), sf
-(1.71 V, -40 C) and fs (1.71 V, 85 C). The datasheet holds the same table with the records on the
-model and the plots.
+sweeps of its schematic ("schematic"), which writes every device as the layout draws it; every
+other block is a schematic with estimated wire loads. "Model" is the column model of model/,
+"flow" the stock OpenROAD flow of cal_fsm on sky130hd. Corners are those of the locked limits: tt
+(1.8 V, 27 C), ss (1.71 V, -40 C), ff (1.89 V, 85 C), sf (1.71 V, -40 C) and fs (1.71 V, 85 C). The
+datasheet holds the same table with the records on the model and the plots.
 
 | row | limit | tt | ss | ff | sf | fs | source | status |
 |---|---|---|---|---|---|---|---|---|
-| codes right after calibration (function_typical, codes_after_calibration) | 16 | 16 | 16 | 11 | 16 | 16 | extracted | met at tt, ss, sf and fs; pending |
+| codes right after calibration (function_typical, codes_after_calibration) | 16 | 16 | 16 | 12 | 16 | 16 | extracted | met at tt, ss, sf and fs; pending |
 | weights read back wrong (memory_readback) | 0 | 0 | 0 | 0 | 0 | 0 | extracted | met |
-| mid-scale threshold error, clocked (midscale_error) | 0.25 LSB | 0.042 | 0.042 | 0.042 | 0.125 | 0.042 | extracted | met |
+| mid-scale threshold error, clocked (midscale_error) | 0.25 LSB | 0.042 | 0.042 | 0.042 | 0.042 | 0.042 | extracted | met |
 | calibration cycles from enable (calibration_cycles) | 24 | 21 | 21 | 21 | 21 | 21 | extracted | met |
-| codes right with the rail aggressor (codes_under_aggressor) | 16 | 16 | 15 | | | | extracted | met at tt; pending |
-| code valid after the evaluate edge (code_valid_time, ss at -40 / 85 C) | 20 ns | | 16.6 / 11.2 | | | | extracted | met |
-| bank alone, decision at 0.15 LSB (bank_code_valid_time, ss at -40 / 85 C) | 20 ns | | 9.7 / 6.1 | | | | extracted | met |
+| codes right with the rail aggressor (codes_under_aggressor) | 16 | 16 | 14 | | | | extracted | met at tt; pending |
+| code valid after the evaluate edge (code_valid_time, code_valid_time_hot, ss at -40 / 85 C) | 20 ns | | 16.6 / 11.1 | | | | extracted | met |
+| bank alone, decision at 0.15 LSB (bank_code_valid_time, ss at -40 / 85 C) | 20 ns | | 9.7 / 6.2 | | | | extracted | met |
 | worst DNL after calibration, 30 samples (dnl_after_calibration) | 0.5 LSB | 0.44 | 1.01 | | | | schematic | met at tt; out of reach at ss, pending |
-| worst DNL before calibration, same samples (stretch) | 0.5 LSB | 0.35 | 0.98 | | | | schematic | printed |
+| worst DNL before calibration, same samples (stretch) | 0.5 LSB | 0.35 | 0.91 | | | | schematic | printed |
 | worst INL after calibration, same samples (stretch) | 0.2 LSB | 0.72 | 1.28 | | | | schematic | printed |
-| supply power, random patterns (supply_power) | 1.1 mW | 0.959 | | | | | extracted | met |
+| supply power, random patterns (supply_power) | 1.1 mW | 0.960 | | | | | extracted | met |
 | disabled bank current (stretch, ff at 85 C) | 1 uA | | | 0.17 | | | extracted | printed |
-| model against transistors (model_agreement) | 0.1 LSB | 0.121 | 0.218 | 0.279 | 0.458 | 0.153 | model, extracted | pending |
+| model against transistors (model_agreement) | 0.1 LSB | 0.101 | 0.220 | 0.277 | none | 0.165 | model, extracted | pending |
 | engine testbench failures (logic_bench) | 0 | 0 | | | | | Icarus, model | met |
 | engine outputs unknown after reset (logic_reset) | 0 | 0 | | | | | Icarus | met |
 | route violations (flow_route) | 0 | 0 | | | | | flow | met |
@@ -59,41 +59,42 @@ model and the plots.
 | setup / hold slack at the fast corner (flow_setup_fast, flow_hold_fast) | 0 ns | 4.08 / 0.077 | | | | | flow | met |
 | bank DRC errors and LVS | 0, match | 0, match | | | | | drawn | met |
 
-The model bench reads a phase's first level 14 ns after the evaluate edge, after the latch at
-every corner; read at 10 ns, as before, its levels at ss and sf were still moving and it gave no
-value there, and tt read 0.080. The mid-scale figure at ff, 0.042 LSB, is read where the column
-converts 11 codes of 16 (gain code 0, span short). With the rail aggressor at ss count 0 reads 1
-in both of its conversions and five weights read back one high in that run (the memory_readback
-row, on the plain runs, reads 0 at every corner).
+The column bench converts every count twice in each run, in different patterns and after different
+counts, and a count is right only when both conversions are. Count 5 at ss, -40 C reads 5 in both.
+At ff counts 12 to 15 read one low in both conversions (gain code 0, span short), and the mid-scale
+figure there, 0.042 LSB, is read where the column converts 12 codes of 16. With the rail aggressor
+at ss count 0 reads 1 in both of its conversions, count 1 reads 2 in its second, and four weights
+read back one high in that run (the memory_readback row, on the plain runs, reads 0 at every
+corner). The model bench gave no value at sf, where a line level still moved 0.054 LSB in the last
+ns before it was read, 14 ns after the evaluate edge; tt, ss, ff and fs read as in the table.
 
-The bank's schematic writes each first-stage and bow device as the layout folds it into fingers
-of at most 6 um, and its pfet widths were fitted again on those devices: drawn with one wide
-device each in the schematic, comparators 4 and 5 sat about 5 mV above their neighbours, which
-read count 5 as 4 at ss, -40 C (design review, Drawn against schematic in dc).
+The bank's schematic writes each first-stage and bow device as the layout draws it, in fingers of
+at most 6 um, with each comparator's finger counts, and its pfet widths are fitted on those devices
+at tt. The split sets how a switching point drifts away from tt: comparator 5, once folded both in
+its pfets and its nfets, left code 5 0.55 LSB wide at ss, -40 C, where count 5 read 4 in most
+conversions, and now folds as comparator 6 does (failure notes, Count 5 on a narrow code at ss,
+-40 C).
 
 Beside the rows: the bank decides at 0.1 LSB in 9.8 ns after the footer at ss, -40 C, and its
-latch's time constant there is 0.377 ns (bank delay bench, overdrives from 100 uV to 1 uV below the
+latch's time constant there is 0.380 ns (bank delay bench, overdrives from 100 uV to 1 uV below the
 clocked point); the latch closes 9.4 ns after the footer at ss, -40 C, 11.9 ns after the clock's
 fall at tt and 13.6 ns at ss. Its clocked switching points lie up to 14.75 mV above the static ones
 at ss, -40 C, which was measured to the wiring load on each first stage's output (design review).
 The line bench (not rerun since 8b9ea21) reads a bank load appearing at pre's fall of 4.2 Cu at tt
 and 5.0 Cu at ff and lsb_gain0_mv of 36.4 mV at ff, against the 42 mV that the span at ff needs.
-The column's own rail ripple is 103 mV peak to peak at tt and 139 mV at ss against the 30 mV
+The column's own rail ripple is 103 mV peak to peak at tt and 138 mV at ss against the 30 mV
 design goal. Offset, gain and bow codes at tt are 93, 6 and 3.
 
 The aggressor of codes_under_aggressor is phased at the latch's decision: the last offset trials
-meet one rail state and the first conversions of counts 0, 1, 14 and 15 the other at tt and ss, and
-an aggressor edge comes within 2 ns after the latch at counts 8 and 10 (tt) and 5 and 11 (ss), in
-both of their conversions (`python3 benches/stimulus.py` prints the table).
+meet one rail state and the first conversions of counts 0, 1, 14 and 15 the other at tt and ss,
+every second conversion meets the other state from its first, and an aggressor edge comes within
+2 ns after the latch at counts 8 and 10 (tt) and 5 and 11 (ss), in both of their conversions
+(`python3 benches/stimulus.py` prints the table and checks the plan).
 
-The run took 64.3 minutes on 8 cores and 370.2 CPU minutes (365.0 user plus 5.2 system, `time`),
-against the budget of 200, which it misses (listed in `signoff/pending`). The run on 32ad89c took
-240.9. Every bench ran longer on this day, those left unchanged too (the flow 1.2 times, the
-column 1.4 times, the bank delay bench 1.8 times; a run on the old bank, stopped after 10 minutes,
-was as slow), so the machine's speed moved by more than the 10% seen before. The column bench's
-nine runs took 166.5 minutes (ss at -40 C runs twice, as the corner and as the code-valid row's
-point) and the 60 linearity samples 108.5; the design review lists each bench's minutes and what
-was tried.
+The run took 70.6 minutes on 8 cores and 443.0 CPU minutes (436.9 user plus 6.2 system, `time`),
+against the measured budget of 428.9, which it misses (listed in `signoff/pending`). The column
+bench's eight runs took 200.3 minutes, the 60 linearity samples 153.6 and the bank delay bench's
+two runs 20.8; the design review lists each bench's minutes and what was tried.
 
 The engine testbench lists 26 known misses: drift points that no corner of the drift table shows,
 the spans of 1.4 and more that the gain DAC cannot reach with the drawn bank on the line, and the
@@ -123,7 +124,8 @@ crossings, with the bow left after an ideal calibration), `make bank-mismatch` (
 ss, sigma of each switching point and the worst DNL after an ideal two-point calibration), `make
 bank-clocked` (the same seeds with each switching point also found clocked, by bisection on the
 latched decision, printed beside the static one; `SEEDS=8` for a shorter run), `make
-drift`, `make length-study`, `make line`, `make blocks` (block testbenches of the logic cells, the
+drift` (the drawn bank's switching points and the steps between them at the corners, at ss, -40 C,
+1.89 V and at the other crossings), `make length-study`, `make line`, `make blocks` (block testbenches of the logic cells, the
 offset DAC and the phase generator), `make crossings` (the same testbenches at the crossings and the
 passive extremes), `make logic` and `make reset` (the engine's testbenches in Icarus), `make
 model-params` (the model's parameter files), `make model-drift` and `make model-random` (records on
