@@ -10,7 +10,7 @@ vsupply vsrc 0 {vdd}
 rsupply vsrc vdd 5
 
 * clock (high is reset, low is evaluate), pattern and inputs, 200 ps edges through 100 ohm
-astimulus [d_clk d_wen d_wdata d_wl0 d_wl1 d_wl2 d_wl3 d_wl4 d_wl5 d_wl6 d_wl7 d_wl8 d_wl9 d_wl10 d_wl11 d_wl12 d_wl13 d_wl14 d_wl15 d_rst_n d_en d_recal d_x0 d_x1 d_x2 d_x3 d_x4 d_x5 d_x6 d_x7 d_x8 d_x9 d_x10 d_x11 d_x12 d_x13 d_x14] stimulus
+astimulus [d_clk d_wen d_wdata d_wl0 d_wl1 d_wl2 d_wl3 d_wl4 d_wl5 d_wl6 d_wl7 d_wl8 d_wl9 d_wl10 d_wl11 d_wl12 d_wl13 d_wl14 d_wl15 d_rst_n d_en d_recal d_tie d_x0 d_x1 d_x2 d_x3 d_x4 d_x5 d_x6 d_x7 d_x8 d_x9 d_x10 d_x11 d_x12 d_x13 d_x14] stimulus
 .model stimulus d_source(input_file="$ROOT/benches/column.stim")
 apins [d_clk d_wen d_wdata d_wl0 d_wl1 d_wl2 d_wl3 d_wl4 d_wl5 d_wl6 d_wl7 d_wl8 d_wl9 d_wl10 d_wl11 d_wl12 d_wl13 d_wl14 d_wl15 d_rst_n d_en d_recal d_x0 d_x1 d_x2 d_x3 d_x4 d_x5 d_x6 d_x7 d_x8 d_x9 d_x10 d_x11 d_x12 d_x13 d_x14] [s_clk s_wen s_wdata s_wl0 s_wl1 s_wl2 s_wl3 s_wl4 s_wl5 s_wl6 s_wl7 s_wl8 s_wl9 s_wl10 s_wl11 s_wl12 s_wl13 s_wl14 s_wl15 s_rst_n s_en s_recal s_x0 s_x1 s_x2 s_x3 s_x4 s_x5 s_x6 s_x7 s_x8 s_x9 s_x10 s_x11 s_x12 s_x13 s_x14] pins
 .model pins dac_bridge(out_low=0 out_high={vdd} t_rise=200p t_fall=200p)
@@ -55,7 +55,7 @@ rx14 s_x14 x14 100
 * calibration engine on the bench clock, code_d bridged with in_low equal to in_high
 asense [b3 b2 b1 b0] [l_b3 l_b2 l_b1 l_b0] sense
 .model sense adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
-afsm [d_clk d_rst_n d_en d_recal l_b3 l_b2 l_b1 l_b0]
+afsm [d_clk d_rst_n d_en d_recal d_tie l_b3 l_b2 l_b1 l_b0]
 + [l_cal_done l_gain_half l_offset_half l_g4 l_g3 l_g2 l_g1 l_g0 l_o6 l_o5 l_o4 l_o3 l_o2 l_o1 l_o0 l_half
 + l_f14 l_f13 l_f12 l_f11 l_f10 l_f9 l_f8 l_f7 l_f6 l_f5 l_f4 l_f3 l_f2 l_f1 l_f0 l_cal l_gain_quarter l_bow3 l_bow2 l_bow1 l_bow0 l_known] engine
 .model engine d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_fsm_cosim.vvp"] delay=10p)
@@ -117,13 +117,19 @@ cq1 q1 0 20f
 cq0 q0 0 20f
 
 .csparam vddc={vdd}
+.csparam aggressor={aggressor_ma}
 .control
 set num_threads=1
 save v(vdd) v(en) v(cal_done) v(known) v(b3) v(b2) v(b1) v(b0) v(q3) v(q2) v(q1) v(q0)
-+ v(o6) v(o5) v(o4) v(o3) v(o2) v(o1) v(o0) v(g4) v(g3) v(g2) v(g1) v(g0) v(bow3) v(bow2) v(bow1) v(bow0)
++ v(o6) v(o5) v(o4) v(o3) v(o2) v(o1) v(o0) v(offset_half) v(g4) v(g3) v(g2) v(g1) v(g0) v(gain_half)
++ v(bow3) v(bow2) v(bow1) v(bow0)
 
-* slot k is decided at 1100 + 50k ns; slots 38 to 53 convert every count a second time
-let slots = 54
+* slot k is decided at 1100 + 50k ns; slots 38 to 53 convert every count a second time and slots
+* 54 to 69 at the tie engine's words, which the aggressor runs leave out
+let slots = 70
+if aggressor gt 0
+  let slots = 54
+end
 let tstop = 1115n + 50n*(slots - 1)
 let tlast = tstop - 5n
 * XSPICE lowers trtol to 1 whenever an A device is present, which more than doubles the time
@@ -191,6 +197,8 @@ let count_slot = vector(16)
 compose count_slot values 14 15 16 18 19 20 21 22 23 24 13 30 31 32 28 29
 let repeat_slot = vector(16)
 compose repeat_slot values 38 46 52 41 48 50 39 45 53 42 43 40 47 49 44 51
+let tie_slot = vector(16)
+compose tie_slot values 56 57 59 61 63 65 67 69 68 66 64 62 60 58 54 55
 let read_slot = vector(15)
 compose read_slot values 12 17 7 25 8 26 27 9 33 34 10 35 36 11 37
 let weights = vector(15)
@@ -231,13 +239,19 @@ end
 
 * code valid: last crossing of any encoder bit after the evaluate edge, over every count conversion
 let code_valid_ns = 0
+let conversions = 32
+if slots eq 70
+  let conversions = 48
+end
 let conversion = 0
-while conversion lt 32
+while conversion lt conversions
   let count = conversion % 16
-  if conversion lt 16
-    let slot = count_slot[count]
-  else
+  let slot = count_slot[count]
+  if conversion ge 16
     let slot = repeat_slot[count]
+  end
+  if conversion ge 32
+    let slot = tie_slot[count]
   end
   let tfall = 1075n + 50n*slot
   let tend = tfall + 24.5n
@@ -258,6 +272,22 @@ while conversion lt 32
     end
   end
   let conversion = conversion + 1
+end
+
+* every count at the tie engine's words
+let tie_codes_correct = 0
+if slots eq 70
+  let count = 0
+  while count lt 16
+    let slot = tie_slot[count]
+    if codes[slot] eq count
+      let tie_codes_correct = tie_codes_correct + 1
+    else
+      let read = codes[slot]
+      echo "count $&count read $&read at the tie words"
+    end
+    let count = count + 1
+  end
 end
 
 * mid-scale: 7 products plus a quarter unit stepped by 3/12 to 9/12 of an LSB in slots 0 to 6. The
@@ -287,27 +317,47 @@ let ripple = -1
 meas tran ripple pp v(vdd) from=1050n to=$&tlast
 let rail_ripple_mv = ripple*1000
 
-let offset_code = 0
-let gain_code = 0
-meas tran ov6 find v(o6) at=$&tlast
-meas tran ov5 find v(o5) at=$&tlast
-meas tran ov4 find v(o4) at=$&tlast
-meas tran ov3 find v(o3) at=$&tlast
-meas tran ov2 find v(o2) at=$&tlast
-meas tran ov1 find v(o1) at=$&tlast
-meas tran ov0 find v(o0) at=$&tlast
-meas tran gv4 find v(g4) at=$&tlast
-meas tran gv3 find v(g3) at=$&tlast
-meas tran gv2 find v(g2) at=$&tlast
-meas tran gv1 find v(g1) at=$&tlast
-meas tran gv0 find v(g0) at=$&tlast
-let offset_code = 64*(ov6 gt half) + 32*(ov5 gt half) + 16*(ov4 gt half) + 8*(ov3 gt half) + 4*(ov2 gt half) + 2*(ov1 gt half) + (ov0 gt half)
-let gain_code = 16*(gv4 gt half) + 8*(gv3 gt half) + 4*(gv2 gt half) + 2*(gv1 gt half) + (gv0 gt half)
-meas tran bv3 find v(bow3) at=$&tlast
-meas tran bv2 find v(bow2) at=$&tlast
-meas tran bv1 find v(bow1) at=$&tlast
-meas tran bv0 find v(bow0) at=$&tlast
-let bow_code = 8*(bv3 gt half) + 4*(bv2 gt half) + 2*(bv1 gt half) + (bv0 gt half)
+* words of the column's engine, read in slot 53 before tie rises, and of the tie engine at the end
+let twords = 1110n + 50n*52
+let words = vector(10)*0
+let pass = 0
+while pass lt 2
+  if pass eq 1
+    let twords = tlast
+  end
+  meas tran ov6 find v(o6) at=$&twords
+  meas tran ov5 find v(o5) at=$&twords
+  meas tran ov4 find v(o4) at=$&twords
+  meas tran ov3 find v(o3) at=$&twords
+  meas tran ov2 find v(o2) at=$&twords
+  meas tran ov1 find v(o1) at=$&twords
+  meas tran ov0 find v(o0) at=$&twords
+  meas tran ovh find v(offset_half) at=$&twords
+  meas tran gv4 find v(g4) at=$&twords
+  meas tran gv3 find v(g3) at=$&twords
+  meas tran gv2 find v(g2) at=$&twords
+  meas tran gv1 find v(g1) at=$&twords
+  meas tran gv0 find v(g0) at=$&twords
+  meas tran gvh find v(gain_half) at=$&twords
+  meas tran bv3 find v(bow3) at=$&twords
+  meas tran bv2 find v(bow2) at=$&twords
+  meas tran bv1 find v(bow1) at=$&twords
+  meas tran bv0 find v(bow0) at=$&twords
+  let words[5*pass] = 64*(ov6 gt half) + 32*(ov5 gt half) + 16*(ov4 gt half) + 8*(ov3 gt half) + 4*(ov2 gt half) + 2*(ov1 gt half) + (ov0 gt half)
+  let words[5*pass + 1] = ovh gt half
+  let words[5*pass + 2] = 16*(gv4 gt half) + 8*(gv3 gt half) + 4*(gv2 gt half) + 2*(gv1 gt half) + (gv0 gt half)
+  let words[5*pass + 3] = gvh gt half
+  let words[5*pass + 4] = 8*(bv3 gt half) + 4*(bv2 gt half) + 2*(bv1 gt half) + (bv0 gt half)
+  let pass = pass + 1
+  if slots lt 70
+    let pass = 2
+  end
+end
+let offset_code = words[0]
+let offset_half_code = words[1]
+let gain_code = words[2]
+let gain_half_code = words[3]
+let bow_code = words[4]
 
 echo "codes: $&codes"
 echo "codes_correct = $&codes_correct"
@@ -319,6 +369,21 @@ echo "midscale_signed_lsb = $&midscale_signed_lsb"
 echo "rail_ripple_mv = $&rail_ripple_mv"
 echo "offset_code = $&offset_code"
 echo "gain_code = $&gain_code"
+echo "offset_half_code = $&offset_half_code"
+echo "gain_half_code = $&gain_half_code"
 echo "bow_code = $&bow_code"
+if slots eq 70
+  let tie_offset = words[5]
+  let tie_offset_half = words[6]
+  let tie_gain = words[7]
+  let tie_gain_half = words[8]
+  let tie_bow = words[9]
+  echo "tie_codes_correct = $&tie_codes_correct"
+  echo "tie_offset_code = $&tie_offset"
+  echo "tie_offset_half_code = $&tie_offset_half"
+  echo "tie_gain_code = $&tie_gain"
+  echo "tie_gain_half_code = $&tie_gain_half"
+  echo "tie_bow_code = $&tie_bow"
+end
 .endc
 .end

@@ -1,4 +1,4 @@
-"""Writes the benches' stimulus files: column.stim, power.stim and line.stim (d_source vectors), and column_step.inc."""
+"""Writes the benches' stimulus files: column.stim, power.stim, line.stim and held.stim (d_source vectors), and column_step.inc."""
 
 import random
 from pathlib import Path
@@ -13,7 +13,7 @@ WEIGHTS = [1, 1, 0, 1, 0, 1, 1, 0, 1, 1, 0, 1, 1, 0, 1]
 # or none by step 9, 0.29 LSB or more), so steps 0 to 2 and 10 to 12 were dropped
 STEPS = range(3, 10)
 
-SIGNALS = ["clk", "wen", "wdata"] + [f"wl{i}" for i in range(16)] + ["rst_n", "en", "recal"] + [f"x{i}" for i in range(15)]
+SIGNALS = ["clk", "wen", "wdata"] + [f"wl{i}" for i in range(16)] + ["rst_n", "en", "recal", "tie"] + [f"x{i}" for i in range(15)]
 
 # rail aggressor at 37 MHz, 1.85 of its periods a clock period, so the rail state at the
 # decisions repeats every 20 edges (decision 0 is the start edge, slot k is decided at edge 21 + k)
@@ -40,6 +40,10 @@ REPEAT_FIRST = 38
 # first conversion, meets the other rail state at both corners, and counts 5, 8, 10 and 11 keep their
 # aggressor edge (check_plan()).
 REPEAT_ORDER = [0, 6, 11, 3, 9, 10, 14, 7, 1, 12, 4, 13, 5, 15, 2, 8]
+TIE_FIRST = 54
+# Last, tie raised: every count once more at the words of the bench's second engine, whose last
+# span and last mid-scale decisions fell the other way, each end count after its neighbour
+TIE_ORDER = [14, 15, 0, 1, 13, 2, 12, 3, 11, 4, 10, 5, 9, 6, 8, 7]
 
 
 def slot_start(slot):
@@ -96,6 +100,10 @@ def plan():
 
     # second conversion of every count
     slots += [("count", value, set(range(15 - value, 15)), None) for value in REPEAT_ORDER]
+    assert len(slots) == TIE_FIRST
+
+    # every count at the other engine's words
+    slots += [("tie", value, set(range(value)), None) for value in TIE_ORDER]
     return slots
 
 
@@ -112,14 +120,15 @@ def check_plan(slots):
         return 7 if kind == "step" else value
 
     edges = {8: {4}, 10: {4}, 5: {1, 8}, 11: {1, 8}}
-    for slot in range(REPEAT_FIRST, len(slots)):
+    for slot in range(REPEAT_FIRST, TIE_FIRST):
         _, value, _, _ = slots[slot]
         assert abs(before(slot) - before(first[value])) >= 5, f"count {value} follows the same count twice"
         for corner in tables:
             assert state(corner, slot)[0] != state(corner, first[value])[0], f"count {value} in one rail state at {corner}"
         if value in edges:
             assert (CAL_EDGES + slot) % 10 in edges[value], f"count {value} lost its aggressor edge"
-    assert sorted(value for _, value, _, _ in slots[REPEAT_FIRST:]) == list(range(16))
+    assert sorted(value for _, value, _, _ in slots[REPEAT_FIRST:TIE_FIRST]) == list(range(16))
+    assert sorted(value for _, value, _, _ in slots[TIE_FIRST:]) == list(range(16))
 
 
 def schedule():
@@ -155,6 +164,8 @@ def schedule():
 
     for slot, (kind, _, x, write) in enumerate(slots):
         start = slot_start(slot) + 2.0
+        if slot == TIE_FIRST:
+            put(start, tie=1)
         put(start, **{f"x{row}": int(row in x) for row in range(15)})
         if write:
             put(start, wen=1, wdata=int(write == "ones"))
@@ -163,6 +174,41 @@ def schedule():
                 put(start + 3.5 + 4.0 * index, **{f"wl{row}": 0})
             put(start + 21.0, wen=0, wdata=0)
     return events, slots
+
+
+HELD_SIGNALS = ["clk", "wen", "wdata"] + [f"wl{i}" for i in range(16)] + ["en"] + [f"x{i}" for i in range(15)]
+# two low counts settle the column, then count 15 after count 14, twice
+HELD_COUNTS = [0, 1, 14, 15, 14, 15]
+HELD_FIRST = FIRST_EDGE + 4 * PERIOD
+
+
+def held_schedule():
+    """Every row but the half-unit row written to 1 in the first four reset halves, then HELD_COUNTS."""
+    events = []
+
+    def put(time, **levels):
+        events.append((time, levels))
+
+    put(0.0, **{name: int(name == "clk") for name in HELD_SIGNALS})
+    put(EN_RISE, en=1)
+    for row in range(16):
+        edge = FIRST_EDGE + PERIOD * (row // 4)
+        if row % 4 == 0:
+            put(edge + 1.0, wen=1)
+        start = edge + 3.0 + 5.0 * (row % 4)
+        put(start, wdata=int(row < 15))
+        put(start + 1.0, **{f"wl{row}": 1})
+        put(start + 4.0, **{f"wl{row}": 0})
+        if row % 4 == 3:
+            put(start + 5.0, wen=0, wdata=0)
+    end = HELD_FIRST + PERIOD * (len(HELD_COUNTS) + 1)
+    for edge in range(int(end // PERIOD)):
+        put(PERIOD * edge + PERIOD / 2, clk=0)
+        if edge:
+            put(PERIOD * edge, clk=1)
+    for slot, value in enumerate(HELD_COUNTS):
+        put(HELD_FIRST + PERIOD * slot + 2.0, **{f"x{row}": int(row < value) for row in range(15)})
+    return events
 
 
 def vectors(events, names):
@@ -260,6 +306,7 @@ def write(folder):
                                                   int(slot_start(len(slots)) // PERIOD) + 1) + aggressor())
     (folder / "power.stim").write_text(vectors(power_schedule(), POWER_SIGNALS))
     (folder / "line.stim").write_text(vectors(line_schedule()[0], LINE_SIGNALS))
+    (folder / "held.stim").write_text(vectors(held_schedule(), HELD_SIGNALS))
     return slots
 
 

@@ -610,3 +610,47 @@ fingerprint deck) did less work but saved nothing that this machine could measur
 
 Fix: none that meets the budget. What was tried and not kept is in the design review (Run times);
 the row stays in the pending list.
+
+Count 15 on its threshold at ss, -40 C after a power-up calibration
+-------------------------------------------------------------------
+
+Seen in a run of the whole column at ss, -40 C with the rail ramped at power-up and other sources
+and loads: calibration ended at offset 39, gain 26 with the half-step group off, quarter group on
+and bow code 5, and count 15 read 14. A plain run ended at gain 25 with the half-step group on and
+bow code 6 and read every count right. With the first words held (bench column_held, count 15 after
+count 14), count 15 reads 14 in its first conversion and 15 in its second.
+
+Cause: the bow code is three quarters of the distance between two whole-code words, the anchor
+word scaled to the final span and rounded, and the mid-scale word. A tie on the span's last half
+code or on the mid-scale word's last bit moves that distance by a code, and the bow code with it,
+and at ss, -40 C one bow code moves transition 15 by 0.43 LSB against 0.41 LSB of margin at bow
+code 6. The bow fingers limit any estimate as well. In the model parameters of the drawn bank
+(model bench, all 16 bow codes), going from code 3 to code 6 lowers T(1) and T(2) by 0.75 and 0.70
+LSB at ss but T(14) and T(15) by 0.44 and 0.53 LSB (0.64 and 0.47 LSB for T(2) and T(14) at tt), so
+every bow code also changes the span that the gain pass set at the neutral code. From code 3 to 4
+the fingers of comparators 12 to 15, binary in length rather than in repeated units, raise T(14)
+and T(15) by 0.19 and 0.34 LSB at ss.
+
+Fix: none yet. The column bench converts every count once more at the words of a second engine
+whose last span and last mid-scale decisions fall the other way (row codes_at_tie_words), and the
+held case is a row (held_bow5_count15). Three changes to the engine were tried and not kept:
+
+1. Both offset passes in half codes, with the half-step element as their last bit, the scaled
+   anchor kept to a quarter code and three quarters of the distance taken (23 cycles). On the model
+   of tt, ss and fs with either last decision flipped, ss with the span's flipped ended at bow code
+   5 (worst transition 0.66 LSB from its place) and fs at bow code 2 (0.68 LSB).
+2. The anchor searched again at the final span in half codes, two or three trials about the scaled
+   word, in place of the scaling, with the mid-scale pass in whole or half codes (24 cycles). On the
+   same models 0.58 to 0.68 LSB at ss and fs.
+3. Both offset passes in half codes, the span pass in quarter codes with the quarter group as its
+   last bit, one bow code an offset code of distance (24 cycles). On the same models every code was
+   right with either decision flipped (worst 0.35 LSB). On transistors at ss, -40 C (column bench,
+   bank extracted) the plain run read count 1 as 2 in its second conversion and two weights back
+   wrong, the tie words (offset 39 with the half step, gain 26 with the half-step group off, bow
+   code 6) read count 0 as 1, and the aggressor run read 12 codes; at 85 C every code and every
+   tie code was right. At those tie words the model puts T(1) below count 0's level at bow code 6
+   (by 0.08 LSB with the quarter group off and 0.18 with it on), and at the held words, one bow
+   code lower, T(1) at -0.01 and T(15) at 14.78, where on transistors count 15 read 14.
+
+The repair is in the bank: bow fingers built from repeated unit devices, so that each code steps
+every end comparator the same way, and sized so that the low and high ends move together.

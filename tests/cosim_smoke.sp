@@ -9,6 +9,7 @@ vclk clk 0 pulse(0 {vdd} {period/2} {edge} {edge} {period/2-edge} {period})
 vrst rst_n 0 pulse(0 {vdd} 60n {edge} {edge} 10u 20u)
 ven en 0 pulse(0 {vdd} 205n {edge} {edge} 10u 20u)
 vrecal recal 0 0
+vtie tie 0 0
 
 * fixed code 5
 vcode3 code3 0 0
@@ -17,11 +18,11 @@ vcode1 code1 0 0
 vcode0 code0 0 {vdd}
 
 * in_low equals in_high, so a mid-level input never reaches the logic as unknown
-ain [clk rst_n en recal code3 code2 code1 code0]
-+ [d_clk d_rst_n d_en d_recal d_code3 d_code2 d_code1 d_code0] to_logic
+ain [clk rst_n en recal tie code3 code2 code1 code0]
++ [d_clk d_rst_n d_en d_recal d_tie d_code3 d_code2 d_code1 d_code0] to_logic
 .model to_logic adc_bridge(in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p)
 
-afsm [d_clk d_rst_n d_en d_recal d_code3 d_code2 d_code1 d_code0]
+afsm [d_clk d_rst_n d_en d_recal d_tie d_code3 d_code2 d_code1 d_code0]
 + [d_cal_done d_gain_half d_offset_half d_g4 d_g3 d_g2 d_g1 d_g0
 +  d_o6 d_o5 d_o4 d_o3 d_o2 d_o1 d_o0 d_half
 +  d_r14 d_r13 d_r12 d_r11 d_r10 d_r9 d_r8 d_r7 d_r6 d_r5 d_r4 d_r3 d_r2 d_r1 d_r0 d_cal] fsm

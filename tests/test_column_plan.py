@@ -21,6 +21,8 @@ def test_deck_reads_every_conversion_where_the_stimulus_makes_it():
     second = {value: slot for slot, (kind, value, _, _) in enumerate(slots) if kind == "count" and slot >= stimulus.REPEAT_FIRST}
     assert deck_vector("count_slot") == [first[value] for value in range(16)]
     assert deck_vector("repeat_slot") == [second[value] for value in range(16)]
+    tie = {value: slot for slot, (kind, value, _, _) in enumerate(slots) if kind == "tie"}
+    assert deck_vector("tie_slot") == [tie[value] for value in range(16)]
     text = (BENCHES / "column.sp").read_text()
     assert int(re.search(r"^let slots = (\d+)$", text, re.M)[1]) == len(slots)
 
@@ -56,3 +58,14 @@ def test_plan_check_catches_a_repeat_in_the_same_rail_state():
     slots[zero], slots[eleven] = slots[eleven], slots[zero]
     with pytest.raises(AssertionError, match="one rail state"):
         stimulus.check_plan(slots)
+
+
+def test_held_deck_samples_the_counts_that_the_stimulus_sets():
+    text = (BENCHES / "column_held.sp").read_text()
+    first = float(re.search(r"^  let tq = (\d+)n \+ 50n\*slot$", text, re.M)[1])
+    assert first == stimulus.HELD_FIRST + stimulus.PERIOD + 10.0
+    assert int(re.search(r"^let codes = vector\((\d+)\)\*0$", text, re.M)[1]) == len(stimulus.HELD_COUNTS)
+    names = dict(re.findall(r"^let (count\d+(?:_second)?)_code = codes\[(\d)\]$", text, re.M))
+    for name, slot in names.items():
+        assert stimulus.HELD_COUNTS[int(slot)] == int(name[5:7])
+    assert names["count15"] == "3" and stimulus.HELD_COUNTS[2] == 14
