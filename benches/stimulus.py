@@ -131,6 +131,27 @@ def check_plan(slots):
     assert sorted(value for _, value, _, _ in slots[TIE_FIRST:]) == list(range(16))
 
 
+def write_rows(put, bits):
+    """The 16 rows written four to a reset half from the first edge on."""
+    for row in range(16):
+        edge = FIRST_EDGE + PERIOD * (row // 4)
+        if row % 4 == 0:
+            put(edge + 1.0, wen=1)
+        start = edge + 3.0 + 5.0 * (row % 4)
+        put(start, wdata=bits[row])
+        put(start + 1.0, **{f"wl{row}": 1})
+        put(start + 4.0, **{f"wl{row}": 0})
+        if row % 4 == 3:
+            put(start + 5.0, wen=0, wdata=0)
+
+
+def clock(put, end):
+    for edge in range(int(end // PERIOD)):
+        put(PERIOD * edge + PERIOD / 2, clk=0)
+        if edge:
+            put(PERIOD * edge, clk=1)
+
+
 def schedule():
     zeros = [row for row, weight in enumerate(WEIGHTS) if not weight]
     events = []
@@ -143,24 +164,11 @@ def schedule():
     put(EN_RISE, en=1)
 
     # pattern written in the first reset halves of calibration, which forces every row whatever it stores
-    for row in range(16):
-        edge = FIRST_EDGE + PERIOD * (row // 4)
-        if row % 4 == 0:
-            put(edge + 1.0, wen=1)
-        start = edge + 3.0 + 5.0 * (row % 4)
-        put(start, wdata=WEIGHTS[row] if row < 15 else 0)
-        put(start + 1.0, **{f"wl{row}": 1})
-        put(start + 4.0, **{f"wl{row}": 0})
-        if row % 4 == 3:
-            put(start + 5.0, wen=0, wdata=0)
+    write_rows(put, [WEIGHTS[row] if row < 15 else 0 for row in range(16)])
 
     slots = plan()
     check_plan(slots)
-    end = slot_start(len(slots)) + PERIOD
-    for edge in range(int(end // PERIOD)):
-        put(PERIOD * edge + PERIOD / 2, clk=0)
-        if edge:
-            put(PERIOD * edge, clk=1)
+    clock(put, slot_start(len(slots)) + PERIOD)
 
     for slot, (kind, _, x, write) in enumerate(slots):
         start = slot_start(slot) + 2.0
@@ -191,21 +199,8 @@ def held_schedule():
 
     put(0.0, **{name: int(name == "clk") for name in HELD_SIGNALS})
     put(EN_RISE, en=1)
-    for row in range(16):
-        edge = FIRST_EDGE + PERIOD * (row // 4)
-        if row % 4 == 0:
-            put(edge + 1.0, wen=1)
-        start = edge + 3.0 + 5.0 * (row % 4)
-        put(start, wdata=int(row < 15))
-        put(start + 1.0, **{f"wl{row}": 1})
-        put(start + 4.0, **{f"wl{row}": 0})
-        if row % 4 == 3:
-            put(start + 5.0, wen=0, wdata=0)
-    end = HELD_FIRST + PERIOD * (len(HELD_COUNTS) + 1)
-    for edge in range(int(end // PERIOD)):
-        put(PERIOD * edge + PERIOD / 2, clk=0)
-        if edge:
-            put(PERIOD * edge, clk=1)
+    write_rows(put, [int(row < 15) for row in range(16)])
+    clock(put, HELD_FIRST + PERIOD * (len(HELD_COUNTS) + 1))
     for slot, value in enumerate(HELD_COUNTS):
         put(HELD_FIRST + PERIOD * slot + 2.0, **{f"x{row}": int(row < value) for row in range(15)})
     return events

@@ -197,7 +197,7 @@ Results
 -------
 
 Every figure below comes from one run of ``.ci/run`` (``make test``: pytest, then ``signoff run`` on
-both configurations) in a fresh clone with an empty HOME, on commit 591c528. The source says what
+both configurations) in a fresh clone with an empty HOME, on commit ba04749. The source says what
 was simulated: "extracted" for benches with the drawn bank's extracted netlist (every other block a
 schematic with estimated wire loads), "schematic" for the linearity bench, whose DC sweeps take the
 bank's schematic, written device by device as the layout draws it (the drawn bank's points at tt
@@ -210,8 +210,12 @@ row                               limit    tt     ss     ff    sf    fs    sourc
 ================================= ======== ====== ====== ===== ===== ===== ========= =======
 codes right, typical              16       16                              extracted met
 (function_typical)
-codes right after calibration     16       16     16     12    16    16    extracted pending
+codes right after calibration     16       16     16 [1] 12    16    16    extracted pending
 (codes_after_calibration)
+codes right at the tie words      16       16     15     10    16    16    extracted pending
+(codes_at_tie_words)
+count 15 at the held bow-5 words  14              14                       extracted met
+(held_bow5_count15)
 weights read back wrong           0        0      0      0     0     0     extracted met
 (memory_readback)
 mid-scale threshold error,        0.25 LSB 0.042  0.042  0.042 0.042 0.042 extracted met
@@ -221,7 +225,7 @@ cycles from enable                24       21     21     21    21    21    extra
 codes right with the rail         16       16     14                       extracted pending
 aggressor (codes_under_aggressor)
 code valid after the evaluate     20 ns           16.6 /                   extracted met
-edge, ss at -40 / 85 C                            11.1
+edge, ss at -40 / 85 C                            12.7
 (code_valid_time,
 code_valid_time_hot)
 bank alone at 0.15 LSB, ss at     20 ns           9.7 /                    extracted met
@@ -251,8 +255,19 @@ bank DRC errors, LVS              0, match 0,                              drawn
                                            match
 ================================= ======== ====== ====== ===== ===== ===== ========= =======
 
+[1] At ss, -40 C count 15 reads 14 when calibration ends at bow code 5, as it did after a
+power-up (offset 39, gain 26 with the half-step group off); the column bench's own calibration
+there ends at offset 38, gain 26 and bow code 6, with every count right.
+
 The column bench converts every count twice in each run, in different patterns and after
-different counts, and a count is right only when both conversions are. The model bench reads a
+different counts, and a count is right only when both conversions are. Its plain runs then convert
+every count once more at the words of a second engine in the bench, which takes the same codes but
+decides its last span trial and its last mid-scale trial the other way (the tie words): at ss that
+engine ends at bow code 5 and count 0 reads 1, at sf and fs two bow codes lower than the column's
+with every count right, and at ff 10 codes are right. The held bench (column_held) holds the words
+of the power-up case with every weight 1 and converts count 15 after count 14. The cause and the
+attempts are in the failure notes (Count 15 on its threshold at ss, -40 C after a power-up
+calibration). The model bench reads a
 phase's first level 14 ns after the evaluate edge, after the latch at every corner; at sf a level
 still moved 0.054 LSB in the ns before, and the bench gave no value there. The mid-scale figure at
 ff is read where the column converts 12 codes of 16. With the rail aggressor at ss count 0 reads 1
@@ -271,7 +286,7 @@ staircase runs from 3/12 to 9/12 of an LSB above the 7-count level, which decide
 row either way; a threshold outside it reads 0.5 LSB.
 
 The column's own supply ripple (rail_ripple_mv, printed by the column bench and not a row) is
-about 103 mV peak to peak at tt and 138 mV at ss on the rail that the bench feeds through 5 ohm,
+about 105 mV peak to peak at tt and 141 mV at ss on the rail that the bench feeds through 5 ohm,
 with 20 pF of nfet-gate decoupling inside the column and none outside it. It comes from the line's
 charge, about 18 pC a cycle drawn within 0.5 ns of the evaluate edge, and is three to four times the
 specified 30 mV aggressor; a system that shares the rail with the CPU must decouple it beside the
@@ -312,7 +327,7 @@ Plots
 
 ``make plots`` draws these from the printed values of a sign-off run and of the drift record
 (tools/plots.py). The levels and thresholds, the DNL distribution and the layout were drawn from
-the CI run on 591c528. The drift plot is from the drift record made with the CI run on 85db0a0,
+the CI run on ba04749. The drift plot is from the drift record made with the CI run on 85db0a0,
 before the latch; the drift record was not run again.
 
 .. image:: plots/levels_thresholds.png

@@ -845,6 +845,11 @@ drive saved beside the line. These cases led to the quantizer revision above.
      - serious
      - Comparator 5 folds as comparator 6 does.
      - Bank dc bench steps; codes_after_calibration, every count twice.
+   * - R47
+     - At ss, -40 C count 15 read 14 after a power-up calibration ended at bow code 5.
+     - serious
+     - Open: ties move the bow code, and the bow fingers pull the ends unequally.
+     - codes_at_tie_words; held_bow5_count15.
 
 Run times
 ---------
@@ -948,3 +953,25 @@ corner:
 - The linearity line deck with trtol restored to 7 or 3, as the column deck does: tt sample 1 ran in
   1.0 against 1.75 CPU minutes at 7 but stopped on a level still moving 0.040 LSB in its last ns, and
   at 3 read a worst INL of 0.49 against 0.64 LSB, and ss sample 26 stopped at both; not kept.
+
+The CI run on ba04749 (every count converted once more at the tie words in the plain column runs,
+the held bench) took 218.5 CPU minutes (214.3 user plus 4.2 system) and 35.9 minutes on 8 cores.
+Minutes of each bench, from the writing of each run's deck or command file to its log's last line:
+
+================ ====== ======= ===================================================================
+bench            runs   minutes note
+================ ====== ======= ===================================================================
+column           8      113.5   plain runs 13.3 to 17.5 with the 16 tie slots (4.6 us), aggressor
+                                runs 11.7 and 12.2 without them (3.8 us)
+column_held      1      2.7     0.57 us at ss
+linearity        60     56.0    153.6 on 591c528; the bench did not change
+model            5      15.6    32.1; sf stopped after 5.0 minutes with no value
+bank_delay       2      8.5     20.8
+power            1      6.9     12.6
+flow             1      8.2     12.4, wall time on 2 threads
+================ ====== ======= ===================================================================
+
+The machine ran faster on this day: the unchanged linearity bench took 0.36 of its minutes on
+591c528 and the unchanged power bench 0.55. The tie slots lengthen each plain column run by about a
+fifth and the held bench adds 2.7 minutes, and no saving pays for them; at the speed of the day of
+591c528 this run would have taken about 480 CPU minutes.

@@ -633,7 +633,9 @@ and T(15) by 0.19 and 0.34 LSB at ss.
 
 Fix: none yet. The column bench converts every count once more at the words of a second engine
 whose last span and last mid-scale decisions fall the other way (row codes_at_tie_words), and the
-held case is a row (held_bow5_count15). Three changes to the engine were tried and not kept:
+held case is a row (held_bow5_count15). In the CI run on ba04749 the tie words read 16, 15, 10, 16
+and 16 codes at tt, ss, ff, sf and fs (at ss the tie engine ends at bow code 5 and count 0 reads 1),
+and the held bench reads count 15 as 14. Three changes to the engine were tried and not kept:
 
 1. Both offset passes in half codes, with the half-step element as their last bit, the scaled
    anchor kept to a quarter code and three quarters of the distance taken (23 cycles). On the model

@@ -27,7 +27,7 @@ review of the plan, the comparator drift table and the trim choices are in
 ## Results
 
 Every figure below is from one run of `.ci/run` (`make test`: pytest, then `signoff run` on both
-configurations) in a fresh clone with an empty HOME on 2026-12-27, on commit 591c528. It exited 0
+configurations) in a fresh clone with an empty HOME on 2026-12-27, on commit ba04749. It exited 0
 with SIGNOFF PASS for the comparator bank and SIGNOFF OPEN for the column: every row that misses
 stands in `signoff/pending`. The comparator bank is drawn, and every bench that names it simulates
 its extracted netlist ("extracted"); the linearity bench takes the bank's switching points from DC
@@ -39,12 +39,14 @@ datasheet holds the same table with the records on the model and the plots.
 
 | row | limit | tt | ss | ff | sf | fs | source | status |
 |---|---|---|---|---|---|---|---|---|
-| codes right after calibration (function_typical, codes_after_calibration) | 16 | 16 | 16 | 12 | 16 | 16 | extracted | met at tt, ss, sf and fs; pending |
+| codes right after calibration (function_typical, codes_after_calibration) | 16 | 16 | 16, but count 15 reads 14 when calibration ends at bow code 5, as it did after a power-up | 12 | 16 | 16 | extracted | met at tt, sf and fs, and at ss in this run; pending |
+| codes right at the words of the other side of the last span and mid-scale ties (codes_at_tie_words) | 16 | 16 | 15 | 10 | 16 | 16 | extracted | met at tt, sf and fs; pending |
+| count 15 at offset 39, gain 26 (half-step group off), bow code 5 (held_bow5_count15) | 14 | | 14 | | | | extracted | met |
 | weights read back wrong (memory_readback) | 0 | 0 | 0 | 0 | 0 | 0 | extracted | met |
 | mid-scale threshold error, clocked (midscale_error) | 0.25 LSB | 0.042 | 0.042 | 0.042 | 0.042 | 0.042 | extracted | met |
 | calibration cycles from enable (calibration_cycles) | 24 | 21 | 21 | 21 | 21 | 21 | extracted | met |
 | codes right with the rail aggressor (codes_under_aggressor) | 16 | 16 | 14 | | | | extracted | met at tt; pending |
-| code valid after the evaluate edge (code_valid_time, code_valid_time_hot, ss at -40 / 85 C) | 20 ns | | 16.6 / 11.1 | | | | extracted | met |
+| code valid after the evaluate edge (code_valid_time, code_valid_time_hot, ss at -40 / 85 C) | 20 ns | | 16.6 / 12.7 | | | | extracted | met |
 | bank alone, decision at 0.15 LSB (bank_code_valid_time, ss at -40 / 85 C) | 20 ns | | 9.7 / 6.2 | | | | extracted | met |
 | worst DNL after calibration, 30 samples (dnl_after_calibration) | 0.5 LSB | 0.44 | 1.01 | | | | schematic | met at tt; out of reach at ss, pending |
 | worst DNL before calibration, same samples (stretch) | 0.5 LSB | 0.35 | 0.91 | | | | schematic | printed |
@@ -61,12 +63,22 @@ datasheet holds the same table with the records on the model and the plots.
 
 The column bench converts every count twice in each run, in different patterns and after different
 counts, and a count is right only when both conversions are. Count 5 at ss, -40 C reads 5 in both.
-At ff counts 12 to 15 read one low in both conversions (gain code 0, span short), and the mid-scale
-figure there, 0.042 LSB, is read where the column converts 12 codes of 16. With the rail aggressor
-at ss count 0 reads 1 in both of its conversions, count 1 reads 2 in its second, and four weights
-read back one high in that run (the memory_readback row, on the plain runs, reads 0 at every
-corner). The model bench gave no value at sf, where a line level still moved 0.054 LSB in the last
-ns before it was read, 14 ns after the evaluate edge; tt, ss, ff and fs read as in the table.
+At ss, -40 C the column's calibration ends at offset 38, gain 26 and bow code 6 and every count is
+right, but count 15 reads 14 when calibration ends at bow code 5, as it did in a run with the rail
+ramped at power-up (offset 39, gain 26 with the half-step group off). The held bench holds those
+words and reads count 15 as 14 in its first conversion. In its plain runs the column bench also
+converts every count at the words of a second engine whose last span and last mid-scale decisions
+fell the other way: at ss that engine ends at bow code 5 (offset 39, gain 26 with the half-step
+group) and count 0 reads 1, and at sf and fs it ends two bow codes lower with every count right. The
+cause is in the failure notes (Count 15 on its threshold at ss, -40 C after a power-up
+calibration) and is not repaired. At ff counts 12 to 15 read one low in both conversions (gain code
+0, span short), and 10 codes are right at the tie words; the mid-scale figure there, 0.042 LSB, is
+read where the column converts 12 codes of 16. With the rail aggressor at ss count 0 reads 1 in
+both of its conversions, count 1 reads 2 in its second, and four weights read back one high in that
+run (the memory_readback row, on the plain runs, reads 0 at every corner). The model bench gave no
+value at sf, where a line level still moved 0.054 LSB in the last ns before it was read, 14 ns after
+the evaluate edge; tt, ss, ff and fs read as in the table. Code valid at 85 C covers the tie
+conversions too (11.1 ns on 591c528 without them).
 
 The bank's schematic writes each first-stage and bow device as the layout draws it, in fingers of
 at most 6 um, with each comparator's finger counts, and its pfet widths are fitted on those devices
@@ -82,7 +94,7 @@ fall at tt and 13.6 ns at ss. Its clocked switching points lie up to 14.75 mV ab
 at ss, -40 C, which was measured to the wiring load on each first stage's output (design review).
 The line bench (not rerun since 8b9ea21) reads a bank load appearing at pre's fall of 4.2 Cu at tt
 and 5.0 Cu at ff and lsb_gain0_mv of 36.4 mV at ff, against the 42 mV that the span at ff needs.
-The column's own rail ripple is 103 mV peak to peak at tt and 138 mV at ss against the 30 mV
+The column's own rail ripple is 105 mV peak to peak at tt and 141 mV at ss against the 30 mV
 design goal. Offset, gain and bow codes at tt are 93, 6 and 3.
 
 The aggressor of codes_under_aggressor is phased at the latch's decision: the last offset trials
@@ -91,10 +103,11 @@ every second conversion meets the other state from its first, and an aggressor e
 2 ns after the latch at counts 8 and 10 (tt) and 5 and 11 (ss), in both of their conversions
 (`python3 benches/stimulus.py` prints the table and checks the plan).
 
-The run took 70.6 minutes on 8 cores and 443.0 CPU minutes (436.9 user plus 6.2 system, `time`),
-against the measured budget of 428.9, which it misses (listed in `signoff/pending`). The column
-bench's eight runs took 200.3 minutes, the 60 linearity samples 153.6 and the bank delay bench's
-two runs 20.8; the design review lists each bench's minutes and what was tried.
+The run took 35.9 minutes on 8 cores and 218.5 CPU minutes (214.3 user plus 4.2 system, `time`),
+under the measured budget of 428.9, on a day when the unchanged linearity bench took 56.0 minutes
+against 153.6 on 591c528. The column bench's eight runs took 113.5 minutes, of which the tie
+conversions are about a fifth of each plain run, and the held bench 2.7; the design review lists
+each bench's minutes.
 
 The engine testbench lists 26 known misses: drift points that no corner of the drift table shows,
 the spans of 1.4 and more that the gain DAC cannot reach with the drawn bank on the line, and the
