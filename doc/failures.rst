@@ -625,9 +625,10 @@ word scaled to the final span and rounded, and the mid-scale word. A tie on the 
 code or on the mid-scale word's last bit moves that distance by a code, and the bow code with it,
 and at ss, -40 C one bow code moves transition 15 by 0.43 LSB against 0.41 LSB of margin at bow
 code 6. The bow fingers limit any estimate as well. In the model parameters of the drawn bank
-(model bench, all 16 bow codes), going from code 3 to code 6 lowers T(1) and T(2) by 0.75 and 0.70
-LSB at ss but T(14) and T(15) by 0.44 and 0.53 LSB (0.64 and 0.47 LSB for T(2) and T(14) at tt), so
-every bow code also changes the span that the gain pass set at the neutral code. From code 3 to 4
+(model bench with all 16 bow codes, run outside CI on 3aa45f9 at tt, ss and fs, the bank as on
+ba04749), going from code 3 to code 6 lowers T(1) and T(2) by 0.75 and 0.70 LSB at ss but T(14)
+and T(15) by 0.44 and 0.53 LSB (0.64 and 0.47 LSB for T(2) and T(14) at tt), so every bow code also
+changes the span that the gain pass set at the neutral code. From code 3 to 4
 the fingers of comparators 12 to 15, binary in length rather than in repeated units, raise T(14)
 and T(15) by 0.19 and 0.34 LSB at ss.
 
@@ -638,9 +639,10 @@ and 16 codes at tt, ss, ff, sf and fs (at ss the tie engine ends at bow code 5 a
 and the held bench reads count 15 as 14. Three changes to the engine were tried and not kept:
 
 1. Both offset passes in half codes, with the half-step element as their last bit, the scaled
-   anchor kept to a quarter code and three quarters of the distance taken (23 cycles). On the model
-   of tt, ss and fs with either last decision flipped, ss with the span's flipped ended at bow code
-   5 (worst transition 0.66 LSB from its place) and fs at bow code 2 (0.68 LSB).
+   anchor kept to a quarter code and three quarters of the distance taken (23 cycles). On the column
+   model with those parameters at tt, ss and fs, with either last decision flipped, ss with the
+   span's flipped ended at bow code 5 (worst transition 0.66 LSB from its place) and fs at bow code
+   2 (0.68 LSB).
 2. The anchor searched again at the final span in half codes, two or three trials about the scaled
    word, in place of the scaling, with the mid-scale pass in whole or half codes (24 cycles). On the
    same models 0.58 to 0.68 LSB at ss and fs.
