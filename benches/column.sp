@@ -126,10 +126,8 @@ save v(vdd) v(en) v(cal_done) v(known) v(b3) v(b2) v(b1) v(b0) v(q3) v(q2) v(q1)
 
 * slot k is decided at 1100 + 50k ns; slots 38 to 53 convert every count a second time and slots
 * 54 to 69 at the tie engine's words, which the aggressor runs leave out
-let slots = 70
-if aggressor gt 0
-  let slots = 54
-end
+let tie_run = aggressor eq 0
+let slots = 54 + 16*tie_run
 let tstop = 1115n + 50n*(slots - 1)
 let tlast = tstop - 5n
 * XSPICE lowers trtol to 1 whenever an A device is present, which more than doubles the time
@@ -239,10 +237,7 @@ end
 
 * code valid: last crossing of any encoder bit after the evaluate edge, over every count conversion
 let code_valid_ns = 0
-let conversions = 32
-if slots eq 70
-  let conversions = 48
-end
+let conversions = 32 + 16*tie_run
 let conversion = 0
 while conversion lt conversions
   let count = conversion % 16
@@ -276,7 +271,7 @@ end
 
 * every count at the tie engine's words
 let tie_codes_correct = 0
-if slots eq 70
+if tie_run
   let count = 0
   while count lt 16
     let slot = tie_slot[count]
@@ -348,10 +343,7 @@ while pass lt 2
   let words[5*pass + 2] = 16*(gv4 gt half) + 8*(gv3 gt half) + 4*(gv2 gt half) + 2*(gv1 gt half) + (gv0 gt half)
   let words[5*pass + 3] = gvh gt half
   let words[5*pass + 4] = 8*(bv3 gt half) + 4*(bv2 gt half) + 2*(bv1 gt half) + (bv0 gt half)
-  let pass = pass + 1
-  if slots lt 70
-    let pass = 2
-  end
+  let pass = pass + 1 + (1 - tie_run)
 end
 let offset_code = words[0]
 let offset_half_code = words[1]
@@ -372,7 +364,7 @@ echo "gain_code = $&gain_code"
 echo "offset_half_code = $&offset_half_code"
 echo "gain_half_code = $&gain_half_code"
 echo "bow_code = $&bow_code"
-if slots eq 70
+if tie_run
   let tie_offset = words[5]
   let tie_offset_half = words[6]
   let tie_gain = words[7]

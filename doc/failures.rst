@@ -628,9 +628,9 @@ code 6. The bow fingers limit any estimate as well. In the model parameters of t
 (model bench with all 16 bow codes, run outside CI on 3aa45f9 at tt, ss and fs, the bank as on
 ba04749), going from code 3 to code 6 lowers T(1) and T(2) by 0.75 and 0.70 LSB at ss but T(14)
 and T(15) by 0.44 and 0.53 LSB (0.64 and 0.47 LSB for T(2) and T(14) at tt), so every bow code also
-changes the span that the gain pass set at the neutral code. From code 3 to 4
-the fingers of comparators 12 to 15, binary in length rather than in repeated units, raise T(14)
-and T(15) by 0.19 and 0.34 LSB at ss.
+changes the span that the gain pass set at the neutral code. From code 3 to 4 the fingers of
+comparators 12 to 15, binary in length rather than in repeated units, raise T(14) and T(15) by 0.19
+and 0.34 LSB at ss.
 
 Fix: none yet. The column bench converts every count once more at the words of a second engine
 whose last span and last mid-scale decisions fall the other way (row codes_at_tie_words), and the

@@ -13,62 +13,44 @@ module cal_fsm_cosim (
     output logic        known
 );
 
-    logic [31:0] dout_column;
-    logic [4:0]  trim_column;
-    logic [31:0] dout_tie;
-    logic [4:0]  trim_tie;
-    logic [3:0]  code_column;
-    logic [3:0]  code_tie;
-    logic        span_last;
-    logic        middle_last;
+    // engine 0 drives the column; engine 1 is the bench's tie engine
+    logic [1:0][3:0]  code;
+    logic [1:0][31:0] words;
+    logic [1:0][4:0]  trims;
+    logic             span_last;
+    logic             middle_last;
 
-    cal_fsm fsm (
-        .clk          (din[8]),
-        .rst_n        (din[7]),
-        .en           (din[6]),
-        .recal        (din[5]),
-        .code_d       (code_column),
-        .cal          (dout_column[0]),
-        .force_rows   (dout_column[15:1]),
-        .half         (dout_column[16]),
-        .offset       (dout_column[23:17]),
-        .gain         (dout_column[28:24]),
-        .offset_half  (dout_column[29]),
-        .gain_half    (dout_column[30]),
-        .cal_done     (dout_column[31]),
-        .gain_quarter (trim_column[4]),
-        .bow          (trim_column[3:0])
-    );
+    for (genvar index = 0; index < 2; index++) begin : engines
+        cal_fsm fsm (
+            .clk          (din[8]),
+            .rst_n        (din[7]),
+            .en           (din[6]),
+            .recal        (din[5]),
+            .code_d       (code[index]),
+            .cal          (words[index][0]),
+            .force_rows   (words[index][15:1]),
+            .half         (words[index][16]),
+            .offset       (words[index][23:17]),
+            .gain         (words[index][28:24]),
+            .offset_half  (words[index][29]),
+            .gain_half    (words[index][30]),
+            .cal_done     (words[index][31]),
+            .gain_quarter (trims[index][4]),
+            .bow          (trims[index][3:0])
+        );
+    end
 
-    // Bench only: a second engine on the same codes, except that its last span trial and its last
-    // mid-scale trial get a code that decides the other way (its pass 2 is the span search and 3
-    // the mid-scale pass). Its words drive the column while tie is high.
-    assign code_column = din[3:0];
-    assign span_last   = tie_engine.pass == 2'd2 && tie_engine.position == 3'd0;
-    assign middle_last = tie_engine.pass == 2'd3 && tie_engine.position == 3'd0;
-    assign code_tie    = span_last ? ((code_column >= 4'd14) ? 4'd0 : 4'd15)
-                       : middle_last ? ((code_column < 4'd8) ? 4'd15 : 4'd0) : code_column;
+    // Bench only: the tie engine takes the same codes, except that its last span trial and its
+    // last mid-scale trial get a code that decides the other way (its pass 2 is the span search
+    // and 3 the mid-scale pass). Its words drive the column while tie is high.
+    assign span_last   = engines[1].fsm.pass == 2'd2 && engines[1].fsm.position == 3'd0;
+    assign middle_last = engines[1].fsm.pass == 2'd3 && engines[1].fsm.position == 3'd0;
+    assign code[0]     = din[3:0];
+    assign code[1]     = span_last ? ((din[3:0] >= 4'd14) ? 4'd0 : 4'd15)
+                       : middle_last ? ((din[3:0] < 4'd8) ? 4'd15 : 4'd0) : din[3:0];
 
-    cal_fsm tie_engine (
-        .clk          (din[8]),
-        .rst_n        (din[7]),
-        .en           (din[6]),
-        .recal        (din[5]),
-        .code_d       (code_tie),
-        .cal          (dout_tie[0]),
-        .force_rows   (dout_tie[15:1]),
-        .half         (dout_tie[16]),
-        .offset       (dout_tie[23:17]),
-        .gain         (dout_tie[28:24]),
-        .offset_half  (dout_tie[29]),
-        .gain_half    (dout_tie[30]),
-        .cal_done     (dout_tie[31]),
-        .gain_quarter (trim_tie[4]),
-        .bow          (trim_tie[3:0])
-    );
-
-    assign dout  = din[4] ? dout_tie : dout_column;
-    assign trim  = din[4] ? trim_tie : trim_column;
+    assign dout  = words[din[4]];
+    assign trim  = trims[din[4]];
     assign known = !$isunknown(dout) && !$isunknown(trim) && !$isunknown(din[4]);
 
 endmodule

@@ -24,7 +24,8 @@ def test_deck_reads_every_conversion_where_the_stimulus_makes_it():
     tie = {value: slot for slot, (kind, value, _, _) in enumerate(slots) if kind == "tie"}
     assert deck_vector("tie_slot") == [tie[value] for value in range(16)]
     text = (BENCHES / "column.sp").read_text()
-    assert int(re.search(r"^let slots = (\d+)$", text, re.M)[1]) == len(slots)
+    plain, tie = (int(value) for value in re.search(r"^let slots = (\d+) \+ (\d+)\*tie_run$", text, re.M).groups())
+    assert plain == stimulus.TIE_FIRST and plain + tie == len(slots)
 
 
 def test_each_count_is_converted_twice_with_other_inputs():
